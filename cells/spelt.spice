@@ -1,0 +1,39 @@
+* SPELT top level: leaf cells, coils and estimated wire loads
+.include cells/coil.spice
+
+.subckt spelt VDD VSS VREF EN TEST RFIN RFOUT ATEST
+
+* SUPPLY AND BIAS
+xldo VDD VSS VREF EN VREG ldo
+xbias VREG VSS EN IREF IDET bias_ref
+
+* LNA CORE AND COILS
+xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B lna_core
+xl1 L1A L1B coil l=14.5n
+xl2 L2A L2B coil l=1n
+xl3 VREG L3B coil l=3n
+
+* DETECTOR AND TEST MUX
+xdet VREG VSS RFOUT IDET DET REP detector
+xmux VDD VSS EN TEST DET REP ATEST test_mux
+
+* WIRE LOADS
+* Estimated from the floorplan: about 0.2 fF/um for the wide rails and
+* 0.1 fF/um for signal routes, coil feeds included.
+cw_vreg VREG VSS 150f
+cw_iref IREF VSS 30f
+cw_idet IDET VSS 30f
+cw_det DET VSS 20f
+cw_rep REP VSS 20f
+cw_atest ATEST VSS 80f
+cw_en EN VSS 60f
+cw_test TEST VSS 40f
+cw_vref VREF VSS 30f
+cw_rfin RFIN VSS 40f
+cw_rfout RFOUT VSS 40f
+cw_l1a L1A VSS 15f
+cw_l1b L1B VSS 15f
+cw_l2a L2A VSS 10f
+cw_l2b L2B VSS 10f
+cw_l3b L3B VSS 15f
+.ends spelt
