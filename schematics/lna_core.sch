@@ -131,10 +131,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C5 model=cap_cmim w=11.5e-6 l=11.5e
 C {lab_pin.sym} 300 370 0 0 {name=n15 lab=L1B}
 C {lab_pin.sym} 300 430 0 0 {name=n16 lab=emit1}
 T {0.2 pF brings the base reactance to about 220 ohm} 320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 400 0 0 {name=R3 model=rsil w=20e-6 l=1.57e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rsil.sym} 600 400 0 0 {name=R3 model=rsil w=40e-6 l=4.43e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 370 0 0 {name=n17 lab=emit1}
 C {lab_pin.sym} 600 430 0 0 {name=n18 lab=VSS}
-T {1 ohm, gm1 R3 = 0.2} 620 340 0 0 0.2 0.2 {}
+T {1 ohm, gm1 R3 = 0.2, 40 um wide for the current density} 620 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C6 model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=n19 lab=emit1}
 C {lab_pin.sym} 900 430 0 0 {name=n20 lab=VSS}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 280 1600 0 0 {name=n48 lab=ref_base}
 C {lab_pin.sym} 320 1630 0 0 {name=n49 lab=ref_emit}
 C {lab_pin.sym} 320 1600 0 0 {name=n50 lab=VSS}
 T {reference unit, one Q1 unit} 340 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 1600 0 0 {name=RER model=rsil w=1.111e-6 l=1.57e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rsil.sym} 600 1600 0 0 {name=RER model=rsil w=2.222e-6 l=4.43e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 1570 0 0 {name=n51 lab=ref_emit}
 C {lab_pin.sym} 600 1630 0 0 {name=n52 lab=VSS}
 T {18 x R3, same l, w/18} 620 1540 0 0 0.2 0.2 {}
@@ -210,3 +210,7 @@ C {lab_pin.sym} 1180 1600 0 0 {name=n56 lab=IREF}
 C {lab_pin.sym} 1220 1630 0 0 {name=n57 lab=feed}
 C {lab_pin.sym} 1220 1600 0 0 {name=n58 lab=VSS}
 T {beta helper, supplies every base current} 1240 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CREF model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 0 {name=n59 lab=IREF}
+C {lab_pin.sym} 1500 1630 0 0 {name=n60 lab=VSS}
+T {5 pF dominant pole of the helper loop} 1520 1540 0 0 0.2 0.2 {}
