@@ -1,0 +1,62 @@
+SPELT start-up: supply ramp with EN high, then EN low and high again
+.include cells/spelt.spice
+.option method=gear
+
+xdut vdd 0 vref en test rfin rfout atest spelt
+
+* SUPPLY AND CONTROL
+* VDD ramps in 10 us with EN following it. EN then falls at 40 us and stays
+* low for 40 us, so the rail is fully discharged, and rises again at 80 us.
+vsup sup 0 pwl(0 0 1u 0 11u {vdd})
+rsup sup sup_l 0.5
+lsup sup_l vdd 2n
+vvref vref_src 0 pwl(0 0 1u 0 11u {vref})
+rvref vref_src vref 1k
+ven en_src 0 pwl(0 0 1u 0 11u {vdd} 40u {vdd} 40.001u 0 80u 0 80.001u {vdd})
+ren en_src en 1k
+vtest test_src 0 0
+rtest test_src test 1k
+
+* RF TERMINATIONS AND LOADS
+rsource rfin 0 50
+rmixer rfout 0 50
+cmixer rfout 0 150f
+rtester atest 0 1meg
+ctester atest 0 20p
+
+.save v(vdd) v(xdut.vreg)
+.save @q.xdut.xcore.xq1u1.qnpn13g2[ic] @q.xdut.xcore.xq1u2.qnpn13g2[ic] @q.xdut.xcore.xq1u3.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1u4.qnpn13g2[ic] @q.xdut.xcore.xq1u5.qnpn13g2[ic] @q.xdut.xcore.xq1u6.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1u7.qnpn13g2[ic] @q.xdut.xcore.xq1u8.qnpn13g2[ic] @q.xdut.xcore.xq1u9.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1u10.qnpn13g2[ic] @q.xdut.xcore.xq1u11.qnpn13g2[ic] @q.xdut.xcore.xq1u12.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1u13.qnpn13g2[ic] @q.xdut.xcore.xq1u14.qnpn13g2[ic] @q.xdut.xcore.xq1u15.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1u16.qnpn13g2[ic] @q.xdut.xcore.xq1u17.qnpn13g2[ic] @q.xdut.xcore.xq1u18.qnpn13g2[ic]
+
+.control
+tran 20n 110u uic
+let ic1 = 0*v(vdd)
+let unit = 1
+while unit le 18
+  let ic1 = ic1 + @q.xdut.xcore.xq1u{$&unit}.qnpn13g2[ic]
+  let unit = unit + 1
+end
+let vreg = v(xdut.vreg)
+
+* supply ramp start
+meas tran vreg_v find vreg at=31u
+meas tran vreg_peak_v max vreg from=0 to=40u
+meas tran ic1_a find ic1 at=31u
+let ic1_ma = ic1_a*1e3
+print ic1_ma
+
+* EN start with the supply up
+meas tran vreg_off_v find vreg at=79.9u
+meas tran vreg_v find vreg at=100u
+meas tran vreg_peak_v max vreg from=80u to=110u
+meas tran ic1_a find ic1 at=100u
+let ic1_ma = ic1_a*1e3
+print ic1_ma
+
+wrdata startup.txt vreg ic1
+.endc
+.end

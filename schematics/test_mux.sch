@@ -1,0 +1,93 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MND l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {lab_pin.sym} 20 -30 0 0 {name=p1 lab=DET}
+C {lab_pin.sym} -20 0 0 0 {name=p2 lab=TEST}
+C {lab_pin.sym} 20 30 0 0 {name=p3 lab=MID}
+C {lab_pin.sym} 20 0 0 0 {name=p4 lab=VSS}
+T {DET gate, with MPD about 60 ohm mid-rail} 50 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPD l=0.45u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {lab_pin.sym} 320 30 0 0 {name=p5 lab=DET}
+C {lab_pin.sym} 280 0 0 0 {name=p6 lab=TESTB}
+C {lab_pin.sym} 320 -30 0 0 {name=p7 lab=MID}
+C {lab_pin.sym} 320 0 0 0 {name=p8 lab=VDD}
+T {twice the NMOS width for the weaker PMOS} 350 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNR l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {lab_pin.sym} 620 -30 0 0 {name=p9 lab=REP}
+C {lab_pin.sym} 580 0 0 0 {name=p10 lab=TESTB}
+C {lab_pin.sym} 620 30 0 0 {name=p11 lab=MID}
+C {lab_pin.sym} 620 0 0 0 {name=p12 lab=VSS}
+T {REP gate, same as MND} 650 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MPR l=0.45u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {lab_pin.sym} 920 30 0 0 {name=p13 lab=REP}
+C {lab_pin.sym} 880 0 0 0 {name=p14 lab=TEST}
+C {lab_pin.sym} 920 -30 0 0 {name=p15 lab=MID}
+C {lab_pin.sym} 920 0 0 0 {name=p16 lab=VDD}
+T {same as MPD} 950 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MNE l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {lab_pin.sym} 20 270 0 0 {name=p17 lab=MID}
+C {lab_pin.sym} -20 300 0 0 {name=p18 lab=EN}
+C {lab_pin.sym} 20 330 0 0 {name=p19 lab=ATEST}
+C {lab_pin.sym} 20 300 0 0 {name=p20 lab=VSS}
+T {EN gate, same size as the TEST pair} 50 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MPE l=0.45u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {lab_pin.sym} 320 330 0 0 {name=p21 lab=MID}
+C {lab_pin.sym} 280 300 0 0 {name=p22 lab=ENB}
+C {lab_pin.sym} 320 270 0 0 {name=p23 lab=ATEST}
+C {lab_pin.sym} 320 300 0 0 {name=p24 lab=VDD}
+T {same as MPD} 350 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=MPIT l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 620 330 0 0 {name=p25 lab=TESTB}
+C {lab_pin.sym} 580 300 0 0 {name=p26 lab=TEST}
+C {lab_pin.sym} 620 270 0 0 {name=p27 lab=VDD}
+C {lab_pin.sym} 620 300 0 0 {name=p28 lab=VDD}
+T {TEST inverter} 650 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MNIT l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 620 570 0 0 {name=p29 lab=TESTB}
+C {lab_pin.sym} 580 600 0 0 {name=p30 lab=TEST}
+C {lab_pin.sym} 620 630 0 0 {name=p31 lab=VSS}
+C {lab_pin.sym} 620 600 0 0 {name=p32 lab=VSS}
+T {TEST inverter} 650 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=MPIE l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 920 330 0 0 {name=p33 lab=ENB}
+C {lab_pin.sym} 880 300 0 0 {name=p34 lab=EN}
+C {lab_pin.sym} 920 270 0 0 {name=p35 lab=VDD}
+C {lab_pin.sym} 920 300 0 0 {name=p36 lab=VDD}
+T {EN inverter} 950 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MNIE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 920 570 0 0 {name=p37 lab=ENB}
+C {lab_pin.sym} 880 600 0 0 {name=p38 lab=EN}
+C {lab_pin.sym} 920 630 0 0 {name=p39 lab=VSS}
+C {lab_pin.sym} 920 600 0 0 {name=p40 lab=VSS}
+T {EN inverter} 950 540 0 0 0.2 0.2 {}
+C {iopin.sym} 1300 -300 0 0 {name=p41 lab=VDD}
+C {iopin.sym} 1300 -200 0 0 {name=p42 lab=VSS}
+C {ipin.sym} 1300 -100 0 0 {name=p43 lab=EN}
+C {ipin.sym} 1300 0 0 0 {name=p44 lab=TEST}
+C {ipin.sym} 1300 100 0 0 {name=p45 lab=DET}
+C {ipin.sym} 1300 200 0 0 {name=p46 lab=REP}
+C {opin.sym} 1300 300 0 0 {name=p47 lab=ATEST}
