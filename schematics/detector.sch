@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=p1 lab=VREG}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=BD}
 C {lab_pin.sym} 20 30 0 0 {name=p3 lab=DET}
 C {lab_pin.sym} 20 0 0 0 {name=p4 lab=VSS}
-T {detector follower, one emitter at 60 uA} 50 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+T {detector follower, 16 units so VBE mismatch stays under 1 mV sigma} 50 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QR[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -30 0 0 {name=p5 lab=VREG}
 C {lab_pin.sym} 280 0 0 0 {name=p6 lab=BR}
 C {lab_pin.sym} 320 30 0 0 {name=p7 lab=REP}
 C {lab_pin.sym} 320 0 0 0 {name=p8 lab=VSS}
-T {replica, same as QD} 350 -60 0 0 0.2 0.2 {}
+T {replica, 16 units as QD} 350 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CCD w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=p9 lab=RFOUT}
 C {lab_pin.sym} 0 -270 0 0 {name=p10 lab=BD}

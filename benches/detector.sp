@@ -1,0 +1,37 @@
+SPELT detector slope at the test pin, six tone levels in test mode
+.include cells/spelt.spice
+.option method=gear warn=1
+
+xdut vdd 0 vref en test rfin rfout atest spelt
+.nodeset v(xdut.vreg)=2.2
+
+* SUPPLY AND CONTROL
+vsup sup 0 {vdd}
+rsup sup sup_l 0.5
+lsup sup_l vdd 2n
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vtest test_src 0 {vdd}
+rtest test_src test 1k
+
+* SOURCE AND LOADS
+* From 100 ns the tone steps every 125 ns from -32 to -22 dBm available, at
+* zero crossings of the carrier (125 ns is 305 cycles).
+bsource src 0 v = sin(2*pi*2.44e9*time) * (time < 100n ? 0 :
++ time < 225n ? 15.89m : time < 350n ? 20.00m : time < 475n ? 25.18m :
++ time < 600n ? 31.70m : time < 725n ? 39.91m : 50.24m)
+rs src rfin 50
+rmixer rfout 0 50
+cmixer rfout 0 150f
+rtester atest 0 1meg
+ctester atest 0 20p
+
+.save v(atest) v(rfout) v(xdut.vreg)
+.control
+tran 15p 850n
+linearize v(atest)
+wrdata detector.txt v(atest)
+.endc
+.end
