@@ -23,114 +23,118 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1
 C {lab_pin.sym} 300 -30 0 0 {name=n3 lab=L1A}
 C {lab_pin.sym} 300 30 0 0 {name=n4 lab=VSS}
 T {0.29 pF ladder shunt, centres S11 between HBT corners} 320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF model=rppd w=1e-6 l=7.42e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF model=rppd w=1e-6 l=38.19e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=n5 lab=feed}
 C {lab_pin.sym} 600 30 0 0 {name=n6 lab=L1A}
-T {2 kohm feed on the 50 ohm side of L1, 0.1 dB of NF} 620 -60 0 0 0.2 0.2 {}
+T {10 kohm feed on the 50 ohm side of L1, holds the mean current when a strong tone rectifies} 620 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=RBLEED model=rhigh w=1e-6 l=21.9e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 -30 0 0 {name=n7 lab=feed}
 C {lab_pin.sym} 900 30 0 0 {name=n8 lab=VSS}
 T {30 kohm, 30 uA keeps the helper on} 920 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CF model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CF model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=n9 lab=feed}
 C {lab_pin.sym} 1200 30 0 0 {name=n10 lab=VSS}
-T {2.4 pF, feed pole 33 MHz} 1220 -60 0 0 0.2 0.2 {}
+T {0.5 pF, feed pole 32 MHz} 1220 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 400 0 0 {name=RB model=rsil w=2e-6 l=2.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 1200 370 0 0 {name=n61 lab=L1B}
+C {lab_pin.sym} 1200 430 0 0 {name=n62 lab=base1}
+T {13 ohm base stopper lowers the input Q, so S11 holds over the HBT and MIM corners} 1220 340 0 0 0.2 0.2 {}
 T {INPUT DEVICE} -100 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -2000 400 0 0 {name=Q1U1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1980 370 0 0 {name=u100 lab=col1}
-C {lab_pin.sym} -2020 400 0 0 {name=u101 lab=L1B}
+C {lab_pin.sym} -2020 400 0 0 {name=u101 lab=base1}
 C {lab_pin.sym} -1980 430 0 0 {name=u102 lab=emit1}
 C {lab_pin.sym} -1980 400 0 0 {name=u103 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1900 400 0 0 {name=Q1U2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1880 370 0 0 {name=u104 lab=col1}
-C {lab_pin.sym} -1920 400 0 0 {name=u105 lab=L1B}
+C {lab_pin.sym} -1920 400 0 0 {name=u105 lab=base1}
 C {lab_pin.sym} -1880 430 0 0 {name=u106 lab=emit1}
 C {lab_pin.sym} -1880 400 0 0 {name=u107 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1800 400 0 0 {name=Q1U3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1780 370 0 0 {name=u108 lab=col1}
-C {lab_pin.sym} -1820 400 0 0 {name=u109 lab=L1B}
+C {lab_pin.sym} -1820 400 0 0 {name=u109 lab=base1}
 C {lab_pin.sym} -1780 430 0 0 {name=u110 lab=emit1}
 C {lab_pin.sym} -1780 400 0 0 {name=u111 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1700 400 0 0 {name=Q1U4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1680 370 0 0 {name=u112 lab=col1}
-C {lab_pin.sym} -1720 400 0 0 {name=u113 lab=L1B}
+C {lab_pin.sym} -1720 400 0 0 {name=u113 lab=base1}
 C {lab_pin.sym} -1680 430 0 0 {name=u114 lab=emit1}
 C {lab_pin.sym} -1680 400 0 0 {name=u115 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1600 400 0 0 {name=Q1U5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1580 370 0 0 {name=u116 lab=col1}
-C {lab_pin.sym} -1620 400 0 0 {name=u117 lab=L1B}
+C {lab_pin.sym} -1620 400 0 0 {name=u117 lab=base1}
 C {lab_pin.sym} -1580 430 0 0 {name=u118 lab=emit1}
 C {lab_pin.sym} -1580 400 0 0 {name=u119 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1500 400 0 0 {name=Q1U6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1480 370 0 0 {name=u120 lab=col1}
-C {lab_pin.sym} -1520 400 0 0 {name=u121 lab=L1B}
+C {lab_pin.sym} -1520 400 0 0 {name=u121 lab=base1}
 C {lab_pin.sym} -1480 430 0 0 {name=u122 lab=emit1}
 C {lab_pin.sym} -1480 400 0 0 {name=u123 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1400 400 0 0 {name=Q1U7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1380 370 0 0 {name=u124 lab=col1}
-C {lab_pin.sym} -1420 400 0 0 {name=u125 lab=L1B}
+C {lab_pin.sym} -1420 400 0 0 {name=u125 lab=base1}
 C {lab_pin.sym} -1380 430 0 0 {name=u126 lab=emit1}
 C {lab_pin.sym} -1380 400 0 0 {name=u127 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1300 400 0 0 {name=Q1U8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1280 370 0 0 {name=u128 lab=col1}
-C {lab_pin.sym} -1320 400 0 0 {name=u129 lab=L1B}
+C {lab_pin.sym} -1320 400 0 0 {name=u129 lab=base1}
 C {lab_pin.sym} -1280 430 0 0 {name=u130 lab=emit1}
 C {lab_pin.sym} -1280 400 0 0 {name=u131 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1200 400 0 0 {name=Q1U9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1180 370 0 0 {name=u132 lab=col1}
-C {lab_pin.sym} -1220 400 0 0 {name=u133 lab=L1B}
+C {lab_pin.sym} -1220 400 0 0 {name=u133 lab=base1}
 C {lab_pin.sym} -1180 430 0 0 {name=u134 lab=emit1}
 C {lab_pin.sym} -1180 400 0 0 {name=u135 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1100 400 0 0 {name=Q1U10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1080 370 0 0 {name=u136 lab=col1}
-C {lab_pin.sym} -1120 400 0 0 {name=u137 lab=L1B}
+C {lab_pin.sym} -1120 400 0 0 {name=u137 lab=base1}
 C {lab_pin.sym} -1080 430 0 0 {name=u138 lab=emit1}
 C {lab_pin.sym} -1080 400 0 0 {name=u139 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -1000 400 0 0 {name=Q1U11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -980 370 0 0 {name=u140 lab=col1}
-C {lab_pin.sym} -1020 400 0 0 {name=u141 lab=L1B}
+C {lab_pin.sym} -1020 400 0 0 {name=u141 lab=base1}
 C {lab_pin.sym} -980 430 0 0 {name=u142 lab=emit1}
 C {lab_pin.sym} -980 400 0 0 {name=u143 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -900 400 0 0 {name=Q1U12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -880 370 0 0 {name=u144 lab=col1}
-C {lab_pin.sym} -920 400 0 0 {name=u145 lab=L1B}
+C {lab_pin.sym} -920 400 0 0 {name=u145 lab=base1}
 C {lab_pin.sym} -880 430 0 0 {name=u146 lab=emit1}
 C {lab_pin.sym} -880 400 0 0 {name=u147 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -800 400 0 0 {name=Q1U13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -780 370 0 0 {name=u148 lab=col1}
-C {lab_pin.sym} -820 400 0 0 {name=u149 lab=L1B}
+C {lab_pin.sym} -820 400 0 0 {name=u149 lab=base1}
 C {lab_pin.sym} -780 430 0 0 {name=u150 lab=emit1}
 C {lab_pin.sym} -780 400 0 0 {name=u151 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -700 400 0 0 {name=Q1U14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -680 370 0 0 {name=u152 lab=col1}
-C {lab_pin.sym} -720 400 0 0 {name=u153 lab=L1B}
+C {lab_pin.sym} -720 400 0 0 {name=u153 lab=base1}
 C {lab_pin.sym} -680 430 0 0 {name=u154 lab=emit1}
 C {lab_pin.sym} -680 400 0 0 {name=u155 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -600 400 0 0 {name=Q1U15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -580 370 0 0 {name=u156 lab=col1}
-C {lab_pin.sym} -620 400 0 0 {name=u157 lab=L1B}
+C {lab_pin.sym} -620 400 0 0 {name=u157 lab=base1}
 C {lab_pin.sym} -580 430 0 0 {name=u158 lab=emit1}
 C {lab_pin.sym} -580 400 0 0 {name=u159 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -500 400 0 0 {name=Q1U16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -480 370 0 0 {name=u160 lab=col1}
-C {lab_pin.sym} -520 400 0 0 {name=u161 lab=L1B}
+C {lab_pin.sym} -520 400 0 0 {name=u161 lab=base1}
 C {lab_pin.sym} -480 430 0 0 {name=u162 lab=emit1}
 C {lab_pin.sym} -480 400 0 0 {name=u163 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -400 400 0 0 {name=Q1U17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -380 370 0 0 {name=u164 lab=col1}
-C {lab_pin.sym} -420 400 0 0 {name=u165 lab=L1B}
+C {lab_pin.sym} -420 400 0 0 {name=u165 lab=base1}
 C {lab_pin.sym} -380 430 0 0 {name=u166 lab=emit1}
 C {lab_pin.sym} -380 400 0 0 {name=u167 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} -300 400 0 0 {name=Q1U18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -280 370 0 0 {name=u168 lab=col1}
-C {lab_pin.sym} -320 400 0 0 {name=u169 lab=L1B}
+C {lab_pin.sym} -320 400 0 0 {name=u169 lab=base1}
 C {lab_pin.sym} -280 430 0 0 {name=u170 lab=emit1}
 C {lab_pin.sym} -280 400 0 0 {name=u171 lab=VSS}
 T {18 units of the mirror unit, 0.3 mA each for low noise} -2000 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=n15 lab=L1B}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C5 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 370 0 0 {name=n15 lab=base1}
 C {lab_pin.sym} 300 430 0 0 {name=n16 lab=emit1}
-T {0.2 pF brings the base reactance to about 220 ohm} 320 340 0 0 0.2 0.2 {}
+T {0.18 pF brings the base reactance near 230 ohm} 320 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 400 0 0 {name=R3 model=rsil w=40e-6 l=4.43e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 370 0 0 {name=n17 lab=emit1}
 C {lab_pin.sym} 600 430 0 0 {name=n18 lab=VSS}
@@ -154,23 +158,23 @@ C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C2 model=cap_cmim w=53.2e-6 l=53.2e
 C {lab_pin.sym} 600 770 0 0 {name=n27 lab=L2B}
 C {lab_pin.sym} 600 830 0 0 {name=n28 lab=VSS}
 T {4.25 pF, series resonant with L2 at 2.44 GHz} 620 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RCB1 model=rppd w=2e-6 l=7.4e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RCB1 model=rppd w=2e-6 l=3e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 770 0 0 {name=n29 lab=VREG}
 C {lab_pin.sym} 900 830 0 0 {name=n30 lab=L2A}
-T {1 kohm top of the cascode base divider} 920 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=RCB2 model=rhigh w=1e-6 l=14.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+T {425 ohm top of the cascode base divider, stiff against Q2 base current} 920 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=RCB2 model=rhigh w=1e-6 l=6e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 1200 770 0 0 {name=n31 lab=L2A}
 C {lab_pin.sym} 1200 830 0 0 {name=n32 lab=VSS}
-T {20 kohm, cascode base near 2.1 V, VCE2 0.95 V} 1220 740 0 0 0.2 0.2 {}
+T {8.3 kohm, cascode base near 2.1 V, VCE2 0.95 V} 1220 740 0 0 0.2 0.2 {}
 T {LOAD AND OUTPUT} -100 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=n33 lab=L3B}
 C {lab_pin.sym} 0 1230 0 0 {name=n34 lab=VSS}
 T {0.5 pF tunes L3 to the band} 20 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RD model=rppd w=2e-6 l=0.4e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RD model=rppd w=4e-6 l=0.5e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 300 1170 0 0 {name=n35 lab=VREG}
 C {lab_pin.sym} 300 1230 0 0 {name=n36 lab=L3B}
-T {87 ohm load damping, sets gain and mu} 320 1140 0 0 0.2 0.2 {}
+T {50 ohm load damping, sets gain and the swing at -10 dBm} 320 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=COUT model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=n37 lab=L3B}
 C {lab_pin.sym} 600 1230 0 0 {name=n38 lab=RFOUT}
@@ -200,10 +204,10 @@ C {sg13g2_pr/rsil.sym} 600 1600 0 0 {name=RER model=rsil w=2.222e-6 l=4.43e-6 b=
 C {lab_pin.sym} 600 1570 0 0 {name=n51 lab=ref_emit}
 C {lab_pin.sym} 600 1630 0 0 {name=n52 lab=VSS}
 T {18 x R3, same l, w/18} 620 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RBR model=rppd w=1e-6 l=138.2e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RBR model=rppd w=0.5e-6 l=345.9e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 1570 0 0 {name=n53 lab=feed}
 C {lab_pin.sym} 900 1630 0 0 {name=n54 lab=ref_base}
-T {36 kohm = 18 x RF, same base drop as Q1} 920 1540 0 0 0.2 0.2 {}
+T {180 kohm = 18 x RF, same base drop as Q1} 920 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 1600 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 1570 0 0 {name=n55 lab=VREG}
 C {lab_pin.sym} 1180 1600 0 0 {name=n56 lab=IREF}
