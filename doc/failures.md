@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a failure met while the first cut of SPELT was built, with its cause and the fix.
+
+## LNA core
+- **Input match only at one corner.** With R3 at 3 ohm and no base resistance, S11 was -20 dB at tt but -6 dB at ss_cold and -7 dB at ff_hot. The base network has a Q near 8, and the HBT and MIM corners move its resonance by about 4%. The fix is a 13 ohm rsil base stopper (RB) and R3 cut to 1 ohm, which lowers the Q and keeps S11 below -9.7 dB at every corner for about 0.6 dB of NF.
+- **Large base reactance.** Without C5 the base reactance was about 550 ohm and L1 had to be 35 nH, whose loss alone cost more than 3 dB of NF. C5 of 0.18 pF brings the reactance near 210 ohm and L1 to 14.5 nH.
+- **Helper loop ringing near 200 MHz.** Three of ten mismatch samples showed |S11| above one at 200 MHz, because the beta-helper loop (IREF node, helper, feed capacitor, reference unit) had little phase margin. A 5 pF capacitor on the IREF node sets its dominant pole.
+- **R3 over its current density.** The kit warned that R3 (20 um wide) carried more than jmax. It is now 40 um wide, and the reference unit's resistor keeps w/18.
+- **Q1 current unreadable in probes.** xschem's bus instances (Q1[17:0]) give names with brackets, which ngspice's @ syntax cannot take. Q1 is drawn as 18 named units.
+- **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. The divider is now 425 ohm over 8.3 kohm, the load damping 50 ohm and the feed 10 kohm, which brought the greatest Q2 voltage to 1.49 V before the run stops. The hbt_vce row is still unmet (runs/breakdown_attempts.md).
+
+## bias_ref
+- **Start-up hidden by the bench.** The first DC bench held IREF at 1.75 V from t=0 with VREG at 0, and the drain junctions started the cell. The loads now ramp with VREG.
+- **Start-up device cut off by body effect.** The first kick NMOS had its source on the cascode node and stayed off. Its source is now at VSS.
+- **Start-up released too early.** Sensing the cascode node's voltage let go of the kick at nA currents, and the cell crept up for 40 us. The start-up now compares a copy of the cell current with a weak sink.
+- **Output compliance hot.** At ff_hot the 160 um output units left the 0.2 V headroom with 2.5% error. The units are 320 um wide.
+
+## ldo
+- **Overshoot at the supply ramp.** The soft start charged before VDD was up and the amplifier wound up in dropout, so VREG reached 2.55 V. A supply detector holds the soft-start capacitor low until VDD is about 2 V.
+- **Slow load-step recovery.** A 9 to 4 mA step lifted VREG to 2.5 V. CF of 20 pF into the cascode source, CC cut to 1 pF and a capacitively coupled pass-gate booster bring the peak to 2.28 V at tt.
+- **Booster latched off.** A booster gated from an internal node whose level moves with corner held the LDO off at ff_hot. It is now capacitively coupled with its own diode bias.
+
+## detector and test_mux
+- **Replica offset with mismatch.** Single-unit followers gave up to 9.7 mV between the TEST states in ten mismatch samples (4 dB of reading error at 2.5 mV/dB). Each follower is now 16 units, and the spread is 1.7 mV.
+- **Followers over 1.6 V on a fast rail.** A 20 ns VREG ramp took both followers past 1.6 V because their bases lag the rail through about 50 kohm. The LDO's soft start ramps VREG over microseconds, so the followers stay below 1.3 V.
+- **Mux too slow hot.** The first gates gave 526 ohm at ss and 85 C. They were doubled in width to 264 ohm.
+
+## Benches and measurements
+- **Parameter defaults.** In ngspice the first .param definition of a name wins, so a deck's later override was silently ignored during the first LNA sweeps.
+- **Operating point of the whole macro.** Two of ten mismatch samples and the first noise run failed their operating point. A nodeset of VREG at 2.2 V, together with the final bias_ref, makes every operating point converge.
+- **NaN read as a number.** Tcl's `string is double` accepts "nan", so a garbled wrdata line passed. The reader now takes only finite decimal numbers.
