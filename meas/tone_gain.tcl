@@ -6,18 +6,13 @@ proc tone_amplitude {scale signal frequency from to} {
     set w [expr {2 * acos(-1) * $frequency}]
     set points [wrdata_window $scale $signal $from $to]
     if {[llength $points] < 80} { error "too few samples in the tone window" }
-    set real 0.0
-    set imag 0.0
-    for {set k 2} {$k < [llength $points]} {incr k 2} {
-        set ta [lindex $points [expr {$k - 2}]]
-        set va [lindex $points [expr {$k - 1}]]
-        set tb [lindex $points $k]
-        set vb [lindex $points [expr {$k + 1}]]
-        set dt [expr {$tb - $ta}]
-        set real [expr {$real + 0.5 * $dt * ($va * cos($w * $ta) + $vb * cos($w * $tb))}]
-        set imag [expr {$imag + 0.5 * $dt * ($va * sin($w * $ta) + $vb * sin($w * $tb))}]
+    set cosine {}
+    set sine {}
+    foreach {t v} $points {
+        lappend cosine $t [expr {$v * cos($w * $t)}]
+        lappend sine $t [expr {$v * sin($w * $t)}]
     }
-    return [expr {2.0 / ($to - $from) * hypot($real, $imag)}]
+    return [expr {2.0 / ($to - $from) * hypot([wrdata_area $cosine], [wrdata_area $sine])}]
 }
 
 proc tone_gain {path frequency cycles} {

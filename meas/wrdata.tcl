@@ -75,16 +75,16 @@ proc wrdata_window {scale signal from to} {
     return $points
 }
 
-# Mean of a signal over [from, to], trapezoidal on the sample grid.
-proc wrdata_mean {scale signal from to} {
-    set points [wrdata_window $scale $signal $from $to]
+# Trapezoidal area under a flat list of time and value pairs.
+proc wrdata_area {points} {
     set area 0.0
-    for {set k 2} {$k < [llength $points]} {incr k 2} {
-        set ta [lindex $points [expr {$k - 2}]]
-        set va [lindex $points [expr {$k - 1}]]
-        set tb [lindex $points $k]
-        set vb [lindex $points [expr {$k + 1}]]
+    foreach {ta va} [lrange $points 0 end-2] {tb vb} [lrange $points 2 end] {
         set area [expr {$area + 0.5 * ($va + $vb) * ($tb - $ta)}]
     }
-    return [expr {$area / ($to - $from)}]
+    return $area
+}
+
+# Mean of a signal over [from, to].
+proc wrdata_mean {scale signal from to} {
+    return [expr {[wrdata_area [wrdata_window $scale $signal $from $to]] / ($to - $from)}]
 }
