@@ -5,7 +5,7 @@ BLOCK    := benches/blocks/run
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist sim test tests review review-zin review-noise review-hbt-dc review-ldo-hot clean
+.PHONY: netlist sim test tests plots review review-zin review-noise review-hbt-dc review-ldo-hot clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -29,6 +29,11 @@ tests:
 test: netlist tests
 	signoff run $(CONFIG); status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# PLOTS FOR THE DOCUMENTS, outside CI
+plots: netlist
+	@for corner in tt ss_cold ff_hot; do $(BLOCK) benches/sparam.sp $$corner > /dev/null || exit 1; done
+	gnuplot doc/plots/sparam.gp
 
 # DESIGN REVIEW RUNS, outside CI; each writes its record under runs/
 review: review-zin review-noise review-hbt-dc review-ldo-hot

@@ -1,0 +1,20 @@
+# gnuplot doc/plots/sparam.gp, after make plots has run the sparam bench at each corner
+set terminal pngcairo size 720,420 font "sans,10"
+set output "doc/sparam.png"
+set termoption noenhanced
+set xlabel "frequency (GHz)"
+set ylabel "S21, S11 (dB)"
+set y2label "|Zin| (ohm)"
+set y2tics
+set ytics nomirror
+set grid
+set key outside right
+set arrow from 2.402, graph 0 to 2.402, graph 1 nohead dt 3
+set arrow from 2.480, graph 0 to 2.480, graph 1 nohead dt 3
+set title "SPELT schematic, benches/sparam.sp at three corners"
+plot for [corner in "tt ss_cold ff_hot"] "build/blocks/sparam_".corner."/sparam_band.txt" \
+       using ($1/1e9):2 with lines lw 2 title "S21 ".corner, \
+     for [corner in "tt ss_cold ff_hot"] "build/blocks/sparam_".corner."/sparam_band.txt" \
+       using ($1/1e9):4 with lines lw 2 dt 2 title "S11 ".corner, \
+     for [corner in "tt ss_cold ff_hot"] "build/blocks/sparam_".corner."/sparam_band.txt" \
+       using ($1/1e9):6 axes x1y2 with lines lw 1 dt 4 title "|Zin| ".corner
