@@ -37,7 +37,8 @@ unless the last column says otherwise.
      - high
      - Q2 is biased at 0.95 V and Q1 at 1.2 V, the load damping is 50 ohm,
        the cascode base divider is stiff and the feed is 10 kohm. The row is
-       still unmet, because the run stops near -11 dBm with Q2 at 1.49 V.
+       still unmet: Q2 passes 1.6 V near -14 dBm and reaches 1.73 V as the
+       burst reaches -10 dBm, where the run stops.
      - breakdown at ff_hot; runs/breakdown_attempts.md. Listed in
        signoff/pending.
    * - 4

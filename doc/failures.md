@@ -8,7 +8,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Helper loop ringing near 200 MHz.** Three of ten mismatch samples showed |S11| above one at 200 MHz, because the beta-helper loop (IREF node, helper, feed capacitor, reference unit) had little phase margin. A 5 pF capacitor on the IREF node sets its dominant pole.
 - **R3 over its current density.** The kit warned that R3 (20 um wide) carried more than jmax. It is now 40 um wide, and the reference unit's resistor keeps w/18.
 - **Q1 current unreadable in probes.** xschem's bus instances (Q1[17:0]) give names with brackets, which ngspice's @ syntax cannot take. Q1 is drawn as 18 named units.
-- **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. The divider is now 425 ohm over 8.3 kohm, the load damping 50 ohm and the feed 10 kohm, which brought the greatest Q2 voltage to 1.49 V before the run stops. The hbt_vce row is still unmet (runs/breakdown_attempts.md).
+- **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. The divider is now 425 ohm over 8.3 kohm, the load damping 50 ohm and the feed 10 kohm, which brought the greatest Q2 voltage at -15 dBm from 2.0 V to 1.5 V. At -10 dBm Q2 still reaches 1.73 V, so the hbt_vce row is unmet (runs/breakdown_attempts.md).
 
 ## bias_ref
 - **Start-up hidden by the bench.** The first DC bench held IREF at 1.75 V from t=0 with VREG at 0, and the drain junctions started the cell. The loads now ramp with VREG.

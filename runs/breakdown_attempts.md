@@ -18,7 +18,11 @@ over 4.2 kohm. The greatest Q2 voltage fell from 1.99 V to 1.35 V, but every
 run stopped with "timestep too small" in Q1 or in bias_ref's diode unit
 between 83 and 168 ns, where the tone is between -17.6 and -11.5 dBm. With
 the design values (feed 10 kohm, RD 50 ohm, divider 425 ohm over 8.3 kohm)
-the run stops at 106 ns with Q2 at 1.49 V and Q1 at 1.40 V.
+the copy stops at 106 ns with Q2 at 1.49 V and Q1 at 1.40 V. The sign-off
+bench itself, `signoff sim signoff/spelt.toml breakdown --corner ff_hot`,
+goes further: it stops at 199.7 ns, as the burst reaches -10 dBm, with Q2 at
+1.73 V and Q1 at 1.65 V. Q2 first passed 1.6 V at 127 ns, near -14 dBm.
+This is the best figure of the row.
 
 ## Attempt 3: simulator settings and a diagnostic without self-heating
 The ramped run with the 230 ohm over 4.2 kohm divider, repeated with gmin
