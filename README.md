@@ -17,7 +17,7 @@ SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a 
 
 ## Results
 
-The figures below are from the schematic: the five xschem leaf cells and the hand-written top level, with estimated wire loads and the coils as lumped models with a Q of 12. Each comes from `signoff sim signoff/spelt.toml BENCH --corner C`, the same decks and netlists that `signoff run` uses in CI. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
+The figures below are from the schematic: the five xschem leaf cells and the hand-written top level, with estimated wire loads and the coils as lumped models with a Q of 12. They come from the CI run, `bash .ci/run` on a clean clone, whose `signoff run signoff/spelt.toml` ended in `SIGNOFF OPEN` (spelt/spec/table.md of that run). The supply current at ss_cold and ff_hot, which no row judges, comes from `signoff sim signoff/spelt.toml current --corner C`, and the breakdown figure from the bench's own print before ngspice stopped. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
