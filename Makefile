@@ -5,7 +5,7 @@ BLOCK    := benches/blocks/run
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist sim test tests plots review review-zin review-noise review-hbt-dc review-ldo-hot clean
+.PHONY: netlist sim test tests plots review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -36,7 +36,7 @@ plots: netlist
 	gnuplot doc/plots/sparam.gp
 
 # DESIGN REVIEW RUNS, outside CI; each writes its record under runs/
-review: review-zin review-noise review-hbt-dc review-ldo-hot
+review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux
 
 review-zin: netlist
 	@{ echo "# make review-zin: $(BLOCK) benches/review/zin_base.sp CORNER"; \
@@ -82,6 +82,26 @@ review-ldo-hot: netlist
 	    SIGNOFF_DIR=build/blocks/startup_$$corner tclsh meas/startup_settle.tcl startup.txt 10e-6 39.9e-6 80e-6 110e-6; \
 	  done; } > runs/ldo_hot.txt
 	@cat runs/ldo_hot.txt
+
+review-feed: netlist
+	@{ echo "# make review-feed: $(BLOCK) benches/review/ldo_loop_feed.sp CORNER and benches/review/q1_temperature.sp tt"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(BLOCK) benches/review/ldo_loop_feed.sp $$corner > /dev/null || exit 1; \
+	    echo "## $$corner"; grep -E '^feed capacitor' build/blocks/ldo_loop_feed_$$corner/run.log; \
+	  done; \
+	  $(BLOCK) benches/review/q1_temperature.sp tt > /dev/null || exit 1; \
+	  echo "## Q1 current and gm over temperature, tt"; grep -E '^temp ' build/blocks/q1_temperature_tt/run.log; \
+	  } > runs/feed_and_temperature.txt
+	@cat runs/feed_and_temperature.txt
+
+review-mux: netlist
+	@{ echo "# make review-mux: $(BLOCK) benches/review/mux_states.sp CORNER"; \
+	  echo "# atest_ua is the current into the 0 V source while it drives ATEST; atest_v is the pin voltage"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(BLOCK) benches/review/mux_states.sp $$corner > /dev/null || exit 1; \
+	    echo "## $$corner"; grep -E '^(forced|pulled) ' build/blocks/mux_states_$$corner/run.log; \
+	  done; } > runs/mux_states.txt
+	@cat runs/mux_states.txt
 
 clean:
 	rm -rf build

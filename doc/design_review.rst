@@ -72,10 +72,13 @@ unless the last column says otherwise.
      - A VREG-referred bias spreads Q1's current 2.3 times and loads the LDO
        below a low feed pole.
      - medium
-     - bias_ref is a PTAT cell with a start-up device; IREF runs from 0.23 to
-       0.36 mA between -40 and 85 C at tt. The feed pole is 32 MHz.
-     - sparam at ss_cold; ldo_loop with the real load. The sweep of the feed
-       capacitor is not run yet.
+     - bias_ref is a PTAT cell with a start-up device. Q1 runs from 4.1 to
+       6.3 mA between -40 and 85 C at tt, and its transconductance stays
+       within 0.3%. The feed pole is 32 MHz, and the feed capacitor moves
+       the LDO's phase margin by less than 0.1 degree.
+     - sparam at ss_cold; ldo_loop with the real load; ``make review-feed``
+       with the feed capacitor at a third, once and three times its value,
+       and Q1's current over temperature (runs/feed_and_temperature.txt).
    * - 9
      - A damping resistor in series with L2 cannot keep Q2's emitter
        positive at 20 GHz.
@@ -91,9 +94,12 @@ unless the last column says otherwise.
    * - 11
      - With one inverter the mux cannot turn both gates off while EN is low.
      - low
-     - An EN gate in series with the TEST pair, with its own inverter.
-     - benches/blocks/test_mux_states.sp on the cell. The macro-level run
-       with ATEST forced is not run yet.
+     - An EN gate in series with the TEST pair, with its own inverter, and
+       clamps on DET, REP and the node between the gates while EN is low.
+       Without the clamps, gate leakage at ff_hot lifted DET to 3.56 V.
+     - ``make review-mux``: the macro in all four EN and TEST states, with
+       ATEST forced to 0 V and pulled to VDD through 1 Mohm, at tt, ss_cold
+       and ff_hot (runs/mux_states.txt).
    * - 12
      - The LDO's input pair carries no current below about 0.7 V, so EN
        rising with the rail discharged slams the pass gate.

@@ -91,3 +91,28 @@ C {ipin.sym} 1300 0 0 0 {name=p44 lab=TEST}
 C {ipin.sym} 1300 100 0 0 {name=p45 lab=DET}
 C {ipin.sym} 1300 200 0 0 {name=p46 lab=REP}
 C {opin.sym} 1300 300 0 0 {name=p47 lab=ATEST}
+T {OFF-STATE CLAMPS} 0 850 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MCD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 970 0 0 {name=p60 lab=DET}
+C {lab_pin.sym} -20 1000 0 0 {name=p61 lab=ENB}
+C {lab_pin.sym} 20 1030 0 0 {name=p62 lab=VSS}
+C {lab_pin.sym} 20 1000 0 0 {name=p63 lab=VSS}
+T {holds DET low while EN is low, against the off gates' leakage hot} 50 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=MCR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 420 970 0 0 {name=p64 lab=REP}
+C {lab_pin.sym} 380 1000 0 0 {name=p65 lab=ENB}
+C {lab_pin.sym} 420 1030 0 0 {name=p66 lab=VSS}
+C {lab_pin.sym} 420 1000 0 0 {name=p67 lab=VSS}
+T {same for REP} 450 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MCM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 970 0 0 {name=p68 lab=MID}
+C {lab_pin.sym} 780 1000 0 0 {name=p69 lab=ENB}
+C {lab_pin.sym} 820 1030 0 0 {name=p70 lab=VSS}
+C {lab_pin.sym} 820 1000 0 0 {name=p71 lab=VSS}
+T {and the node between the gates} 850 940 0 0 0.2 0.2 {}

@@ -1,0 +1,64 @@
+SPELT LDO loop margins with the LNA feed capacitor at a third, once and three times its value
+.include cells/spelt.spice
+.option method=gear
+
+xdut vdd 0 vref en test rfin rfout atest spelt
+.nodeset v(xdut.vreg)=2.2
+
+* SUPPLY AND CONTROL
+vsup sup 0 {vdd}
+rsup sup sup_l 0.5
+lsup sup_l vdd 2n
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vtest test_src 0 0
+rtest test_src test 1k
+
+* RF TERMINATIONS AND LOADS
+rsource rfin 0 50
+rmixer rfout 0 50
+cmixer rfout 0 150f
+rtester atest 0 1meg
+ctester atest 0 20p
+
+* Current injection for the second half of the double injection
+iinject 0 xdut.xldo.fb dc 0 ac 0
+
+.control
+* The feed capacitor's own value, read from the netlist
+op
+let feed_nominal = @c.xdut.xcore.xcf.c1[capacitance]
+set feed_nominal = "$&feed_nominal"
+foreach scale 0.3333 1 3
+  alter c.xdut.xcore.xcf.c1 capacitance = $feed_nominal*$scale
+  op
+  alter v.xdut.xldo.vloop acmag=1
+  alter iinject acmag=0
+  ac dec 40 1e3 1e9
+  let v1 = v(xdut.xldo.fb)
+  let i1 = i(v.xdut.xldo.vloop)
+  set voltage_run = $curplot
+  alter v.xdut.xldo.vloop acmag=0
+  alter iinject acmag=1
+  ac dec 40 1e3 1e9
+  let v1 = {$voltage_run}.v1
+  let i1 = {$voltage_run}.i1
+  let v2 = v(xdut.xldo.fb)
+  let i2 = i(v.xdut.xldo.vloop)
+  let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac phase_at_crossover find loop_deg when loop_db=0
+  let pm_deg = 180 + phase_at_crossover
+  let below = loop_deg le -180
+  if vecmax(below) > 0
+    let gm_db = -vecmax(loop_db*below - 1000*(1 - below))
+  else
+    let gm_db = -loop_db[length(loop_db) - 1]
+  end
+  echo "feed capacitor x $scale: pm_deg = $&pm_deg gm_db = $&gm_db"
+end
+.endc
+.end

@@ -24,6 +24,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 ## detector and test_mux
 - **Replica offset with mismatch.** Single-unit followers gave up to 9.7 mV between the TEST states in ten mismatch samples (4 dB of reading error at 2.5 mV/dB). Each follower is now 16 units, and the spread is 1.7 mV.
 - **Followers over 1.6 V on a fast rail.** A 20 ns VREG ramp took both followers past 1.6 V because their bases lag the rail through about 50 kohm. The LDO's soft start ramps VREG over microseconds, so the followers stay below 1.3 V.
+- **Followers reverse-biased while EN is low.** At ff_hot with EN low and the tester's 1 Mohm pulling ATEST to 3.6 V, the off EN gate leaked enough to lift DET and REP to 3.56 V, with the followers' bases at 0 V, far past BVEBO. Three small hv NMOS clamps, driven by the inverted EN, now hold DET, REP and the node between the gates at VSS while EN is low.
 - **Mux too slow hot.** The first gates gave 526 ohm at ss and 85 C. They were doubled in width to 264 ohm.
 
 ## Benches and measurements
