@@ -29,7 +29,7 @@ proc detector_slope {path first length levels step} {
 if {[info script] eq $::argv0} {
     if {[llength $argv] != 5} { puts stderr "usage: detector_slope.tcl FILE FIRST LENGTH LEVELS STEP_DB"; exit 2 }
     lassign $argv name first length levels step
-    set path [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] $name]
+    set path [wrdata_path $name]
     if {[catch {detector_slope $path $first $length $levels $step} result]} {
         puts stderr "detector_slope: $result"
         exit 1

@@ -35,7 +35,7 @@ if {[info script] eq $::argv0} {
         puts stderr "usage: startup_settle.tcl FILE START END \[START END ...\]"
         exit 2
     }
-    set path [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] [lindex $argv 0]]
+    set path [wrdata_path [lindex $argv 0]]
     if {[catch {startup_settle $path [lrange $argv 1 end]} times]} {
         puts stderr "startup_settle: $times"
         exit 1

@@ -29,7 +29,7 @@ proc tone_gain {path frequency cycles} {
 if {[info script] eq $::argv0} {
     if {[llength $argv] != 3} { puts stderr "usage: tone_gain.tcl FILE FREQUENCY CYCLES"; exit 2 }
     lassign $argv path frequency cycles
-    if {[catch {tone_gain [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] $path] $frequency $cycles} gain]} {
+    if {[catch {tone_gain [wrdata_path $path] $frequency $cycles} gain]} {
         puts stderr "tone_gain: $gain"
         exit 1
     }

@@ -11,7 +11,7 @@ proc wrdata_read {path vectors} {
 
     set columns [expr {2 * $vectors}]
     set scale {}
-    set values [lrepeat $vectors {}]
+    for {set k 0} {$k < $vectors} {incr k} { set column($k) {} }
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -28,7 +28,7 @@ proc wrdata_read {path vectors} {
         }
         lappend scale [lindex $fields 0]
         for {set k 0} {$k < $vectors} {incr k} {
-            lset values $k [concat [lindex $values $k] [list [lindex $fields [expr {2 * $k + 1}]]]]
+            lappend column($k) [lindex $fields [expr {2 * $k + 1}]]
         }
     }
     if {[llength $scale] < 2} {
@@ -39,7 +39,16 @@ proc wrdata_read {path vectors} {
             error "$path: scale falls at data line $k"
         }
     }
-    return [list $scale {*}$values]
+    set result [list $scale]
+    for {set k 0} {$k < $vectors} {incr k} { lappend result $column($k) }
+    return $result
+}
+
+# A file name as given on the command line, taken in the run folder when
+# signoff names one.
+proc wrdata_path {name} {
+    if {[info exists ::env(SIGNOFF_DIR)]} { return [file join $::env(SIGNOFF_DIR) $name] }
+    return $name
 }
 
 # Linear interpolation of a sampled signal at time t.
