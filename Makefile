@@ -1,11 +1,17 @@
 CELLS    := lna_core bias_ref ldo detector test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/spelt.toml
-BLOCK    := benches/blocks/run
+REVIEW   := benches/review/review.toml
+CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high tt_wcs_hbtb tt_bcs_hbtw
+SHORTEST := sparam noise bias_ref_dc ldo_dc_ac detector_vce test_mux_ron
+
+# A review run at one corner; its log is $(call log,BENCH,CORNER)
+review_sim = signoff sim $(REVIEW) $(1) --corner $(2) --samples 0 > /dev/null || { echo "$(1) at $(2) failed"; exit 1; }
+log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist sim test tests plots review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: netlist sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -32,74 +38,89 @@ test: netlist tests
 
 # PLOTS FOR THE DOCUMENTS, outside CI
 plots: netlist
-	@for corner in tt ss_cold ff_hot; do $(BLOCK) benches/sparam.sp $$corner > /dev/null || exit 1; done
+	@mkdir -p build/plots
+	@for corner in tt ss_cold ff_hot; do \
+	  $(call review_sim,sparam,$$corner); \
+	  cp $(dir $(call log,sparam,$$corner))sparam_band.txt build/plots/sparam_$$corner.txt; \
+	done
 	gnuplot doc/plots/sparam.gp
+
+# CROSSINGS, outside CI: each block's shortest bench and the LNA's sparam and noise
+crossings: netlist
+	@{ echo "# make crossings: signoff sim $(REVIEW) BENCH --corner CORNER --samples 0, schematic"; \
+	  for corner in $(CROSSINGS); do \
+	    for bench in $(SHORTEST); do \
+	      signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:" \
+	        || { echo "$$bench at $$corner failed"; exit 1; }; \
+	    done; \
+	  done; } > runs/crossings.txt
+	@cat runs/crossings.txt
 
 # DESIGN REVIEW RUNS, outside CI; each writes its record under runs/
 review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux
 
 review-zin: netlist
-	@{ echo "# make review-zin: $(BLOCK) benches/review/zin_base.sp CORNER"; \
+	@{ echo "# make review-zin: signoff sim $(REVIEW) zin_base --corner CORNER"; \
 	  for corner in tt tt_hbtw tt_hbtb; do \
-	    $(BLOCK) benches/review/zin_base.sp $$corner > /dev/null || exit 1; \
+	    $(call review_sim,zin_base,$$corner); \
 	    echo "## $$corner (frequency, Re, Im of the impedance into Q1's bases, ohm)"; \
-	    grep -E '^stopper_ohm' build/blocks/zin_base_$$corner/run.log; \
-	    awk '/^Index/ {on = 1; next} on && /^[0-9]/ {print $$2, $$3, $$4} /^$$/ {on = 0}' build/blocks/zin_base_$$corner/run.log; \
+	    grep -E '^stopper_ohm' $(call log,zin_base,$$corner); \
+	    awk '/^Index/ {on = 1; next} on && /^[0-9]/ {print $$2, $$3, $$4} /^$$/ {on = 0}' $(call log,zin_base,$$corner); \
 	  done; } > runs/zin_base.txt
 	@cat runs/zin_base.txt
 
 review-noise: netlist
-	@{ echo "# make review-noise: $(BLOCK) benches/review/noise_parts.sp CORNER"; \
+	@{ echo "# make review-noise: signoff sim $(REVIEW) noise_parts --corner CORNER"; \
 	  for corner in tt ff_hot; do \
-	    $(BLOCK) benches/review/noise_parts.sp $$corner > /dev/null || exit 1; \
+	    $(call review_sim,noise_parts,$$corner); \
 	    echo "## $$corner: share of the output noise power at 2.44 GHz, largest first"; \
-	    grep -E '^nf_db' build/blocks/noise_parts_$$corner/run.log | head -1; \
+	    grep -E '^nf_db' $(call log,noise_parts,$$corner) | head -1; \
 	    awk -F' = ' '/^onoise_spectrum/ {total = $$2} /^onoise_[a-z]/ && !/spectrum|total/ {name = substr($$1, 8); last = name; sub(/.*\./, "", last); if (name ~ / / || last ~ /_/) next; gsub(/xq1u[0-9]+/, "xq1u*", name); gsub(/xq2\[[0-9]+\]/, "xq2[*]", name); part[name] += $$2^2} \
 	      END {for (name in part) printf "%6.2f %%  %s\n", 100 * part[name] / total^2, name}' \
-	      build/blocks/noise_parts_$$corner/run.log | sort -rn | head -12; \
+	      $(call log,noise_parts,$$corner) | sort -rn | head -12; \
 	  done; } > runs/noise_contributions.txt
 	@cat runs/noise_contributions.txt
 
 review-hbt-dc: netlist
-	@{ echo "# make review-hbt-dc: $(BLOCK) benches/review/hbt_dc.sp CORNER"; \
-	  for corner in tt ss_cold ff_hot ss_hot ff_hot_low tt_cold tt_hot tt_wcs tt_bcs; do \
-	    $(BLOCK) benches/review/hbt_dc.sp $$corner > /dev/null || exit 1; \
+	@{ echo "# make review-hbt-dc: signoff sim $(REVIEW) hbt_dc --corner CORNER"; \
+	  for corner in tt ss_cold ff_hot ss_hot_low ff_hot_low tt_cold tt_hot tt_wcs tt_bcs; do \
+	    $(call review_sim,hbt_dc,$$corner); \
 	    echo "## $$corner"; \
-	    grep -E '^(vreg_v|vce_[a-z0-9_]+) = ' build/blocks/hbt_dc_$$corner/run.log | paste -sd' ' | sed 's/vreg_v/\nvreg_v/g'; \
-	    grep -c 'exceeded' build/blocks/hbt_dc_$$corner/run.log | sed 's/^/safe-operating warnings: /'; \
+	    grep -E '^(vreg_v|vce_[a-z0-9_]+) = ' $(call log,hbt_dc,$$corner) | paste -sd' ' | sed 's/vreg_v/\nvreg_v/g'; \
+	    grep -c 'exceeded' $(call log,hbt_dc,$$corner) | sed 's/^/safe-operating warnings: /'; \
 	  done; } > runs/hbt_dc.txt
 	@cat runs/hbt_dc.txt
 
 review-ldo-hot: netlist
-	@{ echo "# make review-ldo-hot: $(BLOCK) benches/BENCH.sp CORNER, then the start-up post"; \
-	  for corner in ss_hot ff_hot_low; do \
+	@{ echo "# make review-ldo-hot: signoff sim $(REVIEW) BENCH --corner CORNER, then the start-up post"; \
+	  for corner in ss_hot_low ff_hot_low; do \
 	    for bench in psrr ldo_loop startup; do \
-	      $(BLOCK) benches/$$bench.sp $$corner > /dev/null || exit 1; \
+	      $(call review_sim,$$bench,$$corner); \
 	    done; \
 	    echo "## $$corner"; \
 	    grep -hE '^(psrr_100k_db|psrr_10m_db|pm_deg|gm_db|vreg_v|vreg_peak_v|ic1_ma) *= ' \
-	      build/blocks/psrr_$$corner/run.log build/blocks/ldo_loop_$$corner/run.log build/blocks/startup_$$corner/run.log | awk '{print $$1, $$3}'; \
-	    SIGNOFF_DIR=build/blocks/startup_$$corner tclsh meas/startup_settle.tcl startup.txt 10e-6 39.9e-6 80e-6 110e-6; \
+	      $(call log,psrr,$$corner) $(call log,ldo_loop,$$corner) $(call log,startup,$$corner) | awk '{print $$1, $$3}'; \
+	    SIGNOFF_DIR=$(dir $(call log,startup,$$corner)) tclsh meas/startup_settle.tcl startup.txt 10e-6 39.9e-6 80e-6 110e-6; \
 	  done; } > runs/ldo_hot.txt
 	@cat runs/ldo_hot.txt
 
 review-feed: netlist
-	@{ echo "# make review-feed: $(BLOCK) benches/review/ldo_loop_feed.sp CORNER and benches/review/q1_temperature.sp tt"; \
+	@{ echo "# make review-feed: signoff sim $(REVIEW) ldo_loop_feed --corner CORNER and q1_temperature --corner tt"; \
 	  for corner in tt ss_cold ff_hot; do \
-	    $(BLOCK) benches/review/ldo_loop_feed.sp $$corner > /dev/null || exit 1; \
-	    echo "## $$corner"; grep -E '^feed capacitor' build/blocks/ldo_loop_feed_$$corner/run.log; \
+	    $(call review_sim,ldo_loop_feed,$$corner); \
+	    echo "## $$corner"; grep -E '^feed capacitor' $(call log,ldo_loop_feed,$$corner); \
 	  done; \
-	  $(BLOCK) benches/review/q1_temperature.sp tt > /dev/null || exit 1; \
-	  echo "## Q1 current and gm over temperature, tt"; grep -E '^temp ' build/blocks/q1_temperature_tt/run.log; \
+	  $(call review_sim,q1_temperature,tt); \
+	  echo "## Q1 current and gm over temperature, tt"; grep -E '^temp ' $(call log,q1_temperature,tt); \
 	  } > runs/feed_and_temperature.txt
 	@cat runs/feed_and_temperature.txt
 
 review-mux: netlist
-	@{ echo "# make review-mux: $(BLOCK) benches/review/mux_states.sp CORNER"; \
+	@{ echo "# make review-mux: signoff sim $(REVIEW) mux_states --corner CORNER"; \
 	  echo "# atest_ua is the current into the 0 V source while it drives ATEST; atest_v is the pin voltage"; \
 	  for corner in tt ss_cold ff_hot; do \
-	    $(BLOCK) benches/review/mux_states.sp $$corner > /dev/null || exit 1; \
-	    echo "## $$corner"; grep -E '^(forced|pulled) ' build/blocks/mux_states_$$corner/run.log; \
+	    $(call review_sim,mux_states,$$corner); \
+	    echo "## $$corner"; grep -E '^(forced|pulled) ' $(call log,mux_states,$$corner); \
 	  done; } > runs/mux_states.txt
 	@cat runs/mux_states.txt
 

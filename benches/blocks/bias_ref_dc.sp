@@ -1,6 +1,4 @@
 bias_ref dc figures, compliance and temperature sweep
-.include corner.inc
-.include build/bias_ref.spice
 
 .param vreg=2.2 vhigh={vdd}
 .option method=gear reltol=1e-4

@@ -1,6 +1,4 @@
 bias_ref start-up on a VREG ramp and on EN
-.include corner.inc
-.include build/bias_ref.spice
 
 .param vreg=2.2 ramp=10u vhigh={vdd}
 .param tenoff={ramp+40u} tenon={ramp+60u} tstop={ramp+100u}

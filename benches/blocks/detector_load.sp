@@ -1,6 +1,4 @@
 detector loading on RFOUT at 2.44 GHz
-.include corner.inc
-.include build/detector.spice
 .option method=gear reltol=1e-4 warn=1 maxwarns=20
 
 Vreg vreg 0 2.2

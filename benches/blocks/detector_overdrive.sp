@@ -1,7 +1,4 @@
 detector with a 1.0 V peak tone at RFOUT
-.include corner.inc
-.include build/detector.spice
-.include build/test_mux.spice
 .option method=gear reltol=1e-4 warn=1 maxwarns=20
 
 .param freq=2.44e9

@@ -1,7 +1,4 @@
 detector slope into the tester load through test_mux
-.include corner.inc
-.include build/detector.spice
-.include build/test_mux.spice
 .option method=gear reltol=1e-4 warn=1 maxwarns=20
 
 .param freq=2.44e9

@@ -1,7 +1,4 @@
 detector follower VCE at the upper rail
-.include corner.inc
-.include build/detector.spice
-.include build/test_mux.spice
 .option method=gear reltol=1e-4 warn=1 maxwarns=20
 
 .param rail=2.31 ramp=1u

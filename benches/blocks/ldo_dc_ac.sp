@@ -1,6 +1,4 @@
 ldo operating point, rejection and loop margins
-.include corner.inc
-.include build/ldo.spice
 .param iload=6.2m
 .option method=gear reltol=1e-4
 .csparam iload_level={iload}

@@ -1,6 +1,4 @@
 ldo start-up on the supply ramp and on EN with the supply up
-.include corner.inc
-.include build/ldo.spice
 .param iload=6.2m
 .option method=gear reltol=1e-4
 .csparam vdd_level={vdd}

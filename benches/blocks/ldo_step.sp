@@ -1,6 +1,4 @@
 ldo load step from 9 mA to 4 mA and back
-.include corner.inc
-.include build/ldo.spice
 .option method=gear reltol=1e-4
 .save v(vreg)
 

@@ -1,6 +1,4 @@
 test_mux on-resistance across the follower level range
-.include corner.inc
-.include build/test_mux.spice
 .option method=gear reltol=1e-4 warn=1 maxwarns=20
 
 * Each path carries 10 uA, so the drop over it gives the on-resistance.

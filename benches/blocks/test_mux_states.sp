@@ -1,6 +1,4 @@
 test_mux in all four EN and TEST states with ATEST held at 0 V
-.include corner.inc
-.include build/test_mux.spice
 .option method=gear reltol=1e-4 warn=1 maxwarns=20
 
 .param det_dc=1.13 rep_dc=1.11 ramp=1u
