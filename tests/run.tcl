@@ -13,12 +13,20 @@ if {[file exists tests/misses]} {
     close $handle
 }
 
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
 set passed 0
 set failed 0
 set unlisted 0
 
+# A Tcl measurement under meas/, or the kit-rule script on a layout
 proc run_script {script args} {
-    set status [catch {exec tclsh meas/$script {*}$args 2>@1} output options]
+    if {[string match *.py $script]} {
+        set command [list $::python layout/$script]
+    } else {
+        set command [list tclsh meas/$script]
+    }
+    set status [catch {exec {*}$command {*}$args 2>@1} output options]
     return [list $status $output]
 }
 
@@ -36,6 +44,13 @@ proc report {name ok detail} {
             puts "FAIL  $name: $detail"
         }
     }
+}
+
+# Exit status STATUS and a line that matches PATTERN
+proc expect_verdict {name script arguments status pattern} {
+    lassign [run_script $script {*}$arguments] got output
+    set ok [expr {$got == $status && [regexp -line -- $pattern $output]}]
+    report $name $ok "exit $got, expected $status; output: [string range $output 0 300]"
 }
 
 # A figure NAME within TOLERANCE of EXPECTED, in every line that prints it
@@ -77,6 +92,29 @@ expect_figure detector_no_drift detector_slope.tcl {tests/cases/detector_middle.
 expect_figure detector_drift detector_slope.tcl {tests/cases/detector_drift.txt 100e-9 150e-9 6 2} drift_max_mv 0.5 0.02
 expect_failure detector_truncated detector_slope.tcl {tests/cases/detector_truncated.txt 100e-9 150e-9 6 2} {record ends before level 5}
 expect_failure detector_missing detector_slope.tcl {tests/cases/no_such_file.txt 100e-9 150e-9 6 2} {no such file}
+
+# KIT RULES
+# The layouts are written anew by their generator, because no GDS is kept in the tree.
+set cases build/kit_rules_cases
+exec $python tests/cases/kit_rules_cases.py $cases
+expect_figure lu_b_near kit_rules.py $cases/lu_b_near.gds lu_b_max_um 16.0 0.05
+expect_figure lu_b_far_first kit_rules.py $cases/lu_b_far_first.gds lu_b_max_um 18.0 0.05
+expect_figure lu_b_far_last kit_rules.py $cases/lu_b_far_last.gds lu_b_max_um 18.0 0.05
+expect_verdict lu_b_far kit_rules.py $cases/lu_b_far.gds 1 {LU.b FAIL: farthest N\+ point 25.00 um}
+expect_verdict lu_b_uncontacted kit_rules.py $cases/lu_b_uncontacted.gds 1 {LU.b FAIL: 1 N\+ areas and no contacted}
+expect_failure lu_b_no_nplus kit_rules.py $cases/lu_b_no_nplus.gds {no N\+ Activ outside NWell}
+expect_figure metal2_wide_pass kit_rules.py $cases/metal2_wide_pass.gds mn_e_metal2_space_um 0.30 0.001
+expect_verdict metal2_wide_fail kit_rules.py $cases/metal2_wide_fail.gds 1 {Mn.e Metal2 FAIL: least space 0.200}
+expect_figure metal2_least_first kit_rules.py $cases/metal2_wide_least_first.gds mn_e_metal2_space_um 0.26 0.001
+expect_figure metal2_least_last kit_rules.py $cases/metal2_wide_least_last.gds mn_e_metal2_space_um 0.26 0.001
+expect_verdict metal2_narrow kit_rules.py $cases/metal2_narrow.gds 0 {kit_rules_failures = 0}
+expect_verdict metal2_short_run kit_rules.py $cases/metal2_short_run.gds 0 {kit_rules_failures = 0}
+expect_verdict metal2_very_wide kit_rules.py $cases/metal2_very_wide.gds 1 {Mn.f Metal2 FAIL: least space 0.500}
+expect_verdict metal1_wide_fail kit_rules.py $cases/metal1_wide_fail.gds 1 {M1.e Metal1 FAIL: least space 0.200}
+expect_figure topmetal2_wide_pass kit_rules.py $cases/topmetal2_wide_pass.gds tm2_br_topmetal2_space_um 5.5 0.001
+expect_verdict topmetal2_wide_fail kit_rules.py $cases/topmetal2_wide_fail.gds 1 {TM2.bR TopMetal2 FAIL: least space 4.000}
+expect_failure kit_rules_garbled kit_rules.py $cases/garbled.gds {cannot read}
+expect_failure kit_rules_missing kit_rules.py $cases/no_such_file.gds {cannot read}
 
 puts "$passed passed, $failed failed"
 exit [expr {$unlisted > 0}]
