@@ -1,11 +1,12 @@
 CELLS    := lna_core bias_ref ldo detector test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/spelt.toml
 BLOCK    := benches/blocks/run
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist sim test tests plots review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: netlist layout layout-plot lvs-netlist sim test tests plots review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -15,6 +16,27 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LVS NETLIST
+# Wire-load capacitors marked lvs_ignore stay out of the netlist that LVS compares.
+lvs-netlist: build/lvs/lna_core.spice
+
+build/lvs/%.spice: schematics/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o build/lvs -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# DRAWN CORE
+layout: build/lna_core.gds build/lvs/lna_core.spice
+
+build/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-plot: build/lna_core.gds
+	$(PYTHON_EXE) doc/plots/layout.py build/lna_core.gds doc/layout.png
 
 # MAIN FIGURES AT TT
 sim: netlist

@@ -1,0 +1,521 @@
+set status [catch {
+
+# DEVICE SIZES
+# Widths, lengths and squares in um, as in schematics/lna_core.sch. Resistors
+# with a segment count are drawn as that many equal straight bars in series.
+set devices {
+    CIN     {cap_cmim w 63.2  l 63.2}
+    C1      {cap_cmim w 14    l 14}
+    CF      {cap_cmim w 18.2  l 18.2}
+    C5      {cap_cmim w 11    l 11}
+    C6      {cap_cmim w 25.7  l 25.7}
+    C2      {cap_cmim w 53.2  l 53.2}
+    C3      {cap_cmim w 18.2  l 18.2}
+    COUT    {cap_cmim w 25.7  l 25.7}
+    CREG0   {cap_cmim w 57.7  l 57.7}
+    CREG1   {cap_cmim w 57.7  l 57.7}
+    CREF    {cap_cmim w 57.7  l 57.7}
+    RF      {rppd  w 1     l 38.19 segments 1}
+    RBLEED  {rhigh w 1     l 21.9  segments 1}
+    RB      {rsil  w 2     l 2.6   segments 1}
+    R3      {rsil  w 40    l 4.43  segments 1}
+    RL2     {rppd  w 4     l 1.27  segments 1}
+    RCB1    {rppd  w 2     l 3     segments 1}
+    RCB2    {rhigh w 1     l 6     segments 1}
+    RD      {rppd  w 4     l 0.5   segments 1}
+    ROUT    {rppd  w 2     l 1.27  segments 1}
+    RER     {rsil  w 2.222 l 4.43  segments 1}
+    RBR     {rppd  w 0.5   l 345.9 segments 10}
+}
+set q1_units 18
+set q2_units 6
+
+# Typical sheet and via resistances, SG13G2 Process Specification, sections 2.13 and 2.14
+array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
+array set via_ohm {via1 9 via2 9 via3 9 via4 9 via5 2.2 via6 1.1}
+array set via_pitch {via1 0.41 via2 0.41 via3 0.41 via4 0.41 via5 0.84 via6 1.96}
+
+set pitch 6.3 ;# npn13G2 units abut on their substrate rings (npnG2.f)
+set kit_gds $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set out_dir [file normalize build]
+set script_dir [file dirname [file normalize [info script]]]
+units microns
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Metals lo to hi with full via arrays between them.
+proc stack {x1 y1 x2 y2 lo hi} {
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+    # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's contact rule gives.
+    if {$lo <= 5 && $hi >= 6} {
+        rect m6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
+    }
+}
+
+proc pin_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc place {instance cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+    identify $instance
+    select clear
+}
+
+# Ports of a generated cell, relative to its origin.
+proc cell_ports {cell} {
+    load $cell
+    set ports {}
+    for {set index [port first]} {$index >= 0} {set index [port next $index]} {
+        set name [port $index name]
+        findlabel $name
+        lassign [box values] x y
+        dict set ports $name [list $x $y]
+        if {$index == [port last]} break
+    }
+    select top cell
+    dict set ports bbox [box values]
+    return $ports
+}
+
+# GENERATED DEVICES
+# Resistors and MIMs come from Magic's generators, except rhigh: Magic writes
+# it without nSD and EXTBlock, so the kit's KLayout PCell is read instead.
+# Magic's rppd also lacks EXTBlock, which a mask hint adds as the PCell draws it.
+gds readonly true
+gds read $kit_gds
+file mkdir $out_dir/pcell
+
+foreach {name spec} $devices {
+    set type [lindex $spec 0]
+    set size [lrange $spec 1 end]
+    set w [dict get $size w]
+    set l [dict get $size l]
+    if {$type eq "rhigh"} {
+        set gds $out_dir/pcell/${name}_rhigh.gds
+        exec klayout -zz -rd device=rhigh -rd name=${name}_rhigh -rd w=$w -rd l=$l \
+            -rd out=$gds -r $script_dir/pcell.py 2>@1
+        gds read $gds
+        set cell($name) ${name}_rhigh
+        set half [expr {$w / 2.0}]
+        set ports($cell($name)) [dict create R1 [list $half [expr {$l + 0.28}]] R2 [list $half -0.28]]
+        continue
+    }
+    if {$type eq "cap_cmim"} {
+        # MIM.g allows 5625 um2 per device, above Magic's own 30 um default.
+        set params [list w $w l $l wmax 75 lmax 75]
+    } else {
+        set params [list w $w l [expr {$l / [dict get $size segments]}] guard 0 bar 0]
+    }
+    set key "$type $params"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$type {*}$params]
+        set ports($made($key)) [cell_ports $made($key)]
+        if {$type eq "rppd"} {
+            lassign [dict get $ports($made($key)) bbox] x1 y1 x2 y2
+            load $made($key)
+            property MASKHINTS_EXTBLOCK "[expr {$x1 - 0.2}] [expr {$y1 - 0.18}] [expr {$x2 + 0.2}] [expr {$y2 + 0.18}]"
+        }
+    }
+    set cell($name) $made($key)
+}
+
+cellname create lna_core
+load lna_core
+
+proc port_of {name port} {
+    dict get $::ports($::cell([regsub {_[0-9]+$} $name {}])) $port
+}
+
+# Place a device with its origin at x y; caps are centred on their origin.
+proc device {name x y} {
+    set ::origin($name) [list $x $y]
+    place $name $::cell([regsub {_[0-9]+$} $name {}]) $x $y
+}
+
+# Absolute position of a port of a placed device.
+proc term {name port} {
+    lassign $::origin($name) x y
+    lassign [port_of $name $port] dx dy
+    list [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc size {name key} {
+    dict get [lrange [dict get $::devices $name] 1 end] $key
+}
+
+# Cap placed by the lower-left corner of its MIM.
+proc cap_at {name x y} {
+    device $name [expr {$x + [size $name w] / 2.0}] [expr {$y + [size $name l] / 2.0}]
+}
+
+proc mim {name} {
+    lassign $::origin($name) x y
+    set w [size $name w]
+    set l [size $name l]
+    list [expr {$x - $w / 2.0}] [expr {$y - $l / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]
+}
+
+# Resistor placed by its R1 port.
+proc res_top {name x y} {
+    lassign [port_of $name R1] dx dy
+    device $name $x [expr {$y - $dy}]
+}
+
+# Resistor terminal pad, as a rectangle around its port, from the bar width.
+proc pad {name port} {
+    lassign [term $name $port] x y
+    set half [expr {[size [regsub {_[0-9]+$} $name {}] w] / 2.0 - 0.02}]
+    list [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+}
+
+proc col {i} { expr {$i * $::pitch} }
+
+# TRANSISTOR ROWS
+# Q1 row: dummy, QR, Q1 units, dummy. Q2 row above, centred on Q1, with the
+# mirror's cascode QRC and helper QH stacked above QR in its own column.
+set ncols [expr {$q1_units + 3}]
+set xr [col 1]
+set xa [col 2]
+set xb [col [expr {$q1_units + 1}]]
+set xd [col [expr {$ncols - 1}]]
+set xc [expr {($xa + $xb) / 2.0}]
+set y2 13.5
+set y3 [expr {$y2 + 6.71}]
+set q2_first [expr {int(ceil(($q1_units + 3) / 2.0 - ($q2_units - 1) / 2.0))}]
+set xq2a [col $q2_first]
+set xq2b [col [expr {$q2_first + $q2_units - 1}]]
+
+place D0 npn13G2 0 0
+place QR npn13G2 $xr 0
+for {set i 1} {$i <= $q1_units} {incr i} {
+    place Q1U$i npn13G2 [col [expr {$i + 1}]] 0
+}
+place D1 npn13G2 $xd 0
+for {set i 0} {$i < $q2_units} {incr i} {
+    place Q2_$i npn13G2 [col [expr {$q2_first + $i}]] $y2
+}
+place QRC npn13G2 $xr $y2
+place QH npn13G2 $xr $y3
+
+# Q1 base strap, M1 and M2
+for {set i 2} {$i <= $q1_units + 1} {incr i} {
+    set x [col $i]
+    rect m1 [expr {$x - 0.9}] -4.4 [expr {$x + 0.9}] -1.1
+}
+rect m1 [expr {$xa - 0.9}] -6.0 [expr {$xb + 0.9}] -4.4
+rect via1 [expr {$xa - 0.9}] -6.0 [expr {$xb + 0.9}] -4.4
+
+# Q1 collectors to the col1 bus
+rect m2 [expr {$xa - 0.9}] 4.6 [expr {$xb + 0.9}] 7.0
+for {set i 2} {$i <= $q1_units + 1} {incr i} {
+    set x [col $i]
+    rect m1 [expr {$x - 0.9}] 1.1 [expr {$x + 0.9}] 7.0
+    rect via1 [expr {$x - 0.9}] 4.6 [expr {$x + 0.9}] 7.0
+}
+
+# Q1 emitter band, M2 to M5
+set band [list [expr {$xa - 3.0}] -3.0 [expr {$xb + 3.0}] 3.9]
+rect m2 {*}$band
+stack {*}$band 2 5
+
+# Dummies: every terminal on M1, tied to substrate ties
+foreach x [list 0 $xd] {
+    rect m1 [expr {$x - 0.975}] -1.26 [expr {$x + 0.975}] 1.26
+}
+rect psc -5.2 -4.0 -3.8 4.0
+rect m1 -5.2 -0.5 -0.9 0.5
+rect m1 [expr {$xd - 0.9}] 1.1 [expr {$xd + 0.9}] 8.4
+rect m1 [expr {$xd - 0.9}] -5.0 [expr {$xd + 0.9}] -1.1
+
+# Substrate tie between the rows
+rect psc [expr {$xa - 3.0}] 7.6 [expr {$xd + 0.9}] 8.4
+
+# Q2 bases, emitters and collectors
+set l2a_end 156.0
+rect m1 [expr {$xr - 0.9}] 9.0 $l2a_end 10.8
+pin_label L2A m1 [expr {$l2a_end - 2.0}] 9.0 $l2a_end 10.8
+set l3b_end 200.0
+rect m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] $l3b_end [expr {$y2 + 7.0}]
+for {set i 0} {$i < $q2_units} {incr i} {
+    set x [col [expr {$q2_first + $i}]]
+    rect m1 [expr {$x - 0.9}] 10.8 [expr {$x + 0.9}] [expr {$y2 - 1.1}]
+    rect m2 [expr {$x - 0.925}] 6.0 [expr {$x + 0.925}] $y2
+    rect m1 [expr {$x - 0.9}] [expr {$y2 + 1.1}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
+    rect via1 [expr {$x - 0.9}] [expr {$y2 + 4.6}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
+}
+
+# Mirror column: QR collector to QRC emitter, QRC base on L2A, QRC collector to QH base (IREF)
+rect m1 [expr {$xr - 0.9}] 1.1 [expr {$xr + 0.9}] 8.4
+rect via1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
+rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
+rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.1}]
+rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.1}] [expr {$xr + 0.9}] [expr {$y3 - 1.1}]
+rect m1 -0.5 15.6 $xr 16.6
+stack -0.5 15.1 2.2 17.1 1 6
+rect m6 -0.85 14.75 2.55 29.0
+pin_label IREF m6 -0.85 14.75 2.55 17.45
+
+# QH collector to VREG, QH emitter to the feed bus
+rect m1 [expr {$xr - 0.9}] [expr {$y3 + 1.1}] [expr {$xr + 0.9}] [expr {$y3 + 4.0}]
+stack [expr {$xr - 1.0}] [expr {$y3 + 2.0}] [expr {$xr + 1.0}] [expr {$y3 + 4.0}] 1 6
+set feed_bus [list -42.0 [expr {$y3 - 0.7}] $xr [expr {$y3 + 0.7}]]
+rect m2 {*}$feed_bus
+
+# DECOUPLING ROW
+set x -11.4
+foreach name {CREF CREG0 CREG1 C2} {
+    cap_at $name $x 27.6
+    set x [expr {$x + [size $name w] + 1.8}]
+}
+lassign [mim CREG0] creg0_x1 - creg0_x2
+lassign [mim CREG1] creg1_x1
+lassign [mim C2] c2_x1
+rect m6 [expr {$xr - 1.35}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] [expr {$y3 + 4.35}]
+rect m6 [expr {$creg0_x1 + 0.4}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] 29.0
+pin_label VREG m6 [expr {$xr - 1.35}] [expr {$y3 + 1.65}] [expr {$xr + 1.35}] [expr {$y3 + 4.35}]
+rect m6 [expr {$creg0_x2 - 0.6}] 50.0 [expr {$creg1_x1 + 0.6}] 60.0
+foreach name {CREF CREG0 CREG1 C2} {
+    lassign [mim $name] x1 - x2 y2top
+    rect m5 [expr {$x1 - 0.6}] $y2top [expr {$x2 + 0.6}] 88.0
+}
+
+# CASCODE BASE NETWORK AND LOAD
+# RCB2, RCB1 and RL2 hang below the L2A strap. RCB1 and RD meet VREG on
+# TopMetal1 from CREG1, RL2 reaches C2 on TopMetal1.
+res_top RCB2 137.0 8.6
+res_top RCB1 143.0 8.6
+res_top RL2 152.0 8.6
+foreach name {RCB2 RCB1 RL2} {
+    lassign [pad $name R1] x1 y1 x2 y2t
+    rect m1 $x1 $y1 $x2 9.2
+}
+lassign [pad RCB2 R2] x1 y1 x2 y2t
+rect m1 $x1 -5.5 $x2 $y2t
+
+lassign [pad RCB1 R2] x1 y1 x2 y2t
+rect m1 [expr {$x1 - 0.2}] 1.5 [expr {$x2 + 0.2}] $y2t
+stack [expr {$x1 - 0.2}] 1.5 [expr {$x2 + 0.2}] 3.8 1 6
+set vreg_x1 [expr {$x1 - 0.55}]
+set vreg_x2 [expr {$vreg_x1 + 3.8}]
+rect m6 $vreg_x1 1.15 $vreg_x2 29.0
+
+lassign [pad RL2 R2] x1 y1 x2 y2t
+rect m1 $x1 1.5 $x2 $y2t
+stack $x1 1.5 $x2 4.8 1 6
+rect m6 [expr {$x1 - 0.35}] 1.15 [expr {$c2_x1 + 3.9}] 5.15
+rect m6 [expr {$c2_x1 + 0.4}] 1.15 [expr {$c2_x1 + 3.9}] 29.0
+pin_label L2B m6 [expr {$x1 - 0.35}] 1.15 [expr {$x2 + 0.35}] 5.15
+
+# RD sits on the L3B bus, its top end on the VREG column
+set xrd [expr {($vreg_x1 + $vreg_x2) / 2.0}]
+lassign [port_of RD R1] - r1y
+lassign [port_of RD R2] - r2y
+device RD $xrd [expr {$y2 + 7.1 - $r2y}]
+lassign [pad RD R2] x1 y1 x2 y2t
+rect m1 $x1 [expr {$y2 + 6.5}] $x2 $y2t
+rect m2 $x1 [expr {$y2 + 6.5}] $x2 $y2t
+rect via1 $x1 [expr {$y2 + 6.5}] $x2 $y2t
+lassign [pad RD R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
+stack $x1 [expr {$y2t + 0.6}] $x2 [expr {$y2t + 2.4}] 1 6
+
+# C3 and COUT on the load, ROUT to ground
+cap_at C3 178.0 -3.0
+cap_at COUT 203.0 -3.0
+lassign [mim C3] c3_x1 c3_y1 c3_x2 c3_y2
+lassign [mim COUT] co_x1 co_y1 co_x2 co_y2
+stack 185.0 [expr {$y2 + 4.6}] 190.0 [expr {$y2 + 7.0}] 2 6
+rect m6 184.65 [expr {$c3_y2 - 1.0}] 190.35 [expr {$y2 + 7.35}]
+rect m6 [expr {$c3_x2 - 0.6}] 4.0 [expr {$co_x1 + 0.6}] 9.0
+rect m5 [expr {$c3_x1 + 2.0}] -7.0 [expr {$c3_x2 - 2.0}] [expr {$c3_y1 - 0.6}]
+stack [expr {$c3_x1 + 2.0}] -7.0 [expr {$c3_x2 - 2.0}] -5.0 1 5
+pin_label L3B m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] [expr {$xq2a + 0.9}] [expr {$y2 + 7.0}]
+
+res_top ROUT 232.5 7.5
+lassign [pad ROUT R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 9.5
+stack [expr {$x1 - 0.2}] 7.2 [expr {$x2 + 0.2}] 9.5 1 5
+rect m5 [expr {$co_x2 + 0.5}] 7.2 [expr {$x2 + 0.2}] 9.5
+pin_label RFOUT m5 [expr {$co_x2 + 0.5}] 7.2 [expr {$co_x2 + 1.5}] 9.5
+lassign [pad ROUT R2] x1 y1 x2 y2t
+rect m1 $x1 -6.0 $x2 $y2t
+
+# EMITTER NETWORK
+# R3 sits below the centre of the Q1 row. Its top end lands on a stacked
+# M1 to M5 plate that joins the emitter band; its bottom end lands on the
+# ground plate, the one point where the emitter, R3 and C6 return to VSS.
+set landing_top -6.8
+set landing_height 6.0
+lassign [port_of R3 R1] - r3_r1
+set r3_half [expr {[size R3 w] / 2.0}]
+set r3_x1 [expr {$xc - $r3_half}]
+set r3_x2 [expr {$xc + $r3_half}]
+set y_r3 [expr {$landing_top - $landing_height - ($r3_r1 - 0.14)}]
+device R3 $xc $y_r3
+lassign [pad R3 R1] - r3_top_pad
+lassign [pad R3 R2] - - - r3_bottom_pad
+set landing [list $r3_x1 [expr {$r3_top_pad}] $r3_x2 $landing_top]
+stack {*}$landing 1 5
+stack $r3_x1 $landing_top $r3_x2 -3.0 3 5
+
+set ground [list [expr {$r3_x1 - 1.0}] [expr {$r3_bottom_pad - 6.0}] [expr {$r3_x2 + 1.0}] $r3_bottom_pad]
+rect m1 {*}$ground
+rect m2 {*}$ground
+rect via1 {*}$ground
+rect psc [expr {$r3_x1 + 0.5}] [expr {$r3_bottom_pad - 5.5}] [expr {$r3_x2 - 0.5}] [expr {$r3_bottom_pad - 1.4}]
+lassign $ground g_x1 g_y1 g_x2 g_y2
+pin_label VSS m1 [expr {$xc - 1.0}] [expr {$g_y1 + 0.5}] [expr {$xc + 1.0}] [expr {$g_y1 + 2.0}]
+
+# C6 to the right of R3: top plate on TopMetal1 to the landing, bottom plate to the ground plate
+cap_at C6 [expr {$r3_x2 + 1.85}] [expr {-7.0 - [size C6 l]}]
+lassign [mim C6] c6_x1 c6_y1 c6_x2 c6_y2
+stack [expr {$r3_x2 - 5.6}] [expr {$r3_top_pad + 0.4}] [expr {$r3_x2 - 0.3}] [expr {$landing_top - 0.4}] 5 6
+rect m6 [expr {$r3_x2 - 5.95}] [expr {$r3_top_pad + 0.05}] [expr {$c6_x1 + 2.0}] [expr {$landing_top - 0.05}]
+rect m5 [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] $c6_x1 [expr {$g_y2 - 0.6}]
+stack [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] [expr {$r3_x2 - 0.3}] [expr {$g_y2 - 0.6}] 1 5
+
+# C5 to the left of R3: bottom plate joins the landing, top plate drops onto the base strap
+cap_at C5 [expr {$r3_x1 - 1.65 - [size C5 w]}] [expr {-8.0 - [size C5 l]}]
+lassign [mim C5] c5_x1 c5_y1 c5_x2 c5_y2
+rect m5 [expr {$c5_x2 + 0.5}] [expr {$r3_top_pad}] [expr {$r3_x1 + 0.1}] [expr {$c5_y2 + 0.6}]
+set xm [expr {($c5_x1 + $c5_x2) / 2.0}]
+stack [expr {$xm - 2.0}] -6.0 [expr {$xm + 2.0}] -4.4 1 6
+rect m6 [expr {$xm - 2.35}] [expr {$c5_y2 - 0.5}] [expr {$xm + 2.35}] -4.05
+
+# VSS from the ground plate to the right-hand bus and the rings
+rect m1 [expr {$g_x2 - 1.0}] [expr {$g_y1}] 127.0 [expr {$g_y1 + 3.0}]
+rect m2 [expr {$g_x2 - 1.0}] [expr {$g_y1}] 127.0 [expr {$g_y1 + 3.0}]
+rect m1 124.0 [expr {$g_y1}] 127.0 -5.0
+rect m2 124.0 [expr {$g_y1}] 127.0 -5.0
+rect m1 124.0 -7.0 239.0 -5.0
+rect m2 124.0 -7.0 239.0 -5.0
+rect via1 124.0 -7.0 239.0 -5.0
+
+# BASE FEED AND MIRROR REFERENCE
+# RB feeds the base strap from L1B. QR's emitter runs on M2 to RER, its base
+# on M1 to RBR, whose bars stand to the left of the Q1 row.
+res_top RB 22.0 -7.2
+lassign [pad RB R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 -5.9
+lassign [pad RB R2] x1 y1 x2 y2t
+rect m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
+pin_label L1B m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
+
+res_top RER 14.0 -7.85
+rect m2 [expr {$xr - 0.925}] -8.3 [expr {$xr + 0.925}] 0.0
+rect m2 [expr {$xr - 0.925}] -8.3 15.2 -7.4
+lassign [pad RER R2] x1 y1 x2 y2t
+rect m1 $x1 -14.5 $x2 $y2t
+rect m1 $x1 -14.5 [expr {$g_x1 + 0.5}] -13.5
+rect m1 [expr {$g_x1 - 2.0}] $g_y1 [expr {$g_x1 + 0.5}] -13.5
+
+set segments [size RBR segments]
+set rbr_top -9.6
+for {set k 0} {$k < $segments} {incr k} {
+    res_top RBR_$k [expr {-13.5 - 1.5 * $k}] $rbr_top
+}
+for {set k 0} {$k < $segments - 1} {incr k} {
+    set port [expr {$k % 2 ? "R1" : "R2"}]
+    lassign [pad RBR_$k $port] - y1 x2 y2t
+    lassign [pad RBR_[expr {$k + 1}] $port] x1
+    rect m1 $x1 $y1 $x2 $y2t
+}
+rect m1 [expr {$xr - 0.9}] -8.4 [expr {$xr + 0.9}] -1.1
+lassign [pad RBR_0 R1] x1 y1 x2 y2t
+rect m1 $x1 -8.4 [expr {$xr + 0.9}] -7.5
+rect m1 $x1 $y1 $x2 -7.5
+set last RBR_[expr {$segments - 1}]
+lassign [term $last [expr {$segments % 2 ? "R2" : "R1"}]] x_feed y_feed
+rect m2 [expr {$x_feed - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_feed + 0.25}] [lindex $feed_bus 3]
+
+# FEED NETWORK
+# RF, RBLEED and CF hang from the feed bus at the left edge.
+res_top RBLEED -41.0 [expr {$y3 - 0.3}]
+res_top RF -37.0 [expr {$y3 - 0.3}]
+foreach name {RBLEED RF} {
+    lassign [pad $name R1] x1 y1 x2 y2t
+    rect m1 $x1 $y1 $x2 [expr {$y3 + 0.6}]
+    rect via1 $x1 [expr {$y3 - 0.5}] $x2 [expr {$y3 + 0.6}]
+}
+lassign [pad RBLEED R2] x1 y1 x2 y2t
+rect m1 -48.0 $y1 $x2 $y2t
+cap_at CF -28.0 0.0
+lassign [mim CF] cf_x1 cf_y1 cf_x2 cf_y2
+stack -20.0 [lindex $feed_bus 1] -17.0 [lindex $feed_bus 3] 2 6
+rect m6 -20.35 [expr {$cf_y2 - 1.0}] -16.65 [expr {[lindex $feed_bus 3] + 0.35}]
+rect m5 -48.0 0.0 [expr {$cf_x1 - 0.5}] 3.0
+stack -48.0 0.0 -45.0 3.0 1 5
+
+# INPUT DC BLOCK AND LADDER
+# L1A runs on M3 from RF's lower end to CIN's bottom plate, which also
+# carries C1's top plate.
+cap_at CIN [expr {$r3_x1 - 15.0}] [expr {-37.0 - [size CIN l]}]
+lassign [mim CIN] cin_x1 cin_y1 cin_x2 cin_y2
+lassign [pad RF R2] x1 y1 x2 y2t
+rect m1 $x1 -38.5 $x2 $y2t
+stack [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5 1 3
+rect m3 [expr {$x1 - 0.5}] -38.5 [expr {$cin_x1 + 3.0}] -36.5
+stack [expr {$cin_x1}] -38.5 [expr {$cin_x1 + 3.0}] -36.5 3 5
+pin_label L1A m3 [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5
+pin_label RFIN m6 [expr {$cin_x1 + 1.0}] [expr {$cin_y1 + 1.0}] [expr {$cin_x1 + 3.0}] [expr {$cin_y1 + 3.0}]
+
+cap_at C1 [expr {$cin_x2 + 6.8}] [expr {$cin_y2 - [size C1 l]}]
+lassign [mim C1] c1_x1 c1_y1 c1_x2 c1_y2
+rect m5 [expr {$cin_x2 + 0.5}] [expr {$c1_y1}] [expr {$cin_x2 + 5.6}] [expr {$c1_y1 + 4.0}]
+stack [expr {$cin_x2 + 2.1}] [expr {$c1_y1 + 0.35}] [expr {$cin_x2 + 5.25}] [expr {$c1_y1 + 3.65}] 5 6
+rect m6 [expr {$cin_x2 + 1.75}] [expr {$c1_y1}] [expr {$c1_x1 + 1.0}] [expr {$c1_y1 + 4.0}]
+rect m5 [expr {$c1_x1 + 1.0}] -106.0 [expr {$c1_x2 - 1.0}] [expr {$c1_y1 - 0.6}]
+
+# SUBSTRATE RING
+# A contacted ptap under M1 and M2 rings the cell; the top and bottom
+# sides carry M3 to M5 as well for the decoupling plates.
+set ring_x1 -48.0
+set ring_x2 239.0
+set ring_y1 -106.0
+set ring_y2 91.0
+foreach side [list \
+        [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 3.0}]] \
+        [list $ring_x1 [expr {$ring_y2 - 3.0}] $ring_x2 $ring_y2]] {
+    stack {*}$side 1 5
+}
+foreach side [list \
+        [list $ring_x1 $ring_y1 [expr {$ring_x1 + 3.0}] $ring_y2] \
+        [list [expr {$ring_x2 - 3.0}] $ring_y1 $ring_x2 $ring_y2]] {
+    stack {*}$side 1 2
+}
+rect psc [expr {$ring_x1 + 1.0}] [expr {$ring_y1 + 1.0}] [expr {$ring_x2 - 1.0}] [expr {$ring_y1 + 2.0}]
+rect psc [expr {$ring_x1 + 1.0}] [expr {$ring_y2 - 2.0}] [expr {$ring_x2 - 1.0}] [expr {$ring_y2 - 1.0}]
+rect psc [expr {$ring_x1 + 1.0}] [expr {$ring_y1 + 1.0}] [expr {$ring_x1 + 2.0}] [expr {$ring_y2 - 1.0}]
+rect psc [expr {$ring_x2 - 2.0}] [expr {$ring_y1 + 1.0}] [expr {$ring_x2 - 1.0}] [expr {$ring_y2 - 1.0}]
+
+# OUTPUT
+select top cell
+puts "lna_core: [box values] um"
+cd $out_dir
+gds write lna_core
+} message]
+if {$status} {
+    puts stderr "lna_core.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
