@@ -30,10 +30,13 @@ set devices {
 set q1_units 18
 set q2_units 6
 
-# Typical sheet and via resistances, SG13G2 Process Specification, sections 2.13 and 2.14
+# Typical sheet and via resistances in ohm, SG13G2 Process Specification,
+# sections 2.7, 2.13 and 2.14. Via pitch is that of Magic's large arrays.
 array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
-array set via_ohm {via1 9 via2 9 via3 9 via4 9 via5 2.2 via6 1.1}
-array set via_pitch {via1 0.41 via2 0.41 via3 0.41 via4 0.41 via5 0.84 via6 1.96}
+array set via_ohm {1 9.0 2 9.0 3 9.0 4 9.0 5 2.2}
+array set via_pitch {1 0.48 2 0.48 3 0.48 4 0.48 5 0.84}
+set rsil_sheet 7.0
+set rsil_end 4.5 ;# ohm um, each end
 
 set pitch 6.3 ;# npn13G2 units abut on their substrate rings (npnG2.f)
 set kit_gds $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -47,18 +50,32 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Via array on the area less 0.06 um each side. Magic puts its cuts 5 nm
+# inside a contact, where the kit wants 10 nm and a 50 nm endcap (V1.c, V1.c1).
+proc via {level x1 y1 x2 y2} {
+    rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
 # Metals lo to hi with full via arrays between them.
 proc stack {x1 y1 x2 y2 lo hi} {
     for {set level $lo} {$level <= $hi} {incr level} {
         rect m$level $x1 $y1 $x2 $y2
     }
     for {set level $lo} {$level < $hi} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
+        via $level $x1 $y1 $x2 $y2
     }
     # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's contact rule gives.
     if {$lo <= 5 && $hi >= 6} {
         rect m6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
     }
+}
+
+# Substrate tie. Magic cuts a tap contact flush with its edges, so the
+# diffusion and M1 are drawn 0.12 um larger (Cnt.c, Cnt.g2, M1.c1).
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
 
 proc pin_label {name layer x1 y1 x2 y2} {
@@ -216,20 +233,31 @@ for {set i 0} {$i < $q2_units} {incr i} {
 place QRC npn13G2 $xr $y2
 place QH npn13G2 $xr $y3
 
-# Q1 base strap, M1 and M2
+# Q1 base strap, M1 and M2. It is M1 alone, and taller, where the emitter
+# strap to R3 crosses it on M2.
+set r3_x1 [expr {$xc - [size R3 w] / 2.0}]
+set r3_x2 [expr {$xc + [size R3 w] / 2.0}]
+set strap_x1 [expr {$xa - 0.9}]
+set strap_x2 [expr {$xb + 0.9}]
+set gap_x1 [expr {$r3_x1 - 0.8}]
+set gap_x2 [expr {$r3_x2 + 0.8}]
 for {set i 2} {$i <= $q1_units + 1} {incr i} {
     set x [col $i]
     rect m1 [expr {$x - 0.9}] -4.4 [expr {$x + 0.9}] -1.1
 }
-rect m1 [expr {$xa - 0.9}] -6.0 [expr {$xb + 0.9}] -4.4
-rect via1 [expr {$xa - 0.9}] -6.0 [expr {$xb + 0.9}] -4.4
+rect m1 $strap_x1 -6.0 $strap_x2 -4.4
+rect m1 $gap_x1 -6.4 $gap_x2 -4.4
+foreach {x1 x2} [list $strap_x1 $gap_x1 $gap_x2 $strap_x2] {
+    rect m2 $x1 -6.0 $x2 -4.4
+    via 1 $x1 -6.0 $x2 -4.4
+}
 
 # Q1 collectors to the col1 bus
 rect m2 [expr {$xa - 0.9}] 4.6 [expr {$xb + 0.9}] 7.0
 for {set i 2} {$i <= $q1_units + 1} {incr i} {
     set x [col $i]
     rect m1 [expr {$x - 0.9}] 1.1 [expr {$x + 0.9}] 7.0
-    rect via1 [expr {$x - 0.9}] 4.6 [expr {$x + 0.9}] 7.0
+    via 1 [expr {$x - 0.9}] 4.6 [expr {$x + 0.9}] 7.0
 }
 
 # Q1 emitter band, M2 to M5
@@ -241,13 +269,13 @@ stack {*}$band 2 5
 foreach x [list 0 $xd] {
     rect m1 [expr {$x - 0.975}] -1.26 [expr {$x + 0.975}] 1.26
 }
-rect psc -5.2 -4.0 -3.8 4.0
+tap -5.2 -4.0 -3.8 4.0
 rect m1 -5.2 -0.5 -0.9 0.5
 rect m1 [expr {$xd - 0.9}] 1.1 [expr {$xd + 0.9}] 8.4
 rect m1 [expr {$xd - 0.9}] -5.0 [expr {$xd + 0.9}] -1.1
 
 # Substrate tie between the rows
-rect psc [expr {$xa - 3.0}] 7.6 [expr {$xd + 0.9}] 8.4
+tap [expr {$xa - 3.0}] 7.6 [expr {$xd + 0.9}] 8.4
 
 # Q2 bases, emitters and collectors
 set l2a_end 156.0
@@ -260,12 +288,12 @@ for {set i 0} {$i < $q2_units} {incr i} {
     rect m1 [expr {$x - 0.9}] 10.8 [expr {$x + 0.9}] [expr {$y2 - 1.1}]
     rect m2 [expr {$x - 0.925}] 6.0 [expr {$x + 0.925}] $y2
     rect m1 [expr {$x - 0.9}] [expr {$y2 + 1.1}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
-    rect via1 [expr {$x - 0.9}] [expr {$y2 + 4.6}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
+    via 1 [expr {$x - 0.9}] [expr {$y2 + 4.6}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
 }
 
 # Mirror column: QR collector to QRC emitter, QRC base on L2A, QRC collector to QH base (IREF)
 rect m1 [expr {$xr - 0.9}] 1.1 [expr {$xr + 0.9}] 8.4
-rect via1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
+via 1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
 rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
 rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.1}]
 rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.1}] [expr {$xr + 0.9}] [expr {$y3 - 1.1}]
@@ -331,9 +359,7 @@ lassign [port_of RD R1] - r1y
 lassign [port_of RD R2] - r2y
 device RD $xrd [expr {$y2 + 7.1 - $r2y}]
 lassign [pad RD R2] x1 y1 x2 y2t
-rect m1 $x1 [expr {$y2 + 6.5}] $x2 $y2t
 rect m2 $x1 [expr {$y2 + 6.5}] $x2 $y2t
-rect via1 $x1 [expr {$y2 + 6.5}] $x2 $y2t
 lassign [pad RD R1] x1 y1 x2 y2t
 rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
 stack $x1 [expr {$y2t + 0.6}] $x2 [expr {$y2t + 2.4}] 1 6
@@ -352,10 +378,10 @@ pin_label L3B m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] [expr {$xq2a + 0.9}] [e
 
 res_top ROUT 232.5 7.5
 lassign [pad ROUT R1] x1 y1 x2 y2t
-rect m1 $x1 $y1 $x2 9.5
-stack [expr {$x1 - 0.2}] 7.2 [expr {$x2 + 0.2}] 9.5 1 5
-rect m5 [expr {$co_x2 + 0.5}] 7.2 [expr {$x2 + 0.2}] 9.5
-pin_label RFOUT m5 [expr {$co_x2 + 0.5}] 7.2 [expr {$co_x2 + 1.5}] 9.5
+rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
+stack [expr {$x1 - 0.2}] [expr {$y2t + 0.35}] [expr {$x2 + 0.2}] [expr {$y2t + 2.4}] 1 5
+rect m5 [expr {$co_x2 + 0.5}] [expr {$y2t + 0.35}] [expr {$x2 + 0.2}] [expr {$y2t + 2.4}]
+pin_label RFOUT m5 [expr {$co_x2 + 0.5}] [expr {$y2t + 0.35}] [expr {$co_x2 + 1.5}] [expr {$y2t + 2.4}]
 lassign [pad ROUT R2] x1 y1 x2 y2t
 rect m1 $x1 -6.0 $x2 $y2t
 
@@ -363,25 +389,23 @@ rect m1 $x1 -6.0 $x2 $y2t
 # R3 sits below the centre of the Q1 row. Its top end lands on a stacked
 # M1 to M5 plate that joins the emitter band; its bottom end lands on the
 # ground plate, the one point where the emitter, R3 and C6 return to VSS.
-set landing_top -6.8
+set landing_top -7.0
 set landing_height 6.0
 lassign [port_of R3 R1] - r3_r1
-set r3_half [expr {[size R3 w] / 2.0}]
-set r3_x1 [expr {$xc - $r3_half}]
-set r3_x2 [expr {$xc + $r3_half}]
 set y_r3 [expr {$landing_top - $landing_height - ($r3_r1 - 0.14)}]
 device R3 $xc $y_r3
 lassign [pad R3 R1] - r3_top_pad
 lassign [pad R3 R2] - - - r3_bottom_pad
-set landing [list $r3_x1 [expr {$r3_top_pad}] $r3_x2 $landing_top]
+rect m1 $r3_x1 $r3_top_pad $r3_x2 $landing_top
+rect m2 $r3_x1 $r3_top_pad $r3_x2 $landing_top
+set landing [list $r3_x1 [expr {$r3_top_pad + 0.45}] $r3_x2 $landing_top]
 stack {*}$landing 1 5
-stack $r3_x1 $landing_top $r3_x2 -3.0 3 5
+stack $r3_x1 $landing_top $r3_x2 -3.0 2 5
 
 set ground [list [expr {$r3_x1 - 1.0}] [expr {$r3_bottom_pad - 6.0}] [expr {$r3_x2 + 1.0}] $r3_bottom_pad]
 rect m1 {*}$ground
 rect m2 {*}$ground
-rect via1 {*}$ground
-rect psc [expr {$r3_x1 + 0.5}] [expr {$r3_bottom_pad - 5.5}] [expr {$r3_x2 - 0.5}] [expr {$r3_bottom_pad - 1.4}]
+tap [expr {$r3_x1 + 0.5}] [expr {$r3_bottom_pad - 5.5}] [expr {$r3_x2 - 7.0}] [expr {$r3_bottom_pad - 1.4}]
 lassign $ground g_x1 g_y1 g_x2 g_y2
 pin_label VSS m1 [expr {$xc - 1.0}] [expr {$g_y1 + 0.5}] [expr {$xc + 1.0}] [expr {$g_y1 + 2.0}]
 
@@ -408,12 +432,13 @@ rect m1 124.0 [expr {$g_y1}] 127.0 -5.0
 rect m2 124.0 [expr {$g_y1}] 127.0 -5.0
 rect m1 124.0 -7.0 239.0 -5.0
 rect m2 124.0 -7.0 239.0 -5.0
-rect via1 124.0 -7.0 239.0 -5.0
+via 1 124.0 -7.0 235.5 -5.0
 
 # BASE FEED AND MIRROR REFERENCE
 # RB feeds the base strap from L1B. QR's emitter runs on M2 to RER, its base
 # on M1 to RBR, whose bars stand to the left of the Q1 row.
-res_top RB 22.0 -7.2
+set rb_x 22.0
+res_top RB $rb_x -7.2
 lassign [pad RB R1] x1 y1 x2 y2t
 rect m1 $x1 $y1 $x2 -5.9
 lassign [pad RB R2] x1 y1 x2 y2t
@@ -438,11 +463,13 @@ for {set k 0} {$k < $segments - 1} {incr k} {
     lassign [pad RBR_$k $port] - y1 x2 y2t
     lassign [pad RBR_[expr {$k + 1}] $port] x1
     rect m1 $x1 $y1 $x2 $y2t
+    rect m2 $x1 $y1 $x2 $y2t
 }
 rect m1 [expr {$xr - 0.9}] -8.4 [expr {$xr + 0.9}] -1.1
 lassign [pad RBR_0 R1] x1 y1 x2 y2t
 rect m1 $x1 -8.4 [expr {$xr + 0.9}] -7.5
 rect m1 $x1 $y1 $x2 -7.5
+rect m2 $x1 $y1 $x2 [expr {$y2t + 0.4}]
 set last RBR_[expr {$segments - 1}]
 lassign [term $last [expr {$segments % 2 ? "R2" : "R1"}]] x_feed y_feed
 rect m2 [expr {$x_feed - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_feed + 0.25}] [lindex $feed_bus 3]
@@ -453,8 +480,8 @@ res_top RBLEED -41.0 [expr {$y3 - 0.3}]
 res_top RF -37.0 [expr {$y3 - 0.3}]
 foreach name {RBLEED RF} {
     lassign [pad $name R1] x1 y1 x2 y2t
-    rect m1 $x1 $y1 $x2 [expr {$y3 + 0.6}]
-    rect via1 $x1 [expr {$y3 - 0.5}] $x2 [expr {$y3 + 0.6}]
+    rect m1 $x1 $y1 $x2 [expr {$y3 + 0.7}]
+    via 1 $x1 [expr {$y3 + 0.15}] $x2 [expr {$y3 + 0.7}]
 }
 lassign [pad RBLEED R2] x1 y1 x2 y2t
 rect m1 -48.0 $y1 $x2 $y2t
@@ -463,7 +490,7 @@ lassign [mim CF] cf_x1 cf_y1 cf_x2 cf_y2
 stack -20.0 [lindex $feed_bus 1] -17.0 [lindex $feed_bus 3] 2 6
 rect m6 -20.35 [expr {$cf_y2 - 1.0}] -16.65 [expr {[lindex $feed_bus 3] + 0.35}]
 rect m5 -48.0 0.0 [expr {$cf_x1 - 0.5}] 3.0
-stack -48.0 0.0 -45.0 3.0 1 5
+stack -48.0 0.0 -46.7 3.0 1 5
 
 # INPUT DC BLOCK AND LADDER
 # L1A runs on M3 from RF's lower end to CIN's bottom plate, which also
@@ -473,8 +500,9 @@ lassign [mim CIN] cin_x1 cin_y1 cin_x2 cin_y2
 lassign [pad RF R2] x1 y1 x2 y2t
 rect m1 $x1 -38.5 $x2 $y2t
 stack [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5 1 3
-rect m3 [expr {$x1 - 0.5}] -38.5 [expr {$cin_x1 + 3.0}] -36.5
-stack [expr {$cin_x1}] -38.5 [expr {$cin_x1 + 3.0}] -36.5 3 5
+rect m3 [expr {$x1 - 0.5}] -38.5 [expr {$cin_x1 - 1.0}] -36.5
+stack [expr {$cin_x1 - 4.0}] -38.5 [expr {$cin_x1 - 1.0}] -36.5 3 5
+rect m5 [expr {$cin_x1 - 4.0}] -38.5 [expr {$cin_x1 - 0.3}] -36.5
 pin_label L1A m3 [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5
 pin_label RFIN m6 [expr {$cin_x1 + 1.0}] [expr {$cin_y1 + 1.0}] [expr {$cin_x1 + 3.0}] [expr {$cin_y1 + 3.0}]
 
@@ -492,20 +520,144 @@ set ring_x1 -48.0
 set ring_x2 239.0
 set ring_y1 -106.0
 set ring_y2 91.0
-foreach side [list \
-        [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 3.0}]] \
-        [list $ring_x1 [expr {$ring_y2 - 3.0}] $ring_x2 $ring_y2]] {
-    stack {*}$side 1 5
+# Vias stay on the outer half of each side, off the tap contacts.
+set sides [list \
+    [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 3.0}] 5 s] \
+    [list $ring_x1 [expr {$ring_y2 - 3.0}] $ring_x2 $ring_y2 5 n] \
+    [list $ring_x1 $ring_y1 [expr {$ring_x1 + 3.0}] $ring_y2 2 w] \
+    [list [expr {$ring_x2 - 3.0}] $ring_y1 $ring_x2 $ring_y2 2 e]]
+foreach side $sides {
+    lassign $side x1 y1 x2 y2 hi edge
+    switch $edge {
+        s {set outer [list $x1 $y1 $x2 [expr {$y1 + 1.3}]]; set tap [list $x1 [expr {$y1 + 1.9}] $x2 [expr {$y1 + 2.7}]]}
+        n {set outer [list $x1 [expr {$y2 - 1.3}] $x2 $y2]; set tap [list $x1 [expr {$y2 - 2.7}] $x2 [expr {$y2 - 1.9}]]}
+        w {set outer [list $x1 $y1 [expr {$x1 + 1.3}] $y2]; set tap [list [expr {$x1 + 1.9}] $y1 [expr {$x1 + 2.7}] $y2]}
+        e {set outer [list [expr {$x2 - 1.3}] $y1 $x2 $y2]; set tap [list [expr {$x2 - 2.7}] $y1 [expr {$x2 - 1.9}] $y2]}
+    }
+    for {set level 1} {$level <= $hi} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level 1} {$level < $hi} {incr level} {
+        via $level {*}$outer
+    }
+    tap {*}$tap
 }
-foreach side [list \
-        [list $ring_x1 $ring_y1 [expr {$ring_x1 + 3.0}] $ring_y2] \
-        [list [expr {$ring_x2 - 3.0}] $ring_y1 $ring_x2 $ring_y2]] {
-    stack {*}$side 1 2
+
+# MAGIC DRC
+# Errors are split by the cell that holds them: the kit's npn13G2 and rhigh
+# cells read from GDS, Magic's generated devices, and the drawing of this cell.
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set kit_errors 0
+set generated_errors 0
+set own_errors 0
+foreach entry [drc listall count] {
+    lassign $entry name count
+    if {$name eq "lna_core"} {
+        incr own_errors $count
+    } elseif {$name eq "npn13G2" || [string match *_rhigh $name]} {
+        incr kit_errors $count
+    } else {
+        incr generated_errors $count
+    }
+    if {$count > 0 && $name ne "lna_core"} {
+        load $name
+        select top cell
+        foreach {why boxes} [drc listall why] {
+            puts "magic drc: $name: [llength $boxes] x $why"
+        }
+        load lna_core
+    }
 }
-rect psc [expr {$ring_x1 + 1.0}] [expr {$ring_y1 + 1.0}] [expr {$ring_x2 - 1.0}] [expr {$ring_y1 + 2.0}]
-rect psc [expr {$ring_x1 + 1.0}] [expr {$ring_y2 - 2.0}] [expr {$ring_x2 - 1.0}] [expr {$ring_y2 - 1.0}]
-rect psc [expr {$ring_x1 + 1.0}] [expr {$ring_y1 + 1.0}] [expr {$ring_x1 + 2.0}] [expr {$ring_y2 - 1.0}]
-rect psc [expr {$ring_x2 - 2.0}] [expr {$ring_y1 + 1.0}] [expr {$ring_x2 - 1.0}] [expr {$ring_y2 - 1.0}]
+select top cell
+foreach {why boxes} [drc listall why] {
+    puts "magic drc: lna_core: [llength $boxes] x $why"
+}
+puts "magic drc: total [drc list count total], in kit cells $kit_errors, in generated devices $generated_errors, in lna_core's own drawing $own_errors"
+
+# EMITTER RETURN AND BASE STRAP
+# Wiring resistance from squares, because extraction gives capacitance only.
+proc sheet_of {layers} {
+    set conductance 0.0
+    foreach layer $layers {
+        set conductance [expr {$conductance + 1.0 / $::sheet($layer)}]
+    }
+    expr {1.0 / $conductance}
+}
+
+proc via_array {level width height} {
+    set pitch $::via_pitch($level)
+    set across [expr {int(($width - 0.12 + $pitch - 0.19) / $pitch)}]
+    set along [expr {int(($height - 0.12 + $pitch - 0.19) / $pitch)}]
+    expr {$::via_ohm($level) / ($across * $along)}
+}
+
+# Effective resistance of a strap fed over the span f1..f2 that collects an
+# equal current from a unit at each position, as dissipated power over the
+# square of the total current. ohm_of gives a stretch's resistance.
+proc ladder {positions f1 f2 ohm_of} {
+    set total [llength $positions]
+    set power 0.0
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set units [lsort -real -decreasing [lmap x $positions {if {$x < $f1} {set x} else continue}]]
+            set edge $f1
+        } else {
+            set units [lsort -real -increasing [lmap x $positions {if {$x > $f2} {set x} else continue}]]
+            set edge $f2
+        }
+        set carried [llength $units]
+        foreach x $units {
+            set share [expr {double($carried) / $total}]
+            set power [expr {$power + $share * $share * [$ohm_of [expr {min($x, $edge)}] [expr {max($x, $edge)}]]}]
+            set edge $x
+            incr carried -1
+        }
+    }
+    return $power
+}
+
+set q1_x {}
+for {set i 2} {$i <= $q1_units + 1} {incr i} {
+    lappend q1_x [col $i]
+}
+lassign $band - band_y1 - band_y2
+set band_sheet [sheet_of {m2 m3 m4 m5}]
+proc band_ohm {x1 x2} {
+    expr {$::band_sheet * ($x2 - $x1) / ($::band_y2 - $::band_y1)}
+}
+set r3_w [size R3 w]
+set r3_value [expr {$rsil_sheet * [size R3 l] / $r3_w + 2.0 * $rsil_end / $r3_w}]
+set landing_h [expr {$landing_top - [lindex $landing 1]}]
+set emitter [list \
+    "emitter band, M2 to M5 over the row" [ladder $q1_x $r3_x1 $r3_x2 band_ohm] \
+    "strap to R3, M2 to M5" [expr {$band_sheet * ($band_y1 - $landing_top) / $r3_w}] \
+    "Via1 array on R3's upper end" [via_array 1 $r3_w $landing_h] \
+    "M1 from that array to R3's contacts" [expr {$sheet(m1) * ($landing_h + 0.45) / (3.0 * $r3_w)}] \
+    "M1 from R3's lower contacts to mid ground plate" [expr {$sheet(m1) * ($g_y2 - $g_y1) / 2.0 / ($g_x2 - $g_x1)}]]
+set total 0.0
+foreach {part ohm} $emitter {
+    puts [format "emitter return: %-48s %6.1f mohm" $part [expr {1000 * $ohm}]]
+    set total [expr {$total + $ohm}]
+}
+puts [format "emitter return: total %.1f mohm, %.1f %% of R3 (%.3f ohm from its squares)" \
+    [expr {1000 * $total}] [expr {100 * $total / $r3_value}] $r3_value]
+if {$total > 0.05 * $r3_value} {
+    puts "emitter return: above 5 % of R3"
+}
+
+set strap_sheet [sheet_of {m1 m2}]
+proc strap_ohm {x1 x2} {
+    set inside [expr {max(0.0, min($x2, $::gap_x2) - max($x1, $::gap_x1))}]
+    expr {$::sheet(m1) * $inside / 2.0 + $::strap_sheet * ($x2 - $x1 - $inside) / 1.6}
+}
+set stub [expr {$sheet(m1) * 3.3 / 1.8 / $q1_units}]
+set strap [ladder $q1_x $rb_x $rb_x strap_ohm]
+puts [format "base strap: M1 and M2 strap fed by RB at x = %.1f um, %.1f mohm, unit stubs %.1f mohm, total %.1f mohm" \
+    $rb_x [expr {1000 * $strap}] [expr {1000 * $stub}] [expr {1000 * ($strap + $stub)}]]
+puts "sheet resistance used: M1 $sheet(m1), M2 to M5 $sheet(m2) ohm per square; Via1 $via_ohm(1) ohm per cut"
 
 # OUTPUT
 select top cell
