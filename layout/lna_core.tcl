@@ -38,7 +38,7 @@ array set via_pitch {1 0.48 2 0.48 3 0.48 4 0.48 5 0.84}
 set rsil_sheet 7.0
 set rsil_end 4.5 ;# ohm um, each end
 
-set pitch 6.3 ;# npn13G2 units abut on their substrate rings (npnG2.f)
+set pitch 6.7 ;# pSD rings abut, Activ rings 0.4 um apart
 set kit_gds $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set out_dir [file normalize build]
 set script_dir [file dirname [file normalize [info script]]]
@@ -87,6 +87,9 @@ proc pin_label {name layer x1 y1 x2 y2} {
 }
 
 proc place {instance cell x y {orient ""}} {
+    if {$cell eq "npn13G2"} {
+        lappend ::npn_rects [list [expr {$x - 3.35}] [expr {$y - 3.33}] [expr {$x + 3.35}] [expr {$y + 3.78}]]
+    }
     box values 0 0 0 0
     if {$orient eq ""} {
         getcell $cell child 0 0 parent ${x}um ${y}um
@@ -216,7 +219,7 @@ set xb [col [expr {$q1_units + 1}]]
 set xd [col [expr {$ncols - 1}]]
 set xc [expr {($xa + $xb) / 2.0}]
 set y2 13.5
-set y3 [expr {$y2 + 6.71}]
+set y3 [expr {$y2 + 7.11}]
 set q2_first [expr {int(ceil(($q1_units + 3) / 2.0 - ($q2_units - 1) / 2.0))}]
 set xq2a [col $q2_first]
 set xq2b [col [expr {$q2_first + $q2_units - 1}]]
@@ -243,20 +246,20 @@ set gap_x1 [expr {$r3_x1 - 0.8}]
 set gap_x2 [expr {$r3_x2 + 0.8}]
 for {set i 2} {$i <= $q1_units + 1} {incr i} {
     set x [col $i]
-    rect m1 [expr {$x - 0.9}] -4.4 [expr {$x + 0.9}] -1.1
+    rect m1 [expr {$x - 0.9}] -4.4 [expr {$x + 0.9}] -1.0
 }
-rect m1 $strap_x1 -6.0 $strap_x2 -4.4
-rect m1 $gap_x1 -6.4 $gap_x2 -4.4
+rect m1 $strap_x1 -6.6 $strap_x2 -4.4
+rect m1 $gap_x1 -7.0 $gap_x2 -4.4
 foreach {x1 x2} [list $strap_x1 $gap_x1 $gap_x2 $strap_x2] {
-    rect m2 $x1 -6.0 $x2 -4.4
-    via 1 $x1 -6.0 $x2 -4.4
+    rect m2 $x1 -6.6 $x2 -4.4
+    via 1 $x1 -6.6 $x2 -4.4
 }
 
 # Q1 collectors to the col1 bus
 rect m2 [expr {$xa - 0.9}] 4.6 [expr {$xb + 0.9}] 7.0
 for {set i 2} {$i <= $q1_units + 1} {incr i} {
     set x [col $i]
-    rect m1 [expr {$x - 0.9}] 1.1 [expr {$x + 0.9}] 7.0
+    rect m1 [expr {$x - 0.9}] 1.0 [expr {$x + 0.9}] 7.0
     via 1 [expr {$x - 0.9}] 4.6 [expr {$x + 0.9}] 7.0
 }
 
@@ -278,32 +281,33 @@ rect m1 [expr {$xd - 0.9}] -5.0 [expr {$xd + 0.9}] -1.1
 tap [expr {$xa - 3.0}] 7.6 [expr {$xd + 0.9}] 8.4
 
 # Q2 bases, emitters and collectors
-set l2a_end 156.0
+set right_x [expr {$xd + 11.5}]
+set l2a_end [expr {$right_x + 19.0}]
 rect m1 [expr {$xr - 0.9}] 9.0 $l2a_end 10.8
 pin_label L2A m1 [expr {$l2a_end - 2.0}] 9.0 $l2a_end 10.8
 set l3b_end 200.0
 rect m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] $l3b_end [expr {$y2 + 7.0}]
 for {set i 0} {$i < $q2_units} {incr i} {
     set x [col [expr {$q2_first + $i}]]
-    rect m1 [expr {$x - 0.9}] 10.8 [expr {$x + 0.9}] [expr {$y2 - 1.1}]
+    rect m1 [expr {$x - 0.9}] 10.8 [expr {$x + 0.9}] [expr {$y2 - 1.0}]
     rect m2 [expr {$x - 0.925}] 6.0 [expr {$x + 0.925}] $y2
-    rect m1 [expr {$x - 0.9}] [expr {$y2 + 1.1}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
+    rect m1 [expr {$x - 0.9}] [expr {$y2 + 1.0}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
     via 1 [expr {$x - 0.9}] [expr {$y2 + 4.6}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
 }
 
 # Mirror column: QR collector to QRC emitter, QRC base on L2A, QRC collector to QH base (IREF)
-rect m1 [expr {$xr - 0.9}] 1.1 [expr {$xr + 0.9}] 8.4
+rect m1 [expr {$xr - 0.9}] 1.0 [expr {$xr + 0.9}] 8.4
 via 1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
 rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
-rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.1}]
-rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.1}] [expr {$xr + 0.9}] [expr {$y3 - 1.1}]
+rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.0}]
+rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 - 1.0}]
 rect m1 -0.5 15.6 $xr 16.6
 stack -0.5 15.1 2.2 17.1 1 6
 rect m6 -0.85 14.75 2.55 29.0
 pin_label IREF m6 -0.85 14.75 2.55 17.45
 
 # QH collector to VREG, QH emitter to the feed bus
-rect m1 [expr {$xr - 0.9}] [expr {$y3 + 1.1}] [expr {$xr + 0.9}] [expr {$y3 + 4.0}]
+rect m1 [expr {$xr - 0.9}] [expr {$y3 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 + 4.0}]
 stack [expr {$xr - 1.0}] [expr {$y3 + 2.0}] [expr {$xr + 1.0}] [expr {$y3 + 4.0}] 1 6
 set feed_bus [list -42.0 [expr {$y3 - 0.7}] $xr [expr {$y3 + 0.7}]]
 rect m2 {*}$feed_bus
@@ -329,9 +333,9 @@ foreach name {CREF CREG0 CREG1 C2} {
 # CASCODE BASE NETWORK AND LOAD
 # RCB2, RCB1 and RL2 hang below the L2A strap. RCB1 and RD meet VREG on
 # TopMetal1 from CREG1, RL2 reaches C2 on TopMetal1.
-res_top RCB2 137.0 8.6
-res_top RCB1 143.0 8.6
-res_top RL2 152.0 8.6
+res_top RCB2 $right_x 8.6
+res_top RCB1 [expr {$right_x + 6.0}] 8.6
+res_top RL2 [expr {$right_x + 15.0}] 8.6
 foreach name {RCB2 RCB1 RL2} {
     lassign [pad $name R1] x1 y1 x2 y2t
     rect m1 $x1 $y1 $x2 9.2
@@ -389,7 +393,7 @@ rect m1 $x1 -6.0 $x2 $y2t
 # R3 sits below the centre of the Q1 row. Its top end lands on a stacked
 # M1 to M5 plate that joins the emitter band; its bottom end lands on the
 # ground plate, the one point where the emitter, R3 and C6 return to VSS.
-set landing_top -7.0
+set landing_top -7.6
 set landing_height 6.0
 lassign [port_of R3 R1] - r3_r1
 set y_r3 [expr {$landing_top - $landing_height - ($r3_r1 - 0.14)}]
@@ -399,8 +403,8 @@ lassign [pad R3 R2] - - - r3_bottom_pad
 rect m1 $r3_x1 $r3_top_pad $r3_x2 $landing_top
 rect m2 $r3_x1 $r3_top_pad $r3_x2 $landing_top
 set landing [list $r3_x1 [expr {$r3_top_pad + 0.45}] $r3_x2 $landing_top]
-stack {*}$landing 1 5
-stack $r3_x1 $landing_top $r3_x2 -3.0 2 5
+via 1 {*}$landing
+stack $r3_x1 [lindex $landing 1] $r3_x2 [expr {[lindex $band 1] + 1.0}] 2 5
 
 set ground [list [expr {$r3_x1 - 1.0}] [expr {$r3_bottom_pad - 6.0}] [expr {$r3_x2 + 1.0}] $r3_bottom_pad]
 rect m1 {*}$ground
@@ -418,29 +422,29 @@ rect m5 [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] $c6_x1 [expr {$g_y2 - 0.6}]
 stack [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] [expr {$r3_x2 - 0.3}] [expr {$g_y2 - 0.6}] 1 5
 
 # C5 to the left of R3: bottom plate joins the landing, top plate drops onto the base strap
-cap_at C5 [expr {$r3_x1 - 1.65 - [size C5 w]}] [expr {-8.0 - [size C5 l]}]
+cap_at C5 [expr {$r3_x1 - 8.0 - [size C5 w]}] [expr {-8.0 - [size C5 l]}]
 lassign [mim C5] c5_x1 c5_y1 c5_x2 c5_y2
 rect m5 [expr {$c5_x2 + 0.5}] [expr {$r3_top_pad}] [expr {$r3_x1 + 0.1}] [expr {$c5_y2 + 0.6}]
 set xm [expr {($c5_x1 + $c5_x2) / 2.0}]
-stack [expr {$xm - 2.0}] -6.0 [expr {$xm + 2.0}] -4.4 1 6
+stack [expr {$xm - 2.0}] -6.6 [expr {$xm + 2.0}] -4.4 1 6
 rect m6 [expr {$xm - 2.35}] [expr {$c5_y2 - 0.5}] [expr {$xm + 2.35}] -4.05
 
 # VSS from the ground plate to the right-hand bus and the rings
-rect m1 [expr {$g_x2 - 1.0}] [expr {$g_y1}] 127.0 [expr {$g_y1 + 3.0}]
-rect m2 [expr {$g_x2 - 1.0}] [expr {$g_y1}] 127.0 [expr {$g_y1 + 3.0}]
-rect m1 124.0 [expr {$g_y1}] 127.0 -5.0
-rect m2 124.0 [expr {$g_y1}] 127.0 -5.0
-rect m1 124.0 -7.0 239.0 -5.0
-rect m2 124.0 -7.0 239.0 -5.0
-via 1 124.0 -7.0 235.5 -5.0
+rect m1 [expr {$g_x2 - 1.0}] [expr {$g_y1}] [expr {$xd + 1.0}] [expr {$g_y1 + 3.0}]
+rect m2 [expr {$g_x2 - 1.0}] [expr {$g_y1}] [expr {$xd + 1.0}] [expr {$g_y1 + 3.0}]
+rect m1 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
+rect m2 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
+rect m1 [expr {$xd - 2.0}] -7.0 239.0 -5.0
+rect m2 [expr {$xd - 2.0}] -7.0 239.0 -5.0
+via 1 [expr {$xd - 2.0}] -7.0 235.5 -5.0
 
 # BASE FEED AND MIRROR REFERENCE
 # RB feeds the base strap from L1B. QR's emitter runs on M2 to RER, its base
 # on M1 to RBR, whose bars stand to the left of the Q1 row.
-set rb_x 22.0
+set rb_x [expr {$r3_x1 - 3.5}]
 res_top RB $rb_x -7.2
 lassign [pad RB R1] x1 y1 x2 y2t
-rect m1 $x1 $y1 $x2 -5.9
+rect m1 $x1 $y1 $x2 -6.5
 lassign [pad RB R2] x1 y1 x2 y2t
 rect m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
 pin_label L1B m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
@@ -465,7 +469,7 @@ for {set k 0} {$k < $segments - 1} {incr k} {
     rect m1 $x1 $y1 $x2 $y2t
     rect m2 $x1 $y1 $x2 $y2t
 }
-rect m1 [expr {$xr - 0.9}] -8.4 [expr {$xr + 0.9}] -1.1
+rect m1 [expr {$xr - 0.9}] -8.4 [expr {$xr + 0.9}] -1.0
 lassign [pad RBR_0 R1] x1 y1 x2 y2t
 rect m1 $x1 -8.4 [expr {$xr + 0.9}] -7.5
 rect m1 $x1 $y1 $x2 -7.5
@@ -543,39 +547,75 @@ foreach side $sides {
     tap {*}$tap
 }
 
+# OUTPUT
+select top cell
+puts "lna_core: [box values] um"
+cif ostyle gdsii
+cd $out_dir
+gds write lna_core
+
 # MAGIC DRC
-# Errors are split by the cell that holds them: the kit's npn13G2 and rhigh
-# cells read from GDS, Magic's generated devices, and the drawing of this cell.
+# Errors fall in three groups. The kit's npn13G2 has LU.d and CntB.h1 errors
+# of its own (its pSD ring has no contacts), which Magic reports again on
+# every instance that our metal crosses. Magic's TopMetal1 rules flag MIM
+# top plates: Slt.c has no exemption for MIM (Slt.e1), and MIM.e cannot tell
+# a plate's own feed from unrelated TopMetal1. Anything else is ours.
+proc inside {box rects margin} {
+    lassign $box x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a1 b1 a2 b2
+        if {$x1 >= $a1 - $margin && $y1 >= $b1 - $margin && $x2 <= $a2 + $margin && $y2 <= $b2 + $margin} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set mims {}
+foreach {name spec} $devices {
+    if {[lindex $spec 0] eq "cap_cmim"} {
+        lappend mims [mim $name]
+    }
+}
 select top cell
 drc style drc(full)
 drc check
 drc catchup
-set kit_errors 0
-set generated_errors 0
-set own_errors 0
+array set errors {kit 0 mim 0 own 0}
 foreach entry [drc listall count] {
     lassign $entry name count
-    if {$name eq "lna_core"} {
-        incr own_errors $count
-    } elseif {$name eq "npn13G2" || [string match *_rhigh $name]} {
-        incr kit_errors $count
-    } else {
-        incr generated_errors $count
+    if {$name eq "lna_core" || $count == 0} continue
+    load $name
+    select top cell
+    foreach {why boxes} [drc listall why] {
+        set group [expr {$name eq "npn13G2" || [string match *_rhigh $name] ? "kit" : "own"}]
+        incr errors($group) [llength $boxes]
+        puts "magic drc: in $name ($group): [llength $boxes] x $why"
     }
-    if {$count > 0 && $name ne "lna_core"} {
-        load $name
-        select top cell
-        foreach {why boxes} [drc listall why] {
-            puts "magic drc: $name: [llength $boxes] x $why"
-        }
-        load lna_core
-    }
+    load lna_core
 }
 select top cell
 foreach {why boxes} [drc listall why] {
-    puts "magic drc: lna_core: [llength $boxes] x $why"
+    array set found {kit 0 mim 0 own 0}
+    foreach box $boxes {
+        if {[regexp {LU\.d|CntB\.h1} $why] && [inside $box $npn_rects 0.0]} {
+            incr found(kit)
+        } elseif {[regexp {Slt\.c|MIM\.e} $why] && [inside $box $mims 0.6]} {
+            incr found(mim)
+        } else {
+            incr found(own)
+            lappend own_boxes $box
+        }
+    }
+    foreach group {kit mim own} {
+        if {$found($group)} {
+            puts "magic drc: in lna_core ($group): $found($group) x $why, first at [lindex $boxes 0]"
+            incr errors($group) $found($group)
+        }
+    }
 }
-puts "magic drc: total [drc list count total], in kit cells $kit_errors, in generated devices $generated_errors, in lna_core's own drawing $own_errors"
+puts "magic drc: [expr {$errors(kit) + $errors(mim) + $errors(own)}] errors: in or on kit cells $errors(kit),\
+ Magic's TopMetal1 rules on MIM plates $errors(mim), ours $errors(own)"
 
 # EMITTER RETURN AND BASE STRAP
 # Wiring resistance from squares, because extraction gives capacitance only.
@@ -651,19 +691,14 @@ if {$total > 0.05 * $r3_value} {
 set strap_sheet [sheet_of {m1 m2}]
 proc strap_ohm {x1 x2} {
     set inside [expr {max(0.0, min($x2, $::gap_x2) - max($x1, $::gap_x1))}]
-    expr {$::sheet(m1) * $inside / 2.0 + $::strap_sheet * ($x2 - $x1 - $inside) / 1.6}
+    expr {$::sheet(m1) * $inside / 2.6 + $::strap_sheet * ($x2 - $x1 - $inside) / 2.2}
 }
-set stub [expr {$sheet(m1) * 3.3 / 1.8 / $q1_units}]
+set stub [expr {$sheet(m1) * 3.4 / 1.8 / $q1_units}]
 set strap [ladder $q1_x $rb_x $rb_x strap_ohm]
 puts [format "base strap: M1 and M2 strap fed by RB at x = %.1f um, %.1f mohm, unit stubs %.1f mohm, total %.1f mohm" \
     $rb_x [expr {1000 * $strap}] [expr {1000 * $stub}] [expr {1000 * ($strap + $stub)}]]
 puts "sheet resistance used: M1 $sheet(m1), M2 to M5 $sheet(m2) ohm per square; Via1 $via_ohm(1) ohm per cut"
 
-# OUTPUT
-select top cell
-puts "lna_core: [box values] um"
-cd $out_dir
-gds write lna_core
 } message]
 if {$status} {
     puts stderr "lna_core.tcl: $message"
