@@ -263,10 +263,12 @@ for {set i 2} {$i <= $q1_units + 1} {incr i} {
     via 1 [expr {$x - 0.9}] 4.6 [expr {$x + 0.9}] 7.0
 }
 
-# Q1 emitter band, M2 to M5
-set band [list [expr {$xa - 3.0}] -3.0 [expr {$xb + 3.0}] 3.9]
-rect m2 {*}$band
-stack {*}$band 2 5
+# Q1 emitter band. M2 stays on the emitter pads and M3 to M5 spread over
+# the collectors, so that no emitter metal lies over the bases.
+set band [list [expr {$xa - 3.0}] -0.9 [expr {$xb + 3.0}] 3.9]
+set band_m2 [list [expr {$xa - 3.0}] -0.9 [expr {$xb + 3.0}] 0.9]
+stack {*}$band_m2 2 5
+stack {*}$band 3 5
 
 # Dummies: every terminal on M1, tied to substrate ties
 foreach x [list 0 $xd] {
@@ -665,14 +667,17 @@ for {set i 2} {$i <= $q1_units + 1} {incr i} {
 }
 lassign $band - band_y1 - band_y2
 set band_sheet [sheet_of {m2 m3 m4 m5}]
+set upper_sheet [sheet_of {m3 m4 m5}]
+lassign $band_m2 - m2_y1 - m2_y2
 proc band_ohm {x1 x2} {
-    expr {$::band_sheet * ($x2 - $x1) / ($::band_y2 - $::band_y1)}
+    set per_um [expr {($::m2_y2 - $::m2_y1) / $::sheet(m2) + ($::band_y2 - $::band_y1) / $::upper_sheet}]
+    expr {($x2 - $x1) / $per_um}
 }
 set r3_w [size R3 w]
 set r3_value [expr {$rsil_sheet * [size R3 l] / $r3_w + 2.0 * $rsil_end / $r3_w}]
 set landing_h [expr {$landing_top - [lindex $landing 1]}]
 set emitter [list \
-    "emitter band, M2 to M5 over the row" [ladder $q1_x $r3_x1 $r3_x2 band_ohm] \
+    "emitter band, M2 on the pads, M3 to M5 over the row" [ladder $q1_x $r3_x1 $r3_x2 band_ohm] \
     "strap to R3, M2 to M5" [expr {$band_sheet * ($band_y1 - $landing_top) / $r3_w}] \
     "Via1 array on R3's upper end" [via_array 1 $r3_w $landing_h] \
     "M1 from that array to R3's contacts" [expr {$sheet(m1) * ($landing_h + 0.45) / (3.0 * $r3_w)}] \
