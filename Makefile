@@ -48,7 +48,7 @@ sim: netlist
 tests:
 	tclsh tests/run.tcl
 
-test: netlist tests
+test: netlist layout tests
 	signoff run $(CONFIG); status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
