@@ -618,6 +618,9 @@ foreach {why boxes} [drc listall why] {
 }
 puts "magic drc: [expr {$errors(kit) + $errors(mim) + $errors(own)}] errors: in or on kit cells $errors(kit),\
  Magic's TopMetal1 rules on MIM plates $errors(mim), ours $errors(own)"
+if {$errors(own) > 0} {
+    error "Magic finds $errors(own) DRC errors in our own drawing"
+}
 
 # EMITTER RETURN AND BASE STRAP
 # Wiring resistance from squares, because extraction gives capacitance only.
@@ -690,7 +693,7 @@ foreach {part ohm} $emitter {
 puts [format "emitter return: total %.1f mohm, %.1f %% of R3 (%.3f ohm from its squares)" \
     [expr {1000 * $total}] [expr {100 * $total / $r3_value}] $r3_value]
 if {$total > 0.05 * $r3_value} {
-    puts "emitter return: above 5 % of R3"
+    error "the emitter return is above 5 % of R3"
 }
 
 set strap_sheet [sheet_of {m1 m2}]

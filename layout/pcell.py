@@ -1,6 +1,4 @@
-# Writes one device from the kit's KLayout PCell library into its own GDS, for
-# layout/lna_core.tcl to read with 'gds readonly true'. Run by klayout -zz with
-# -rd device, name, w, l (um) and out.
+# One device from the kit's KLayout PCells, in its own GDS (klayout -zz -rd device= name= w= l= out=).
 import os
 import sys
 

@@ -1,5 +1,4 @@
-# Renders the drawn lna_core to a small PNG with the kit's layer colours.
-# Usage: $PYTHON_EXE doc/plots/layout.py build/lna_core.gds doc/layout.png
+# Plot of the drawn core in the kit's layer colours, written by make layout-plot.
 import os
 import sys
 
