@@ -1,6 +1,9 @@
 CELLS    := lna_core bias_ref ldo detector test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/spelt.toml
+CORE     := signoff/lna_core.toml
+PYTHON_EXE ?= python3
 REVIEW   := benches/review/review.toml
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high tt_wcs_hbtb tt_bcs_hbtw
 SHORTEST := sparam noise bias_ref_dc ldo_dc_ac detector_vce test_mux_ron
@@ -11,7 +14,7 @@ log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: netlist layout layout-plot lvs-netlist kit-rules sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -21,6 +24,31 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LVS NETLIST
+# Wire-load capacitors marked lvs_ignore stay out of the netlist that LVS compares.
+lvs-netlist: build/lvs/lna_core.spice
+
+build/lvs/%.spice: schematics/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o build/lvs -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# DRAWN CORE
+layout: build/lna_core.gds build/lvs/lna_core.spice
+
+build/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-plot: build/lna_core.gds
+	$(PYTHON_EXE) doc/plots/layout.py build/lna_core.gds doc/layout.png
+
+# Our own measurement of LU.b and the wide-line spacing rules
+kit-rules: build/lna_core.gds
+	$(PYTHON_EXE) layout/kit_rules.py build/lna_core.gds
 
 # MAIN FIGURES AT TT
 sim: netlist
@@ -32,9 +60,11 @@ sim: netlist
 tests:
 	tclsh tests/run.tcl
 
-test: netlist tests
+test: netlist layout tests kit-rules
 	signoff run $(CONFIG); status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run $(CORE); core=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	[ $$status -eq 0 ] && [ $$core -eq 0 ]
 
 # PLOTS FOR THE DOCUMENTS, outside CI
 plots: netlist

@@ -1,0 +1,716 @@
+set status [catch {
+
+# DEVICE SIZES
+# Widths, lengths and squares in um, as in schematics/lna_core.sch. Resistors
+# with a segment count are drawn as that many equal straight bars in series.
+set devices {
+    CIN     {cap_cmim w 63.2  l 63.2}
+    C1      {cap_cmim w 14    l 14}
+    CF      {cap_cmim w 18.2  l 18.2}
+    C5      {cap_cmim w 11    l 11}
+    C6      {cap_cmim w 25.7  l 25.7}
+    C2      {cap_cmim w 53.2  l 53.2}
+    C3      {cap_cmim w 18.2  l 18.2}
+    COUT    {cap_cmim w 25.7  l 25.7}
+    CREG0   {cap_cmim w 57.7  l 57.7}
+    CREG1   {cap_cmim w 57.7  l 57.7}
+    CREF    {cap_cmim w 57.7  l 57.7}
+    RF      {rppd  w 1     l 38.19 segments 1}
+    RBLEED  {rhigh w 1     l 21.9  segments 1}
+    RB      {rsil  w 2     l 2.6   segments 1}
+    R3      {rsil  w 40    l 4.43  segments 1}
+    RL2     {rppd  w 4     l 1.27  segments 1}
+    RCB1    {rppd  w 2     l 3     segments 1}
+    RCB2    {rhigh w 1     l 6     segments 1}
+    RD      {rppd  w 4     l 0.5   segments 1}
+    ROUT    {rppd  w 2     l 1.27  segments 1}
+    RER     {rsil  w 2.222 l 4.43  segments 1}
+    RBR     {rppd  w 0.5   l 345.9 segments 10}
+}
+set q1_units 18
+set q2_units 6
+
+# Typical sheet and via resistances in ohm, SG13G2 Process Specification,
+# sections 2.7, 2.13 and 2.14. Via pitch is that of Magic's large arrays.
+array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
+array set via_ohm {1 9.0 2 9.0 3 9.0 4 9.0 5 2.2}
+array set via_pitch {1 0.48 2 0.48 3 0.48 4 0.48 5 0.84}
+set rsil_sheet 7.0
+set rsil_end 4.5 ;# ohm um, each end
+
+set pitch 6.7 ;# pSD rings abut, Activ rings 0.4 um apart
+set kit_gds $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set out_dir [file normalize build]
+set script_dir [file dirname [file normalize [info script]]]
+units microns
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via array on the area less 0.06 um each side. Magic puts its cuts 5 nm
+# inside a contact, where the kit wants 10 nm and a 50 nm endcap (V1.c, V1.c1).
+proc via {level x1 y1 x2 y2} {
+    rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# Metals lo to hi with full via arrays between them.
+proc stack {x1 y1 x2 y2 lo hi} {
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        via $level $x1 $y1 $x2 $y2
+    }
+    # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's contact rule gives.
+    if {$lo <= 5 && $hi >= 6} {
+        rect m6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
+    }
+}
+
+# Substrate tie. Magic cuts a tap contact flush with its edges, so the
+# diffusion and M1 are drawn 0.12 um larger (Cnt.c, Cnt.g2, M1.c1).
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+
+proc pin_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc place {instance cell x y {orient ""}} {
+    if {$cell eq "npn13G2"} {
+        lappend ::npn_rects [list [expr {$x - 3.35}] [expr {$y - 3.33}] [expr {$x + 3.35}] [expr {$y + 3.78}]]
+    }
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+    identify $instance
+    select clear
+}
+
+# Ports of a generated cell, relative to its origin.
+proc cell_ports {cell} {
+    load $cell
+    set ports {}
+    for {set index [port first]} {$index >= 0} {set index [port next $index]} {
+        set name [port $index name]
+        findlabel $name
+        lassign [box values] x y
+        dict set ports $name [list $x $y]
+        if {$index == [port last]} break
+    }
+    select top cell
+    dict set ports bbox [box values]
+    return $ports
+}
+
+# GENERATED DEVICES
+# Resistors and MIMs come from Magic's generators, except rhigh: Magic writes
+# it without nSD and EXTBlock, so the kit's KLayout PCell is read instead.
+# Magic's rppd also lacks EXTBlock, which a mask hint adds as the PCell draws it.
+gds readonly true
+gds read $kit_gds
+file mkdir $out_dir/pcell
+
+foreach {name spec} $devices {
+    set type [lindex $spec 0]
+    set size [lrange $spec 1 end]
+    set w [dict get $size w]
+    set l [dict get $size l]
+    if {$type eq "rhigh"} {
+        set gds $out_dir/pcell/${name}_rhigh.gds
+        exec klayout -zz -rd device=rhigh -rd name=${name}_rhigh -rd w=$w -rd l=$l \
+            -rd out=$gds -r $script_dir/pcell.py 2>@1
+        gds read $gds
+        set cell($name) ${name}_rhigh
+        set half [expr {$w / 2.0}]
+        set ports($cell($name)) [dict create R1 [list $half [expr {$l + 0.28}]] R2 [list $half -0.28]]
+        continue
+    }
+    if {$type eq "cap_cmim"} {
+        # MIM.g allows 5625 um2 per device, above Magic's own 30 um default.
+        set params [list w $w l $l wmax 75 lmax 75]
+    } else {
+        set params [list w $w l [expr {$l / [dict get $size segments]}] guard 0 bar 0]
+    }
+    set key "$type $params"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$type {*}$params]
+        set ports($made($key)) [cell_ports $made($key)]
+        if {$type eq "rppd"} {
+            lassign [dict get $ports($made($key)) bbox] x1 y1 x2 y2
+            load $made($key)
+            property MASKHINTS_EXTBLOCK "[expr {$x1 - 0.2}] [expr {$y1 - 0.18}] [expr {$x2 + 0.2}] [expr {$y2 + 0.18}]"
+        }
+    }
+    set cell($name) $made($key)
+}
+
+cellname create lna_core
+load lna_core
+
+proc port_of {name port} {
+    dict get $::ports($::cell([regsub {_[0-9]+$} $name {}])) $port
+}
+
+# Place a device with its origin at x y; caps are centred on their origin.
+proc device {name x y} {
+    set ::origin($name) [list $x $y]
+    place $name $::cell([regsub {_[0-9]+$} $name {}]) $x $y
+}
+
+# Absolute position of a port of a placed device.
+proc term {name port} {
+    lassign $::origin($name) x y
+    lassign [port_of $name $port] dx dy
+    list [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc size {name key} {
+    dict get [lrange [dict get $::devices $name] 1 end] $key
+}
+
+# Cap placed by the lower-left corner of its MIM.
+proc cap_at {name x y} {
+    device $name [expr {$x + [size $name w] / 2.0}] [expr {$y + [size $name l] / 2.0}]
+}
+
+proc mim {name} {
+    lassign $::origin($name) x y
+    set w [size $name w]
+    set l [size $name l]
+    list [expr {$x - $w / 2.0}] [expr {$y - $l / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]
+}
+
+# Resistor placed by its R1 port.
+proc res_top {name x y} {
+    lassign [port_of $name R1] dx dy
+    device $name $x [expr {$y - $dy}]
+}
+
+# Resistor terminal pad, as a rectangle around its port, from the bar width.
+proc pad {name port} {
+    lassign [term $name $port] x y
+    set half [expr {[size [regsub {_[0-9]+$} $name {}] w] / 2.0 - 0.02}]
+    list [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+}
+
+proc col {i} { expr {$i * $::pitch} }
+
+# TRANSISTOR ROWS
+# Q1 row: dummy, QR, Q1 units, dummy. Q2 row above, centred on Q1, with the
+# mirror's cascode QRC and helper QH stacked above QR in its own column.
+set ncols [expr {$q1_units + 3}]
+set xr [col 1]
+set xa [col 2]
+set xb [col [expr {$q1_units + 1}]]
+set xd [col [expr {$ncols - 1}]]
+set xc [expr {($xa + $xb) / 2.0}]
+set y2 13.5
+set y3 [expr {$y2 + 7.11}]
+set q2_first [expr {int(ceil(($q1_units + 3) / 2.0 - ($q2_units - 1) / 2.0))}]
+set xq2a [col $q2_first]
+set xq2b [col [expr {$q2_first + $q2_units - 1}]]
+
+place D0 npn13G2 0 0
+place QR npn13G2 $xr 0
+for {set i 1} {$i <= $q1_units} {incr i} {
+    place Q1U$i npn13G2 [col [expr {$i + 1}]] 0
+}
+place D1 npn13G2 $xd 0
+for {set i 0} {$i < $q2_units} {incr i} {
+    place Q2_$i npn13G2 [col [expr {$q2_first + $i}]] $y2
+}
+place QRC npn13G2 $xr $y2
+place QH npn13G2 $xr $y3
+
+# Q1 base strap, M1 and M2. It is M1 alone, and taller, where the emitter
+# strap to R3 crosses it on M2.
+set r3_x1 [expr {$xc - [size R3 w] / 2.0}]
+set r3_x2 [expr {$xc + [size R3 w] / 2.0}]
+set strap_x1 [expr {$xa - 0.9}]
+set strap_x2 [expr {$xb + 0.9}]
+set gap_x1 [expr {$r3_x1 - 0.8}]
+set gap_x2 [expr {$r3_x2 + 0.8}]
+for {set i 2} {$i <= $q1_units + 1} {incr i} {
+    set x [col $i]
+    rect m1 [expr {$x - 0.9}] -4.4 [expr {$x + 0.9}] -1.0
+}
+rect m1 $strap_x1 -6.6 $strap_x2 -4.4
+rect m1 $gap_x1 -7.0 $gap_x2 -4.4
+foreach {x1 x2} [list $strap_x1 $gap_x1 $gap_x2 $strap_x2] {
+    rect m2 $x1 -6.6 $x2 -4.4
+    via 1 $x1 -6.6 $x2 -4.4
+}
+
+# Q1 collectors to the col1 bus
+rect m2 [expr {$xa - 0.9}] 4.6 [expr {$xb + 0.9}] 7.0
+for {set i 2} {$i <= $q1_units + 1} {incr i} {
+    set x [col $i]
+    rect m1 [expr {$x - 0.9}] 1.0 [expr {$x + 0.9}] 7.0
+    via 1 [expr {$x - 0.9}] 4.6 [expr {$x + 0.9}] 7.0
+}
+
+# Q1 emitter band. M2 stays on the emitter pads and M3 to M5 spread over
+# the collectors, so that no emitter metal lies over the bases.
+set band [list [expr {$xa - 3.0}] -0.9 [expr {$xb + 3.0}] 3.9]
+set band_m2 [list [expr {$xa - 3.0}] -0.9 [expr {$xb + 3.0}] 0.9]
+stack {*}$band_m2 2 5
+stack {*}$band 3 5
+
+# Dummies: every terminal on M1, tied to substrate ties
+foreach x [list 0 $xd] {
+    rect m1 [expr {$x - 0.975}] -1.26 [expr {$x + 0.975}] 1.26
+}
+tap -5.2 -4.0 -3.8 4.0
+rect m1 -5.2 -0.5 -0.9 0.5
+rect m1 [expr {$xd - 0.9}] 1.1 [expr {$xd + 0.9}] 8.4
+rect m1 [expr {$xd - 0.9}] -5.0 [expr {$xd + 0.9}] -1.1
+
+# Substrate tie between the rows
+tap [expr {$xa - 3.0}] 7.6 [expr {$xd + 0.9}] 8.4
+
+# Q2 bases, emitters and collectors
+set right_x [expr {$xd + 11.5}]
+set l2a_end [expr {$right_x + 19.0}]
+rect m1 [expr {$xr - 0.9}] 9.0 $l2a_end 10.8
+pin_label L2A m1 [expr {$l2a_end - 2.0}] 9.0 $l2a_end 10.8
+set l3b_end 200.0
+rect m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] $l3b_end [expr {$y2 + 7.0}]
+for {set i 0} {$i < $q2_units} {incr i} {
+    set x [col [expr {$q2_first + $i}]]
+    rect m1 [expr {$x - 0.9}] 10.8 [expr {$x + 0.9}] [expr {$y2 - 1.0}]
+    rect m2 [expr {$x - 0.925}] 6.0 [expr {$x + 0.925}] $y2
+    rect m1 [expr {$x - 0.9}] [expr {$y2 + 1.0}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
+    via 1 [expr {$x - 0.9}] [expr {$y2 + 4.6}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
+}
+
+# Mirror column: QR collector to QRC emitter, QRC base on L2A, QRC collector to QH base (IREF)
+rect m1 [expr {$xr - 0.9}] 1.0 [expr {$xr + 0.9}] 8.4
+via 1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
+rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
+rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.0}]
+rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 - 1.0}]
+rect m1 -0.5 15.6 $xr 16.6
+stack -0.5 15.1 2.2 17.1 1 6
+rect m6 -0.85 14.75 2.55 29.0
+pin_label IREF m6 -0.85 14.75 2.55 17.45
+
+# QH collector to VREG, QH emitter to the feed bus
+rect m1 [expr {$xr - 0.9}] [expr {$y3 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 + 4.0}]
+stack [expr {$xr - 1.0}] [expr {$y3 + 2.0}] [expr {$xr + 1.0}] [expr {$y3 + 4.0}] 1 6
+set feed_bus [list -42.0 [expr {$y3 - 0.7}] $xr [expr {$y3 + 0.7}]]
+rect m2 {*}$feed_bus
+
+# DECOUPLING ROW
+set x -11.4
+foreach name {CREF CREG0 CREG1 C2} {
+    cap_at $name $x 27.6
+    set x [expr {$x + [size $name w] + 1.8}]
+}
+lassign [mim CREG0] creg0_x1 - creg0_x2
+lassign [mim CREG1] creg1_x1
+lassign [mim C2] c2_x1
+rect m6 [expr {$xr - 1.35}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] [expr {$y3 + 4.35}]
+rect m6 [expr {$creg0_x1 + 0.4}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] 29.0
+pin_label VREG m6 [expr {$xr - 1.35}] [expr {$y3 + 1.65}] [expr {$xr + 1.35}] [expr {$y3 + 4.35}]
+rect m6 [expr {$creg0_x2 - 0.6}] 50.0 [expr {$creg1_x1 + 0.6}] 60.0
+foreach name {CREF CREG0 CREG1 C2} {
+    lassign [mim $name] x1 - x2 y2top
+    rect m5 [expr {$x1 - 0.6}] $y2top [expr {$x2 + 0.6}] 88.0
+}
+
+# CASCODE BASE NETWORK AND LOAD
+# RCB2, RCB1 and RL2 hang below the L2A strap. RCB1 and RD meet VREG on
+# TopMetal1 from CREG1, RL2 reaches C2 on TopMetal1.
+res_top RCB2 $right_x 8.6
+res_top RCB1 [expr {$right_x + 6.0}] 8.6
+res_top RL2 [expr {$right_x + 15.0}] 8.6
+foreach name {RCB2 RCB1 RL2} {
+    lassign [pad $name R1] x1 y1 x2 y2t
+    rect m1 $x1 $y1 $x2 9.2
+}
+lassign [pad RCB2 R2] x1 y1 x2 y2t
+rect m1 $x1 -5.5 $x2 $y2t
+
+lassign [pad RCB1 R2] x1 y1 x2 y2t
+rect m1 [expr {$x1 - 0.2}] 1.5 [expr {$x2 + 0.2}] $y2t
+stack [expr {$x1 - 0.2}] 1.5 [expr {$x2 + 0.2}] 3.8 1 6
+set vreg_x1 [expr {$x1 - 0.55}]
+set vreg_x2 [expr {$vreg_x1 + 3.8}]
+rect m6 $vreg_x1 1.15 $vreg_x2 29.0
+
+lassign [pad RL2 R2] x1 y1 x2 y2t
+rect m1 $x1 1.5 $x2 $y2t
+stack $x1 1.5 $x2 4.8 1 6
+rect m6 [expr {$x1 - 0.35}] 1.15 [expr {$c2_x1 + 3.9}] 5.15
+rect m6 [expr {$c2_x1 + 0.4}] 1.15 [expr {$c2_x1 + 3.9}] 29.0
+pin_label L2B m6 [expr {$x1 - 0.35}] 1.15 [expr {$x2 + 0.35}] 5.15
+
+# RD sits on the L3B bus, its top end on the VREG column
+set xrd [expr {($vreg_x1 + $vreg_x2) / 2.0}]
+lassign [port_of RD R1] - r1y
+lassign [port_of RD R2] - r2y
+device RD $xrd [expr {$y2 + 7.1 - $r2y}]
+lassign [pad RD R2] x1 y1 x2 y2t
+rect m2 $x1 [expr {$y2 + 6.5}] $x2 $y2t
+lassign [pad RD R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
+stack $x1 [expr {$y2t + 0.6}] $x2 [expr {$y2t + 2.4}] 1 6
+
+# C3 and COUT on the load, ROUT to ground
+cap_at C3 178.0 -3.0
+cap_at COUT 203.0 -3.0
+lassign [mim C3] c3_x1 c3_y1 c3_x2 c3_y2
+lassign [mim COUT] co_x1 co_y1 co_x2 co_y2
+stack 185.0 [expr {$y2 + 4.6}] 190.0 [expr {$y2 + 7.0}] 2 6
+rect m6 184.65 [expr {$c3_y2 - 1.0}] 190.35 [expr {$y2 + 7.35}]
+rect m6 [expr {$c3_x2 - 0.6}] 4.0 [expr {$co_x1 + 0.6}] 9.0
+rect m5 [expr {$c3_x1 + 2.0}] -7.0 [expr {$c3_x2 - 2.0}] [expr {$c3_y1 - 0.6}]
+stack [expr {$c3_x1 + 2.0}] -7.0 [expr {$c3_x2 - 2.0}] -5.0 1 5
+pin_label L3B m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] [expr {$xq2a + 0.9}] [expr {$y2 + 7.0}]
+
+res_top ROUT 232.5 7.5
+lassign [pad ROUT R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
+stack [expr {$x1 - 0.2}] [expr {$y2t + 0.35}] [expr {$x2 + 0.2}] [expr {$y2t + 2.4}] 1 5
+rect m5 [expr {$co_x2 + 0.5}] [expr {$y2t + 0.35}] [expr {$x2 + 0.2}] [expr {$y2t + 2.4}]
+pin_label RFOUT m5 [expr {$co_x2 + 0.5}] [expr {$y2t + 0.35}] [expr {$co_x2 + 1.5}] [expr {$y2t + 2.4}]
+lassign [pad ROUT R2] x1 y1 x2 y2t
+rect m1 $x1 -6.0 $x2 $y2t
+
+# EMITTER NETWORK
+# R3 sits below the centre of the Q1 row. Its top end lands on a stacked
+# M1 to M5 plate that joins the emitter band; its bottom end lands on the
+# ground plate, the one point where the emitter, R3 and C6 return to VSS.
+set landing_top -7.6
+set landing_height 6.0
+lassign [port_of R3 R1] - r3_r1
+set y_r3 [expr {$landing_top - $landing_height - ($r3_r1 - 0.14)}]
+device R3 $xc $y_r3
+lassign [pad R3 R1] - r3_top_pad
+lassign [pad R3 R2] - - - r3_bottom_pad
+rect m1 $r3_x1 $r3_top_pad $r3_x2 $landing_top
+rect m2 $r3_x1 $r3_top_pad $r3_x2 $landing_top
+set landing [list $r3_x1 [expr {$r3_top_pad + 0.45}] $r3_x2 $landing_top]
+via 1 {*}$landing
+stack $r3_x1 [lindex $landing 1] $r3_x2 [expr {[lindex $band 1] + 1.0}] 2 5
+
+set ground [list [expr {$r3_x1 - 1.0}] [expr {$r3_bottom_pad - 6.0}] [expr {$r3_x2 + 1.0}] $r3_bottom_pad]
+rect m1 {*}$ground
+rect m2 {*}$ground
+tap [expr {$r3_x1 + 0.5}] [expr {$r3_bottom_pad - 5.5}] [expr {$r3_x2 - 7.0}] [expr {$r3_bottom_pad - 1.4}]
+lassign $ground g_x1 g_y1 g_x2 g_y2
+pin_label VSS m1 [expr {$xc - 1.0}] [expr {$g_y1 + 0.5}] [expr {$xc + 1.0}] [expr {$g_y1 + 2.0}]
+
+# C6 to the right of R3: top plate on TopMetal1 to the landing, bottom plate to the ground plate
+cap_at C6 [expr {$r3_x2 + 1.85}] [expr {-7.0 - [size C6 l]}]
+lassign [mim C6] c6_x1 c6_y1 c6_x2 c6_y2
+stack [expr {$r3_x2 - 5.6}] [expr {$r3_top_pad + 0.4}] [expr {$r3_x2 - 0.3}] [expr {$landing_top - 0.4}] 5 6
+rect m6 [expr {$r3_x2 - 5.95}] [expr {$r3_top_pad + 0.05}] [expr {$c6_x1 + 2.0}] [expr {$landing_top - 0.05}]
+rect m5 [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] $c6_x1 [expr {$g_y2 - 0.6}]
+stack [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] [expr {$r3_x2 - 0.3}] [expr {$g_y2 - 0.6}] 1 5
+
+# C5 to the left of R3: bottom plate joins the landing, top plate drops onto the base strap
+cap_at C5 [expr {$r3_x1 - 8.0 - [size C5 w]}] [expr {-8.0 - [size C5 l]}]
+lassign [mim C5] c5_x1 c5_y1 c5_x2 c5_y2
+rect m5 [expr {$c5_x2 + 0.5}] [expr {$r3_top_pad}] [expr {$r3_x1 + 0.1}] [expr {$c5_y2 + 0.6}]
+set xm [expr {($c5_x1 + $c5_x2) / 2.0}]
+stack [expr {$xm - 2.0}] -6.6 [expr {$xm + 2.0}] -4.4 1 6
+rect m6 [expr {$xm - 2.35}] [expr {$c5_y2 - 0.5}] [expr {$xm + 2.35}] -4.05
+
+# VSS from the ground plate to the right-hand bus and the rings
+rect m1 [expr {$g_x2 - 1.0}] [expr {$g_y1}] [expr {$xd + 1.0}] [expr {$g_y1 + 3.0}]
+rect m2 [expr {$g_x2 - 1.0}] [expr {$g_y1}] [expr {$xd + 1.0}] [expr {$g_y1 + 3.0}]
+rect m1 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
+rect m2 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
+rect m1 [expr {$xd - 2.0}] -7.0 239.0 -5.0
+rect m2 [expr {$xd - 2.0}] -7.0 239.0 -5.0
+via 1 [expr {$xd - 2.0}] -7.0 235.5 -5.0
+
+# BASE FEED AND MIRROR REFERENCE
+# RB feeds the base strap from L1B. QR's emitter runs on M2 to RER, its base
+# on M1 to RBR, whose bars stand to the left of the Q1 row.
+set rb_x [expr {$r3_x1 - 3.5}]
+res_top RB $rb_x -7.2
+lassign [pad RB R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 -6.5
+lassign [pad RB R2] x1 y1 x2 y2t
+rect m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
+pin_label L1B m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
+
+res_top RER 14.0 -7.85
+rect m2 [expr {$xr - 0.925}] -8.3 [expr {$xr + 0.925}] 0.0
+rect m2 [expr {$xr - 0.925}] -8.3 15.2 -7.4
+lassign [pad RER R2] x1 y1 x2 y2t
+rect m1 $x1 -14.5 $x2 $y2t
+rect m1 $x1 -14.5 [expr {$g_x1 + 0.5}] -13.5
+rect m1 [expr {$g_x1 - 2.0}] $g_y1 [expr {$g_x1 + 0.5}] -13.5
+
+set segments [size RBR segments]
+set rbr_top -9.6
+for {set k 0} {$k < $segments} {incr k} {
+    res_top RBR_$k [expr {-13.5 - 1.5 * $k}] $rbr_top
+}
+for {set k 0} {$k < $segments - 1} {incr k} {
+    set port [expr {$k % 2 ? "R1" : "R2"}]
+    lassign [pad RBR_$k $port] - y1 x2 y2t
+    lassign [pad RBR_[expr {$k + 1}] $port] x1
+    rect m1 $x1 $y1 $x2 $y2t
+    rect m2 $x1 $y1 $x2 $y2t
+}
+rect m1 [expr {$xr - 0.9}] -8.4 [expr {$xr + 0.9}] -1.0
+lassign [pad RBR_0 R1] x1 y1 x2 y2t
+rect m1 $x1 -8.4 [expr {$xr + 0.9}] -7.5
+rect m1 $x1 $y1 $x2 -7.5
+rect m2 $x1 $y1 $x2 [expr {$y2t + 0.4}]
+set last RBR_[expr {$segments - 1}]
+lassign [term $last [expr {$segments % 2 ? "R2" : "R1"}]] x_feed y_feed
+rect m2 [expr {$x_feed - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_feed + 0.25}] [lindex $feed_bus 3]
+
+# FEED NETWORK
+# RF, RBLEED and CF hang from the feed bus at the left edge.
+res_top RBLEED -41.0 [expr {$y3 - 0.3}]
+res_top RF -37.0 [expr {$y3 - 0.3}]
+foreach name {RBLEED RF} {
+    lassign [pad $name R1] x1 y1 x2 y2t
+    rect m1 $x1 $y1 $x2 [expr {$y3 + 0.7}]
+    via 1 $x1 [expr {$y3 + 0.15}] $x2 [expr {$y3 + 0.7}]
+}
+lassign [pad RBLEED R2] x1 y1 x2 y2t
+rect m1 -48.0 $y1 $x2 $y2t
+cap_at CF -28.0 0.0
+lassign [mim CF] cf_x1 cf_y1 cf_x2 cf_y2
+stack -20.0 [lindex $feed_bus 1] -17.0 [lindex $feed_bus 3] 2 6
+rect m6 -20.35 [expr {$cf_y2 - 1.0}] -16.65 [expr {[lindex $feed_bus 3] + 0.35}]
+rect m5 -48.0 0.0 [expr {$cf_x1 - 0.5}] 3.0
+stack -48.0 0.0 -46.7 3.0 1 5
+
+# INPUT DC BLOCK AND LADDER
+# L1A runs on M3 from RF's lower end to CIN's bottom plate, which also
+# carries C1's top plate.
+cap_at CIN [expr {$r3_x1 - 15.0}] [expr {-37.0 - [size CIN l]}]
+lassign [mim CIN] cin_x1 cin_y1 cin_x2 cin_y2
+lassign [pad RF R2] x1 y1 x2 y2t
+rect m1 $x1 -38.5 $x2 $y2t
+stack [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5 1 3
+rect m3 [expr {$x1 - 0.5}] -38.5 [expr {$cin_x1 - 1.0}] -36.5
+stack [expr {$cin_x1 - 4.0}] -38.5 [expr {$cin_x1 - 1.0}] -36.5 3 5
+rect m5 [expr {$cin_x1 - 4.0}] -38.5 [expr {$cin_x1 - 0.3}] -36.5
+pin_label L1A m3 [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5
+pin_label RFIN m6 [expr {$cin_x1 + 1.0}] [expr {$cin_y1 + 1.0}] [expr {$cin_x1 + 3.0}] [expr {$cin_y1 + 3.0}]
+
+cap_at C1 [expr {$cin_x2 + 6.8}] [expr {$cin_y2 - [size C1 l]}]
+lassign [mim C1] c1_x1 c1_y1 c1_x2 c1_y2
+rect m5 [expr {$cin_x2 + 0.5}] [expr {$c1_y1}] [expr {$cin_x2 + 5.6}] [expr {$c1_y1 + 4.0}]
+stack [expr {$cin_x2 + 2.1}] [expr {$c1_y1 + 0.35}] [expr {$cin_x2 + 5.25}] [expr {$c1_y1 + 3.65}] 5 6
+rect m6 [expr {$cin_x2 + 1.75}] [expr {$c1_y1}] [expr {$c1_x1 + 1.0}] [expr {$c1_y1 + 4.0}]
+rect m5 [expr {$c1_x1 + 1.0}] -106.0 [expr {$c1_x2 - 1.0}] [expr {$c1_y1 - 0.6}]
+
+# SUBSTRATE RING
+# A contacted ptap under M1 and M2 rings the cell; the top and bottom
+# sides carry M3 to M5 as well for the decoupling plates.
+set ring_x1 -48.0
+set ring_x2 239.0
+set ring_y1 -106.0
+set ring_y2 91.0
+# Vias stay on the outer half of each side, off the tap contacts.
+set sides [list \
+    [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 3.0}] 5 s] \
+    [list $ring_x1 [expr {$ring_y2 - 3.0}] $ring_x2 $ring_y2 5 n] \
+    [list $ring_x1 $ring_y1 [expr {$ring_x1 + 3.0}] $ring_y2 2 w] \
+    [list [expr {$ring_x2 - 3.0}] $ring_y1 $ring_x2 $ring_y2 2 e]]
+foreach side $sides {
+    lassign $side x1 y1 x2 y2 hi edge
+    switch $edge {
+        s {set outer [list $x1 $y1 $x2 [expr {$y1 + 1.3}]]; set tap [list $x1 [expr {$y1 + 1.9}] $x2 [expr {$y1 + 2.7}]]}
+        n {set outer [list $x1 [expr {$y2 - 1.3}] $x2 $y2]; set tap [list $x1 [expr {$y2 - 2.7}] $x2 [expr {$y2 - 1.9}]]}
+        w {set outer [list $x1 $y1 [expr {$x1 + 1.3}] $y2]; set tap [list [expr {$x1 + 1.9}] $y1 [expr {$x1 + 2.7}] $y2]}
+        e {set outer [list [expr {$x2 - 1.3}] $y1 $x2 $y2]; set tap [list [expr {$x2 - 2.7}] $y1 [expr {$x2 - 1.9}] $y2]}
+    }
+    for {set level 1} {$level <= $hi} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level 1} {$level < $hi} {incr level} {
+        via $level {*}$outer
+    }
+    tap {*}$tap
+}
+
+# OUTPUT
+select top cell
+puts "lna_core: [box values] um"
+cif ostyle gdsii
+cd $out_dir
+gds write lna_core
+
+# MAGIC DRC
+# Errors fall in three groups. The kit's npn13G2 has LU.d and CntB.h1 errors
+# of its own (its pSD ring has no contacts), which Magic reports again on
+# every instance that our metal crosses. Magic's TopMetal1 rules flag MIM
+# top plates: Slt.c has no exemption for MIM (Slt.e1), and MIM.e cannot tell
+# a plate's own feed from unrelated TopMetal1. Anything else is ours.
+proc inside {box rects margin} {
+    lassign $box x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a1 b1 a2 b2
+        if {$x1 >= $a1 - $margin && $y1 >= $b1 - $margin && $x2 <= $a2 + $margin && $y2 <= $b2 + $margin} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set mims {}
+foreach {name spec} $devices {
+    if {[lindex $spec 0] eq "cap_cmim"} {
+        lappend mims [mim $name]
+    }
+}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+array set errors {kit 0 mim 0 own 0}
+foreach entry [drc listall count] {
+    lassign $entry name count
+    if {$name eq "lna_core" || $count == 0} continue
+    load $name
+    select top cell
+    foreach {why boxes} [drc listall why] {
+        set group [expr {$name eq "npn13G2" || [string match *_rhigh $name] ? "kit" : "own"}]
+        incr errors($group) [llength $boxes]
+        puts "magic drc: in $name ($group): [llength $boxes] x $why"
+    }
+    load lna_core
+}
+select top cell
+foreach {why boxes} [drc listall why] {
+    array set found {kit 0 mim 0 own 0}
+    foreach box $boxes {
+        if {[regexp {LU\.d|CntB\.h1} $why] && [inside $box $npn_rects 0.0]} {
+            incr found(kit)
+        } elseif {[regexp {Slt\.c|MIM\.e} $why] && [inside $box $mims 0.6]} {
+            incr found(mim)
+        } else {
+            incr found(own)
+            lappend own_boxes $box
+        }
+    }
+    foreach group {kit mim own} {
+        if {$found($group)} {
+            puts "magic drc: in lna_core ($group): $found($group) x $why, first at [lindex $boxes 0]"
+            incr errors($group) $found($group)
+        }
+    }
+}
+puts "magic drc: [expr {$errors(kit) + $errors(mim) + $errors(own)}] errors: in or on kit cells $errors(kit),\
+ Magic's TopMetal1 rules on MIM plates $errors(mim), ours $errors(own)"
+if {$errors(own) > 0} {
+    error "Magic finds $errors(own) DRC errors in our own drawing"
+}
+
+# EMITTER RETURN AND BASE STRAP
+# Wiring resistance from squares, because extraction gives capacitance only.
+proc sheet_of {layers} {
+    set conductance 0.0
+    foreach layer $layers {
+        set conductance [expr {$conductance + 1.0 / $::sheet($layer)}]
+    }
+    expr {1.0 / $conductance}
+}
+
+proc via_array {level width height} {
+    set pitch $::via_pitch($level)
+    set across [expr {int(($width - 0.12 + $pitch - 0.19) / $pitch)}]
+    set along [expr {int(($height - 0.12 + $pitch - 0.19) / $pitch)}]
+    expr {$::via_ohm($level) / ($across * $along)}
+}
+
+# Effective resistance of a strap fed over the span f1..f2 that collects an
+# equal current from a unit at each position, as dissipated power over the
+# square of the total current. ohm_of gives a stretch's resistance.
+proc ladder {positions f1 f2 ohm_of} {
+    set total [llength $positions]
+    set power 0.0
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set units [lsort -real -decreasing [lmap x $positions {if {$x < $f1} {set x} else continue}]]
+            set edge $f1
+        } else {
+            set units [lsort -real -increasing [lmap x $positions {if {$x > $f2} {set x} else continue}]]
+            set edge $f2
+        }
+        set carried [llength $units]
+        foreach x $units {
+            set share [expr {double($carried) / $total}]
+            set power [expr {$power + $share * $share * [$ohm_of [expr {min($x, $edge)}] [expr {max($x, $edge)}]]}]
+            set edge $x
+            incr carried -1
+        }
+    }
+    return $power
+}
+
+set q1_x {}
+for {set i 2} {$i <= $q1_units + 1} {incr i} {
+    lappend q1_x [col $i]
+}
+lassign $band - band_y1 - band_y2
+set band_sheet [sheet_of {m2 m3 m4 m5}]
+set upper_sheet [sheet_of {m3 m4 m5}]
+lassign $band_m2 - m2_y1 - m2_y2
+proc band_ohm {x1 x2} {
+    set per_um [expr {($::m2_y2 - $::m2_y1) / $::sheet(m2) + ($::band_y2 - $::band_y1) / $::upper_sheet}]
+    expr {($x2 - $x1) / $per_um}
+}
+set r3_w [size R3 w]
+set r3_value [expr {$rsil_sheet * [size R3 l] / $r3_w + 2.0 * $rsil_end / $r3_w}]
+set landing_h [expr {$landing_top - [lindex $landing 1]}]
+set emitter [list \
+    "emitter band, M2 on the pads, M3 to M5 over the row" [ladder $q1_x $r3_x1 $r3_x2 band_ohm] \
+    "strap to R3, M2 to M5" [expr {$band_sheet * ($band_y1 - $landing_top) / $r3_w}] \
+    "Via1 array on R3's upper end" [via_array 1 $r3_w $landing_h] \
+    "M1 from that array to R3's contacts" [expr {$sheet(m1) * ($landing_h + 0.45) / (3.0 * $r3_w)}] \
+    "M1 from R3's lower contacts to mid ground plate" [expr {$sheet(m1) * ($g_y2 - $g_y1) / 2.0 / ($g_x2 - $g_x1)}]]
+set total 0.0
+foreach {part ohm} $emitter {
+    puts [format "emitter return: %-48s %6.1f mohm" $part [expr {1000 * $ohm}]]
+    set total [expr {$total + $ohm}]
+}
+puts [format "emitter return: total %.1f mohm, %.1f %% of R3 (%.3f ohm from its squares)" \
+    [expr {1000 * $total}] [expr {100 * $total / $r3_value}] $r3_value]
+if {$total > 0.05 * $r3_value} {
+    error "the emitter return is above 5 % of R3"
+}
+
+set strap_sheet [sheet_of {m1 m2}]
+proc strap_ohm {x1 x2} {
+    set inside [expr {max(0.0, min($x2, $::gap_x2) - max($x1, $::gap_x1))}]
+    expr {$::sheet(m1) * $inside / 2.6 + $::strap_sheet * ($x2 - $x1 - $inside) / 2.2}
+}
+set stub [expr {$sheet(m1) * 3.4 / 1.8 / $q1_units}]
+set strap [ladder $q1_x $rb_x $rb_x strap_ohm]
+puts [format "base strap: M1 and M2 strap fed by RB at x = %.1f um, %.1f mohm, unit stubs %.1f mohm, total %.1f mohm" \
+    $rb_x [expr {1000 * $strap}] [expr {1000 * $stub}] [expr {1000 * ($strap + $stub)}]]
+puts "sheet resistance used: M1 $sheet(m1), M2 to M5 $sheet(m2) ohm per square; Via1 $via_ohm(1) ohm per cut"
+
+} message]
+if {$status} {
+    puts stderr "lna_core.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
