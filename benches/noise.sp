@@ -4,6 +4,10 @@ SPELT noise figure, 50 ohm source at 290 K
 
 xdut vdd 0 vref en test rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
+* The bias nodes too: without them the operating point of some ladder values fails
+* every gmin and source step.
+.nodeset v(xdut.iref)=1.65 v(xdut.xcore.feed)=0.9 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=1.23 v(xdut.l2a)=2.1
 
 * SUPPLY AND CONTROL
 vsup sup 0 {vdd}

@@ -4,6 +4,10 @@ SPELT small-signal S-parameters, 50 ohm ports
 
 xdut vdd 0 vref en test rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
+* The bias nodes too: without them the operating point of some ladder values fails
+* every gmin and source step.
+.nodeset v(xdut.iref)=1.65 v(xdut.xcore.feed)=0.9 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=1.23 v(xdut.l2a)=2.1
 
 * SUPPLY AND CONTROL
 vsup sup 0 {vdd}
@@ -37,6 +41,10 @@ meas sp zin_max max zin_mag from=2.2e9 to=2.65e9
 meas sp zin_min min zin_mag from=2.2e9 to=2.65e9
 let zin_flat_db = 20*log10(zin_max/zin_min)
 print zin_flat_db
+meas sp zin_band_max max zin_mag from=2.402e9 to=2.48e9
+meas sp zin_band_min min zin_mag from=2.402e9 to=2.48e9
+let zin_flat_band_db = 20*log10(zin_band_max/zin_band_min)
+print zin_flat_band_db
 wrdata sparam_band.txt s21db s11db zin_mag
 
 * Rollett-free stability test: mu of the edge-of-unit-circle criterion
