@@ -9,7 +9,7 @@ xbias VREG VSS EN IREF IDET bias_ref
 
 * LNA CORE AND COILS
 xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B lna_core
-xl1 L1A L1B coil l=14.5n
+xl1 L1A L1B coil l=13.35n
 xl2 L2A L2B coil l=1n
 xl3 VREG L3B coil l=3n
 

@@ -4,6 +4,12 @@ K {}
 V {}
 S {}
 E {}
+N 1200 430 1200 490 {}
+N 750 330 750 345 {}
+N 600 345 750 345 {}
+N 750 345 900 345 {}
+N 600 345 600 370 {}
+N 900 345 900 370 {}
 C {iopin.sym} 1800 0 0 0 {name=p1 lab=VREG}
 C {iopin.sym} 1800 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 1800 80 0 0 {name=p3 lab=IREF}
@@ -19,10 +25,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=63.2e-6 l=63.2e-6 
 C {lab_pin.sym} 0 -30 0 0 {name=n1 lab=RFIN}
 C {lab_pin.sym} 0 30 0 0 {name=n2 lab=L1A}
 T {6 pF DC block, -j11 ohm in band} 20 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=n3 lab=L1A}
 C {lab_pin.sym} 300 30 0 0 {name=n4 lab=VSS}
-T {0.29 pF ladder shunt, centres S11 between HBT corners} 320 -60 0 0 0.2 0.2 {}
+T {74 fF, least drawn size: the corner search finds no use for a larger shunt} 320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF model=rppd w=1e-6 l=38.19e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=n5 lab=feed}
 C {lab_pin.sym} 600 30 0 0 {name=n6 lab=L1A}
@@ -35,10 +41,9 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CF model=cap_cmim w=18.2e-6 l=18.2e-
 C {lab_pin.sym} 1200 -30 0 0 {name=n9 lab=feed}
 C {lab_pin.sym} 1200 30 0 0 {name=n10 lab=VSS}
 T {0.5 pF, feed pole 32 MHz} 1220 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 400 0 0 {name=RB model=rsil w=2e-6 l=2.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RB model=rppd w=20e-6 l=1.35e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 1200 370 0 0 {name=n61 lab=L1B}
-C {lab_pin.sym} 1200 430 0 0 {name=n62 lab=base1}
-T {13 ohm base stopper lowers the input Q, so S11 holds over the HBT and MIM corners} 1220 340 0 0 0.2 0.2 {}
+T {21 ohm stopper sets the input Q for S11 over the MIM and HBT corners; rppd drifts little with temperature, 20 um wide for the RF current} 1220 340 0 0 0.2 0.2 {}
 T {INPUT DEVICE} -100 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -2000 400 0 0 {name=Q1U1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1980 370 0 0 {name=u100 lab=col1}
@@ -136,13 +141,25 @@ C {lab_pin.sym} 300 370 0 0 {name=n15 lab=base1}
 C {lab_pin.sym} 300 430 0 0 {name=n16 lab=emit1}
 T {0.18 pF brings the base reactance near 230 ohm} 320 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 400 0 0 {name=R3 model=rsil w=40e-6 l=4.43e-6 b=0 m=1 spiceprefix=X body=VSS}
-C {lab_pin.sym} 600 370 0 0 {name=n17 lab=emit1}
 C {lab_pin.sym} 600 430 0 0 {name=n18 lab=VSS}
-T {1 ohm, gm1 R3 = 0.2, 40 um wide for the current density} 620 340 0 0 0.2 0.2 {}
+T {1 ohm, gm1 R3 = 0.2, 40 um wide for the current density} 620 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C6 model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 370 0 0 {name=n19 lab=emit1}
 C {lab_pin.sym} 900 430 0 0 {name=n20 lab=VSS}
-T {1 pF, R3 C6 = 1 ps, far below C5 R1} 920 340 0 0 0.2 0.2 {}
+T {1 pF, R3 C6 = 1 ps, far below C5 R1} 920 450 0 0 0.2 0.2 {}
+C {devices/res.sym} 1200 520 0 0 {name=RSTRAP value=1.4 lvs_ignore=short}
+C {lab_pin.sym} 1200 550 0 0 {name=n63 lab=base1}
+T {base strap, Metal2 2 x 133 um fed at its middle, 1.4 ohm with the vias} 1220 500 0 0 0.2 0.2 {}
+C {devices/res.sym} 750 300 0 0 {name=RBUS value=0.08 lvs_ignore=short}
+C {lab_pin.sym} 750 270 0 0 {name=n64 lab=emit1}
+T {emitter bus Metal2 to Metal5 and the via arrays at R3's heads} 770 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 400 0 0 {name=CSTRAP value=21f lvs_ignore=open}
+C {lab_pin.sym} 1500 370 0 0 {name=n65 lab=base1}
+C {lab_pin.sym} 1500 430 0 0 {name=n66 lab=VSS}
+T {base strap and its feed to substrate} 1520 340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 400 0 0 {name=CBUS value=40f lvs_ignore=open}
+C {lab_pin.sym} 1800 370 0 0 {name=n67 lab=emit1}
+C {lab_pin.sym} 1800 430 0 0 {name=n68 lab=VSS}
+T {emitter bus and R3's head to substrate} 1820 340 0 0 0.2 0.2 {}
 T {CASCODE} -100 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q2[5:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 770 0 0 {name=n21 lab=L3B}
