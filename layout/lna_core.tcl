@@ -5,7 +5,7 @@ set status [catch {
 # with a segment count are drawn as that many equal straight bars in series.
 set devices {
     CIN     {cap_cmim w 63.2  l 63.2}
-    C1      {cap_cmim w 14    l 14}
+    C1      {cap_cmim w 7     l 7}
     CF      {cap_cmim w 18.2  l 18.2}
     C5      {cap_cmim w 11    l 11}
     C6      {cap_cmim w 25.7  l 25.7}
@@ -17,7 +17,7 @@ set devices {
     CREF    {cap_cmim w 57.7  l 57.7}
     RF      {rppd  w 1     l 38.19 segments 1}
     RBLEED  {rhigh w 1     l 21.9  segments 1}
-    RB      {rsil  w 2     l 2.6   segments 1}
+    RB      {rppd  w 20    l 1.35  segments 1}
     R3      {rsil  w 40    l 4.43  segments 1}
     RL2     {rppd  w 4     l 1.27  segments 1}
     RCB1    {rppd  w 2     l 3     segments 1}

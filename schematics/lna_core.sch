@@ -22,8 +22,8 @@ C {iopin.sym} 1800 320 0 0 {name=p9 lab=L2B}
 C {iopin.sym} 1800 360 0 0 {name=p10 lab=L3B}
 T {INPUT LADDER AND BASE FEED} -100 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=n1 lab=RFIN}
-C {lab_pin.sym} 0 30 0 0 {name=n2 lab=L1A}
+C {lab_pin.sym} 0 -30 0 0 {name=n1 lab=L1A}
+C {lab_pin.sym} 0 30 0 0 {name=n2 lab=RFIN}
 T {6 pF DC block, -j11 ohm in band} 20 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=n3 lab=L1A}
@@ -146,20 +146,24 @@ T {1 ohm, gm1 R3 = 0.2, 40 um wide for the current density} 620 450 0 0 0.2 0.2 
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C6 model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 430 0 0 {name=n20 lab=VSS}
 T {1 pF, R3 C6 = 1 ps, far below C5 R1} 920 450 0 0 0.2 0.2 {}
-C {devices/res.sym} 1200 520 0 0 {name=RSTRAP value=1.4 lvs_ignore=short}
+C {devices/res.sym} 1200 520 0 0 {name=RSTRAP value=0.55 lvs_ignore=short}
 C {lab_pin.sym} 1200 550 0 0 {name=n63 lab=base1}
-T {base strap, Metal2 2 x 133 um fed at its middle, 1.4 ohm with the vias} 1220 500 0 0 0.2 0.2 {}
-C {devices/res.sym} 750 300 0 0 {name=RBUS value=0.08 lvs_ignore=short}
+T {base strap, M1 and M2 along the row, from the drawn squares} 1220 500 0 0 0.2 0.2 {}
+C {devices/res.sym} 750 300 0 0 {name=RBUS value=0.043 lvs_ignore=short}
 C {lab_pin.sym} 750 270 0 0 {name=n64 lab=emit1}
-T {emitter bus Metal2 to Metal5 and the via arrays at R3's heads} 770 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 400 0 0 {name=CSTRAP value=21f lvs_ignore=open}
+T {emitter band, strap and vias to R3, from the drawn squares} 770 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 400 0 0 {name=CSTRAP value=30f lvs_ignore=open}
 C {lab_pin.sym} 1500 370 0 0 {name=n65 lab=base1}
 C {lab_pin.sym} 1500 430 0 0 {name=n66 lab=VSS}
 T {base strap and its feed to substrate} 1520 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 400 0 0 {name=CBUS value=40f lvs_ignore=open}
+C {devices/capa.sym} 1800 400 0 0 {name=CBUS value=47f lvs_ignore=open}
 C {lab_pin.sym} 1800 370 0 0 {name=n67 lab=emit1}
 C {lab_pin.sym} 1800 430 0 0 {name=n68 lab=VSS}
 T {emitter bus and R3's head to substrate} 1820 340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 400 0 0 {name=CSTRAPE value=24f lvs_ignore=open}
+C {lab_pin.sym} 2100 370 0 0 {name=n69 lab=base1}
+C {lab_pin.sym} 2100 430 0 0 {name=n70 lab=emit1}
+T {base strap beside the emitter band} 2120 340 0 0 0.2 0.2 {}
 T {CASCODE} -100 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q2[5:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 770 0 0 {name=n21 lab=L3B}
