@@ -30,7 +30,8 @@ cmixer rfout 0 150f
 
 .control
 op
-print v(vreg) v(iref)
+let iref_headroom_v = v(vreg) - v(iref)
+print v(vreg) v(iref) iref_headroom_v
 
 sp lin 91 2.2e9 2.65e9
 let s21db = db(s_2_1)
