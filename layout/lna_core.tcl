@@ -29,6 +29,7 @@ set devices {
 }
 set q1_units 18
 set q2_units 6
+set qh_units 1
 
 # Typical sheet and via resistances in ohm, SG13G2 Process Specification,
 # sections 2.7, 2.13 and 2.14. Via pitch is that of Magic's large arrays.
@@ -46,6 +47,8 @@ units microns
 
 # DRAWING HELPERS
 proc rect {layer x1 y1 x2 y2} {
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    lassign [lsort -real [list $y1 $y2]] y1 y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -143,7 +146,10 @@ foreach {name spec} $devices {
         # MIM.g allows 5625 um2 per device, above Magic's own 30 um default.
         set params [list w $w l $l wmax 75 lmax 75]
     } else {
-        set params [list w $w l [expr {$l / [dict get $size segments]}] guard 0 bar 0]
+        # Bars are cut to 10 nm, because Magic's generator drew a bar asked
+        # for 34.733 um only 34 um long.
+        set bar [expr {round(100.0 * $l / [dict get $size segments]) / 100.0}]
+        set params [list w $w l $bar guard 0 bar 0]
     }
     set key "$type $params"
     if {![info exists made($key)]} {
@@ -211,7 +217,7 @@ proc col {i} { expr {$i * $::pitch} }
 
 # TRANSISTOR ROWS
 # Q1 row: dummy, QR, Q1 units, dummy. Q2 row above, centred on Q1, with the
-# mirror's cascode QRC and helper QH stacked above QR in its own column.
+# mirror's cascode QRC above QR and the helper QH units in a row above QRC.
 set ncols [expr {$q1_units + 3}]
 set xr [col 1]
 set xa [col 2]
@@ -234,7 +240,12 @@ for {set i 0} {$i < $q2_units} {incr i} {
     place Q2_$i npn13G2 [col [expr {$q2_first + $i}]] $y2
 }
 place QRC npn13G2 $xr $y2
-place QH npn13G2 $xr $y3
+set qh_x {}
+for {set k 0} {$k < $qh_units} {incr k} {
+    lappend qh_x [expr {$xr + $k * $pitch}]
+    place [expr {$qh_units == 1 ? "QH" : "QH_$k"}] npn13G2 [lindex $qh_x end] $y3
+}
+set qh_last [lindex $qh_x end]
 
 # Q1 base strap, M1 and M2. It is M1 alone, and taller, where the emitter
 # strap to R3 crosses it on M2.
@@ -308,10 +319,18 @@ stack -0.5 15.1 2.2 17.1 1 6
 rect m6 -0.85 14.75 2.55 29.0
 pin_label IREF m6 -0.85 14.75 2.55 17.45
 
-# QH collector to VREG, QH emitter to the feed bus
-rect m1 [expr {$xr - 0.9}] [expr {$y3 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 + 4.0}]
-stack [expr {$xr - 1.0}] [expr {$y3 + 2.0}] [expr {$xr + 1.0}] [expr {$y3 + 4.0}] 1 6
-set feed_bus [list -42.0 [expr {$y3 - 0.7}] $xr [expr {$y3 + 0.7}]]
+# QH bases on IREF below the row, collectors to VREG, emitters to the feed bus
+if {$qh_units > 1} {
+    rect m1 $xr 15.6 [expr {$qh_last + 0.9}] 16.6
+}
+foreach x $qh_x {
+    if {$x != $xr} {
+        rect m1 [expr {$x - 0.9}] 15.6 [expr {$x + 0.9}] [expr {$y3 - 1.0}]
+    }
+    rect m1 [expr {$x - 0.9}] [expr {$y3 + 1.0}] [expr {$x + 0.9}] [expr {$y3 + 4.0}]
+    stack [expr {$x - 1.0}] [expr {$y3 + 2.0}] [expr {$x + 1.0}] [expr {$y3 + 4.0}] 1 6
+}
+set feed_bus [list -42.0 [expr {$y3 - 0.7}] $qh_last [expr {$y3 + 0.7}]]
 rect m2 {*}$feed_bus
 
 # DECOUPLING ROW
@@ -370,10 +389,11 @@ lassign [pad RD R1] x1 y1 x2 y2t
 rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
 stack $x1 [expr {$y2t + 0.6}] $x2 [expr {$y2t + 2.4}] 1 6
 
-# C3 and COUT on the load, ROUT to ground
+# C3 and COUT on the load, ROUT to ground. COUT hangs from a fixed top
+# edge below C2, and ROUT and the east side of the ring follow its width.
 cap_at C3 178.0 -3.0
-cap_at COUT 203.0 -3.0
 lassign [mim C3] c3_x1 c3_y1 c3_x2 c3_y2
+cap_at COUT [expr {$c3_x2 + 6.8}] [expr {22.7 - [size COUT l]}]
 lassign [mim COUT] co_x1 co_y1 co_x2 co_y2
 stack 185.0 [expr {$y2 + 4.6}] 190.0 [expr {$y2 + 7.0}] 2 6
 rect m6 184.65 [expr {$c3_y2 - 1.0}] 190.35 [expr {$y2 + 7.35}]
@@ -382,7 +402,9 @@ rect m5 [expr {$c3_x1 + 2.0}] -7.0 [expr {$c3_x2 - 2.0}] [expr {$c3_y1 - 0.6}]
 stack [expr {$c3_x1 + 2.0}] -7.0 [expr {$c3_x2 - 2.0}] -5.0 1 5
 pin_label L3B m2 [expr {$xq2a - 0.9}] [expr {$y2 + 4.6}] [expr {$xq2a + 0.9}] [expr {$y2 + 7.0}]
 
-res_top ROUT 232.5 7.5
+set rout_x [expr {$co_x2 + 3.8}]
+set ring_x2 [expr {$rout_x + 6.5}]
+res_top ROUT $rout_x 7.5
 lassign [pad ROUT R1] x1 y1 x2 y2t
 rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
 stack [expr {$x1 - 0.2}] [expr {$y2t + 0.35}] [expr {$x2 + 0.2}] [expr {$y2t + 2.4}] 1 5
@@ -390,6 +412,18 @@ rect m5 [expr {$co_x2 + 0.5}] [expr {$y2t + 0.35}] [expr {$x2 + 0.2}] [expr {$y2
 pin_label RFOUT m5 [expr {$co_x2 + 0.5}] [expr {$y2t + 0.35}] [expr {$co_x2 + 1.5}] [expr {$y2t + 2.4}]
 lassign [pad ROUT R2] x1 y1 x2 y2t
 rect m1 $x1 -6.0 $x2 $y2t
+
+# BASE FEED
+# RB lies flat under the base strap, left of R3, and feeds the strap along
+# its whole width. L1B is its lower pad.
+set rb_x [expr {$r3_x1 - 1.5 - [size RB w] / 2.0}]
+res_top RB $rb_x -7.2
+lassign [pad RB R1] rb_x1 y1 rb_x2
+rect m1 $rb_x1 $y1 $rb_x2 -6.5
+lassign [pad RB R2] x1 y1 x2 y2t
+set rb_bottom [expr {$y1 - 1.0}]
+rect m1 $x1 $rb_bottom $x2 $y2t
+pin_label L1B m1 $x1 $rb_bottom $x2 $y2t
 
 # EMITTER NETWORK
 # R3 sits below the centre of the Q1 row. Its top end lands on a stacked
@@ -423,8 +457,8 @@ rect m6 [expr {$r3_x2 - 5.95}] [expr {$r3_top_pad + 0.05}] [expr {$c6_x1 + 2.0}]
 rect m5 [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] $c6_x1 [expr {$g_y2 - 0.6}]
 stack [expr {$r3_x2 - 5.6}] [expr {$g_y1 + 0.3}] [expr {$r3_x2 - 0.3}] [expr {$g_y2 - 0.6}] 1 5
 
-# C5 to the left of R3: bottom plate joins the landing, top plate drops onto the base strap
-cap_at C5 [expr {$r3_x1 - 8.0 - [size C5 w]}] [expr {-8.0 - [size C5 l]}]
+# C5 below RB: bottom plate joins the landing, top plate rises over RB onto the base strap
+cap_at C5 [expr {$r3_x1 - 2.0 - [size C5 w]}] [expr {$rb_bottom - 0.5 - [size C5 l]}]
 lassign [mim C5] c5_x1 c5_y1 c5_x2 c5_y2
 rect m5 [expr {$c5_x2 + 0.5}] [expr {$r3_top_pad}] [expr {$r3_x1 + 0.1}] [expr {$c5_y2 + 0.6}]
 set xm [expr {($c5_x1 + $c5_x2) / 2.0}]
@@ -436,21 +470,16 @@ rect m1 [expr {$g_x2 - 1.0}] [expr {$g_y1}] [expr {$xd + 1.0}] [expr {$g_y1 + 3.
 rect m2 [expr {$g_x2 - 1.0}] [expr {$g_y1}] [expr {$xd + 1.0}] [expr {$g_y1 + 3.0}]
 rect m1 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
 rect m2 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
-rect m1 [expr {$xd - 2.0}] -7.0 239.0 -5.0
-rect m2 [expr {$xd - 2.0}] -7.0 239.0 -5.0
-via 1 [expr {$xd - 2.0}] -7.0 235.5 -5.0
+rect m1 [expr {$xd - 2.0}] -7.0 $ring_x2 -5.0
+rect m2 [expr {$xd - 2.0}] -7.0 $ring_x2 -5.0
+# The via array leaves out RCB2's foot, whose own cuts may land on the bus.
+lassign [pad RCB2 R2] x1 - x2
+via 1 [expr {$xd - 2.0}] -7.0 [expr {$x1 - 0.5}] -5.0
+via 1 [expr {$x2 + 0.5}] -7.0 [expr {$ring_x2 - 3.5}] -5.0
 
-# BASE FEED AND MIRROR REFERENCE
-# RB feeds the base strap from L1B. QR's emitter runs on M2 to RER, its base
-# on M1 to RBR, whose bars stand to the left of the Q1 row.
-set rb_x [expr {$r3_x1 - 3.5}]
-res_top RB $rb_x -7.2
-lassign [pad RB R1] x1 y1 x2 y2t
-rect m1 $x1 $y1 $x2 -6.5
-lassign [pad RB R2] x1 y1 x2 y2t
-rect m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
-pin_label L1B m1 $x1 [expr {$y1 - 1.0}] $x2 $y2t
-
+# MIRROR REFERENCE
+# QR's emitter runs on M2 to RER, its base on M1 to RBR, whose bars stand
+# to the left of the Q1 row.
 res_top RER 14.0 -7.85
 rect m2 [expr {$xr - 0.925}] -8.3 [expr {$xr + 0.925}] 0.0
 rect m2 [expr {$xr - 0.925}] -8.3 15.2 -7.4
@@ -478,7 +507,11 @@ rect m1 $x1 $y1 $x2 -7.5
 rect m2 $x1 $y1 $x2 [expr {$y2t + 0.4}]
 set last RBR_[expr {$segments - 1}]
 lassign [term $last [expr {$segments % 2 ? "R2" : "R1"}]] x_feed y_feed
-rect m2 [expr {$x_feed - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_feed + 0.25}] [lindex $feed_bus 3]
+# With an odd count the free end is at the bottom, so the feed rises beside
+# the last bar to stay off its own upper contact.
+set x_rise [expr {$segments % 2 ? $x_feed - 0.8 : $x_feed}]
+rect m2 [expr {$x_rise - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_feed + 0.25}] [expr {$y_feed + 0.1}]
+rect m2 [expr {$x_rise - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_rise + 0.25}] [lindex $feed_bus 3]
 
 # FEED NETWORK
 # RF, RBLEED and CF hang from the feed bus at the left edge.
@@ -499,31 +532,34 @@ rect m5 -48.0 0.0 [expr {$cf_x1 - 0.5}] 3.0
 stack -48.0 0.0 -46.7 3.0 1 5
 
 # INPUT DC BLOCK AND LADDER
-# L1A runs on M3 from RF's lower end to CIN's bottom plate, which also
-# carries C1's top plate.
+# L1A runs on M3 from RF's lower end to CIN's top plate, and on TopMetal1
+# from there to C1's top plate. RFIN is CIN's bottom plate, so its
+# capacitance to substrate stays off the ladder.
 cap_at CIN [expr {$r3_x1 - 15.0}] [expr {-37.0 - [size CIN l]}]
 lassign [mim CIN] cin_x1 cin_y1 cin_x2 cin_y2
+set l1a_y1 [expr {$cin_y2 - 4.0}]
+set l1a_y2 [expr {$cin_y2 - 2.0}]
 lassign [pad RF R2] x1 y1 x2 y2t
-rect m1 $x1 -38.5 $x2 $y2t
-stack [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5 1 3
-rect m3 [expr {$x1 - 0.5}] -38.5 [expr {$cin_x1 - 1.0}] -36.5
-stack [expr {$cin_x1 - 4.0}] -38.5 [expr {$cin_x1 - 1.0}] -36.5 3 5
-rect m5 [expr {$cin_x1 - 4.0}] -38.5 [expr {$cin_x1 - 0.3}] -36.5
-pin_label L1A m3 [expr {$x1 - 0.5}] -38.5 [expr {$x2 + 0.5}] -36.5
-pin_label RFIN m6 [expr {$cin_x1 + 1.0}] [expr {$cin_y1 + 1.0}] [expr {$cin_x1 + 3.0}] [expr {$cin_y1 + 3.0}]
+rect m1 $x1 $l1a_y1 $x2 $y2t
+stack [expr {$x1 - 0.5}] $l1a_y1 [expr {$x2 + 0.5}] $l1a_y2 1 3
+rect m3 [expr {$x1 - 0.5}] $l1a_y1 [expr {$cin_x1 - 2.0}] $l1a_y2
+stack [expr {$cin_x1 - 5.0}] $l1a_y1 [expr {$cin_x1 - 2.0}] $l1a_y2 3 6
+rect m6 [expr {$cin_x1 - 5.35}] [expr {$l1a_y1 - 0.35}] [expr {$cin_x1 + 1.0}] [expr {$l1a_y2 + 0.35}]
+pin_label L1A m3 [expr {$x1 - 0.5}] $l1a_y1 [expr {$x2 + 0.5}] $l1a_y2
 
-cap_at C1 [expr {$cin_x2 + 6.8}] [expr {$cin_y2 - [size C1 l]}]
+set rfin [list [expr {$cin_x1 - 3.0}] [expr {$cin_y1 + 2.0}] [expr {$cin_x1 - 0.3}] [expr {$cin_y1 + 6.0}]]
+rect m5 {*}$rfin
+pin_label RFIN m5 {*}$rfin
+
+cap_at C1 [expr {$cin_x2 + 3.0}] [expr {$cin_y2 - [size C1 l]}]
 lassign [mim C1] c1_x1 c1_y1 c1_x2 c1_y2
-rect m5 [expr {$cin_x2 + 0.5}] [expr {$c1_y1}] [expr {$cin_x2 + 5.6}] [expr {$c1_y1 + 4.0}]
-stack [expr {$cin_x2 + 2.1}] [expr {$c1_y1 + 0.35}] [expr {$cin_x2 + 5.25}] [expr {$c1_y1 + 3.65}] 5 6
-rect m6 [expr {$cin_x2 + 1.75}] [expr {$c1_y1}] [expr {$c1_x1 + 1.0}] [expr {$c1_y1 + 4.0}]
+rect m6 [expr {$cin_x2 - 1.0}] [expr {$c1_y1 + 1.0}] [expr {$c1_x1 + 1.0}] [expr {$c1_y2 - 1.0}]
 rect m5 [expr {$c1_x1 + 1.0}] -106.0 [expr {$c1_x2 - 1.0}] [expr {$c1_y1 - 0.6}]
 
 # SUBSTRATE RING
 # A contacted ptap under M1 and M2 rings the cell; the top and bottom
 # sides carry M3 to M5 as well for the decoupling plates.
 set ring_x1 -48.0
-set ring_x2 239.0
 set ring_y1 -106.0
 set ring_y2 91.0
 # Vias stay on the outer half of each side, off the tap contacts.
@@ -702,9 +738,9 @@ proc strap_ohm {x1 x2} {
     expr {$::sheet(m1) * $inside / 2.6 + $::strap_sheet * ($x2 - $x1 - $inside) / 2.2}
 }
 set stub [expr {$sheet(m1) * 3.4 / 1.8 / $q1_units}]
-set strap [ladder $q1_x $rb_x $rb_x strap_ohm]
-puts [format "base strap: M1 and M2 strap fed by RB at x = %.1f um, %.1f mohm, unit stubs %.1f mohm, total %.1f mohm" \
-    $rb_x [expr {1000 * $strap}] [expr {1000 * $stub}] [expr {1000 * ($strap + $stub)}]]
+set strap [ladder $q1_x $rb_x1 $rb_x2 strap_ohm]
+puts [format "base strap: M1 and M2 strap fed by RB over x = %.1f to %.1f um, %.1f mohm, unit stubs %.1f mohm, total %.1f mohm" \
+    $rb_x1 $rb_x2 [expr {1000 * $strap}] [expr {1000 * $stub}] [expr {1000 * ($strap + $stub)}]]
 puts "sheet resistance used: M1 $sheet(m1), M2 to M5 $sheet(m2) ohm per square; Via1 $via_ohm(1) ohm per cut"
 
 } message]
