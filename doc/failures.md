@@ -10,6 +10,14 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Q1 current unreadable in probes.** xschem's bus instances (Q1[17:0]) give names with brackets, which ngspice's @ syntax cannot take. Q1 is drawn as 18 named units.
 - **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. The divider is now 425 ohm over 8.3 kohm, the load damping 50 ohm and the feed 10 kohm, which brought the greatest Q2 voltage at -15 dBm from 2.0 V to 1.5 V. At -10 dBm Q2 still reaches 1.73 V, so the hbt_vce row is unmet (runs/breakdown_attempts.md).
 
+- **Match lost to the row's wiring.** The first estimate of the base strap and emitter bus (21 fF and 1.4 ohm at the base, 40 fF and 0.08 ohm at the emitter) took S11 at ss_cold from -9.8 to -7.8 dB. A 21 ohm rppd stopper, whose resistance drifts little with temperature where rsil rose 39% from -40 to 85 C, and L1 at 13.35 nH brought the corners back to -11.8 dB.
+- **Extraction five times the wiring estimate.** The first drawn core put 54.5 fF on Q1's base (29.6 fF to VSS and 24.1 fF to the emitter band) and 51 fF on L1A from CIN's bottom plate. With it the macro's S11 was -8.0 dB at tt and -5.4 dB at ss_cold. CIN now has its bottom plate on RFIN, the schematic carries the extracted strap capacitances, and L1 is 14.6 nH.
+
+## Layout
+- **Magic's DRC style left active.** The first layout wrote its GDS after switching Magic to its full DRC style, which broke the written layers. The GDS is now written before the DRC count.
+- **Emitter metal over the bases.** An M2 emitter band across the row added base-to-emitter capacitance at Q1. The band's M2 now stays on the emitter pads, and M3 to M5 carry the current over the collectors.
+- **Stopper widened in the schematic only.** The 20 um rppd stopper overlapped R3's landing and C5 in the drawing, which Magic reported as 18 errors of our own. The script stops on any such error, so the wider device was placed anew.
+
 ## bias_ref
 - **Start-up hidden by the bench.** The first DC bench held IREF at 1.75 V from t=0 with VREG at 0, and the drain junctions started the cell. The loads now ramp with VREG.
 - **Start-up device cut off by body effect.** The first kick NMOS had its source on the cascode node and stayed off. Its source is now at VSS.
