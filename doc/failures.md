@@ -11,7 +11,8 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. The divider is now 425 ohm over 8.3 kohm, the load damping 50 ohm and the feed 10 kohm, which brought the greatest Q2 voltage at -15 dBm from 2.0 V to 1.5 V. At -10 dBm Q2 still reaches 1.73 V, so the hbt_vce row is unmet (runs/breakdown_attempts.md).
 
 - **Match lost to the row's wiring.** The first estimate of the base strap and emitter bus (21 fF and 1.4 ohm at the base, 40 fF and 0.08 ohm at the emitter) took S11 at ss_cold from -9.8 to -7.8 dB. A 21 ohm rppd stopper, whose resistance drifts little with temperature where rsil rose 39% from -40 to 85 C, and L1 at 13.35 nH brought the corners back to -11.8 dB.
-- **Extraction five times the wiring estimate.** The first drawn core put 54.5 fF on Q1's base (29.6 fF to VSS and 24.1 fF to the emitter band) and 51 fF on L1A from CIN's bottom plate. With it the macro's S11 was -8.0 dB at tt and -5.4 dB at ss_cold. CIN now has its bottom plate on RFIN, the schematic carries the extracted strap capacitances, and L1 is 14.6 nH.
+- **Extraction above the wiring estimate.** The first drawn core put 54.5 fF on Q1's base (29.6 fF to VSS and 24.1 fF to the emitter band) against the estimate of 21 fF, and 51 fF on L1A from CIN's bottom plate. With it the macro's S11 was -8.0 dB at tt and -5.4 dB at ss_cold. CIN now has its bottom plate on RFIN, the schematic carries the extracted strap capacitances, and L1 is 12.3 nH. The fixed wiring capacitance also narrows the spread of the base reactance over the corners, so S11 now holds -12 dB at every corner on the extracted core.
+- **Schematic runs without their wire loads.** Once lna_core had a layout, the macro configuration pointed its schematic at the LVS netlist, which leaves the wire loads out. Schematic runs then disagreed with extraction by 7 dB of S11. The macro configuration now simulates the netlist with the wire loads, and only the core's own configuration, which runs LVS, reads the LVS netlist.
 
 ## Layout
 - **Magic's DRC style left active.** The first layout wrote its GDS after switching Magic to its full DRC style, which broke the written layers. The GDS is now written before the DRC count.
