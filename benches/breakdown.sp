@@ -34,7 +34,10 @@ ctester atest 0 20p
 .save @q.xdut.xcore.xq1u1.qnpn13g2[ic]
 
 .control
-tran 10p 1000n
+* The step is capped at 20 ps, about 20 points a cycle. Without the cap the
+* solver stops on Q1's turn-off edge in the steady hold (347 ns at ff_hot),
+* where the waveforms repeat from cycle to cycle.
+tran 10p 1000n 0 20p
 
 * EVERY HBT
 let vce_q1 = v(xdut.xcore.col1) - v(xdut.xcore.emit1)

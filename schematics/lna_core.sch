@@ -23,10 +23,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1
 C {lab_pin.sym} 300 -30 0 0 {name=n3 lab=L1A}
 C {lab_pin.sym} 300 30 0 0 {name=n4 lab=VSS}
 T {0.29 pF ladder shunt, centres S11 between HBT corners} 320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF model=rppd w=1e-6 l=38.19e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF model=rppd w=1e-6 l=57.64e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=n5 lab=feed}
 C {lab_pin.sym} 600 30 0 0 {name=n6 lab=L1A}
-T {10 kohm feed on the 50 ohm side of L1, holds the mean current when a strong tone rectifies} 620 -60 0 0 0.2 0.2 {}
+T {15 kohm feed on the 50 ohm side of L1, its drop holds the mean current when a strong tone rectifies} 620 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=RBLEED model=rhigh w=1e-6 l=21.9e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 -30 0 0 {name=n7 lab=feed}
 C {lab_pin.sym} 900 30 0 0 {name=n8 lab=VSS}
@@ -161,24 +161,24 @@ T {4.25 pF, series resonant with L2 at 2.44 GHz} 620 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RCB1 model=rppd w=2e-6 l=3e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 770 0 0 {name=n29 lab=VREG}
 C {lab_pin.sym} 900 830 0 0 {name=n30 lab=L2A}
-T {425 ohm top of the cascode base divider, stiff against Q2 base current} 920 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=RCB2 model=rhigh w=1e-6 l=6e-6 b=0 m=1 spiceprefix=X body=VSS}
+T {424 ohm top of the cascode base divider, stiff against Q2 base current} 920 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RCB2 model=rppd w=2e-6 l=12.82e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 1200 770 0 0 {name=n31 lab=L2A}
 C {lab_pin.sym} 1200 830 0 0 {name=n32 lab=VSS}
-T {8.3 kohm, cascode base near 2.1 V, VCE2 0.95 V} 1220 740 0 0 0.2 0.2 {}
+T {1.70 kohm rppd like RCB1, cascode base at 0.8 VREG so Q2 stays out of saturation at -10 dBm} 1220 740 0 0 0.2 0.2 {}
 T {LOAD AND OUTPUT} -100 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=n33 lab=L3B}
 C {lab_pin.sym} 0 1230 0 0 {name=n34 lab=VSS}
 T {0.5 pF tunes L3 to the band} 20 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RD model=rppd w=4e-6 l=0.5e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RD model=rppd w=6.2e-6 l=0.5e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 300 1170 0 0 {name=n35 lab=VREG}
 C {lab_pin.sym} 300 1230 0 0 {name=n36 lab=L3B}
-T {50 ohm load damping, sets gain and the swing at -10 dBm} 320 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=COUT model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
+T {32 ohm load damping, with COUT sets the gain at a small swing on L3B} 320 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=COUT model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=n37 lab=L3B}
 C {lab_pin.sym} 600 1230 0 0 {name=n38 lab=RFOUT}
-T {1 pF output DC block} 620 1140 0 0 0.2 0.2 {}
+T {5 pF output DC block, couples the port tightly so less power is burnt in RD} 620 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=ROUT model=rppd w=2e-6 l=1.27e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 1170 0 0 {name=n39 lab=RFOUT}
 C {lab_pin.sym} 900 1230 0 0 {name=n40 lab=VSS}
@@ -204,16 +204,34 @@ C {sg13g2_pr/rsil.sym} 600 1600 0 0 {name=RER model=rsil w=2.222e-6 l=4.43e-6 b=
 C {lab_pin.sym} 600 1570 0 0 {name=n51 lab=ref_emit}
 C {lab_pin.sym} 600 1630 0 0 {name=n52 lab=VSS}
 T {18 x R3, same l, w/18} 620 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RBR model=rppd w=0.5e-6 l=345.9e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RBR model=rppd w=0.5e-6 l=521e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 900 1570 0 0 {name=n53 lab=feed}
 C {lab_pin.sym} 900 1630 0 0 {name=n54 lab=ref_base}
-T {180 kohm = 18 x RF, same base drop as Q1} 920 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 1600 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
+T {270 kohm = 18 x RF, same base drop as Q1} 920 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 1600 0 0 {name=QH1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 1570 0 0 {name=n55 lab=VREG}
 C {lab_pin.sym} 1180 1600 0 0 {name=n56 lab=IREF}
 C {lab_pin.sym} 1220 1630 0 0 {name=n57 lab=feed}
 C {lab_pin.sym} 1220 1600 0 0 {name=n58 lab=VSS}
-T {beta helper, supplies every base current} 1240 1530 0 0 0.2 0.2 {}
+T {beta helper, four units keep IREF low enough for the 15 kohm feed} 1240 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 1600 0 0 {name=QH2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 1570 0 0 {name=n68 lab=VREG}
+C {lab_pin.sym} 1780 1600 0 0 {name=n69 lab=IREF}
+C {lab_pin.sym} 1820 1630 0 0 {name=n70 lab=feed}
+C {lab_pin.sym} 1820 1600 0 0 {name=n71 lab=VSS}
+T {helper unit} 1840 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 1600 0 0 {name=QH3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 1570 0 0 {name=n72 lab=VREG}
+C {lab_pin.sym} 2080 1600 0 0 {name=n73 lab=IREF}
+C {lab_pin.sym} 2120 1630 0 0 {name=n74 lab=feed}
+C {lab_pin.sym} 2120 1600 0 0 {name=n75 lab=VSS}
+T {helper unit} 2140 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 1600 0 0 {name=QH4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 1570 0 0 {name=n76 lab=VREG}
+C {lab_pin.sym} 2380 1600 0 0 {name=n77 lab=IREF}
+C {lab_pin.sym} 2420 1630 0 0 {name=n78 lab=feed}
+C {lab_pin.sym} 2420 1600 0 0 {name=n79 lab=VSS}
+T {helper unit} 2440 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CREF model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=n59 lab=IREF}
 C {lab_pin.sym} 1500 1630 0 0 {name=n60 lab=VSS}
