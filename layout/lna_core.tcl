@@ -11,25 +11,25 @@ set devices {
     C6      {cap_cmim w 25.7  l 25.7}
     C2      {cap_cmim w 53.2  l 53.2}
     C3      {cap_cmim w 18.2  l 18.2}
-    COUT    {cap_cmim w 25.7  l 25.7}
+    COUT    {cap_cmim w 57.5  l 57.5}
     CREG0   {cap_cmim w 57.7  l 57.7}
     CREG1   {cap_cmim w 57.7  l 57.7}
     CREF    {cap_cmim w 57.7  l 57.7}
-    RF      {rppd  w 1     l 38.19 segments 1}
+    RF      {rppd  w 1     l 57.64 segments 1}
     RBLEED  {rhigh w 1     l 21.9  segments 1}
     RB      {rppd  w 20    l 1.35  segments 1}
     R3      {rsil  w 40    l 4.43  segments 1}
     RL2     {rppd  w 4     l 1.27  segments 1}
     RCB1    {rppd  w 2     l 3     segments 1}
-    RCB2    {rhigh w 1     l 6     segments 1}
-    RD      {rppd  w 4     l 0.5   segments 1}
+    RCB2    {rppd  w 2     l 12.82 segments 1}
+    RD      {rppd  w 6.2   l 0.5   segments 1}
     ROUT    {rppd  w 2     l 1.27  segments 1}
     RER     {rsil  w 2.222 l 4.43  segments 1}
-    RBR     {rppd  w 0.5   l 345.9 segments 10}
+    RBR     {rppd  w 0.5   l 521   segments 10}
 }
 set q1_units 18
 set q2_units 6
-set qh_units 1
+set qh_units 4
 
 # Typical sheet and via resistances in ohm, SG13G2 Process Specification,
 # sections 2.7, 2.13 and 2.14. Via pitch is that of Magic's large arrays.
@@ -363,6 +363,8 @@ foreach name {RCB2 RCB1 RL2} {
 }
 lassign [pad RCB2 R2] x1 y1 x2 y2t
 rect m1 $x1 -5.5 $x2 $y2t
+# A long RCB2 ends on the ground bus, so its M2 foot is merged into the bus.
+rect m2 $x1 -5.5 $x2 $y2t
 
 lassign [pad RCB1 R2] x1 y1 x2 y2t
 rect m1 [expr {$x1 - 0.2}] 1.5 [expr {$x2 + 0.2}] $y2t
