@@ -8,13 +8,13 @@ REVIEW   := benches/review/review.toml
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high tt_wcs_hbtb tt_bcs_hbtw
 SHORTEST := sparam noise bias_ref_dc ldo_dc_ac detector_vce test_mux_ron
 
-# A review run at one corner; its log is $(call log,BENCH,CORNER)
-review_sim = signoff sim $(REVIEW) $(1) --corner $(2) --samples 0 > /dev/null || { echo "$(1) at $(2) failed"; exit 1; }
+# A review run at one corner, with more flags in the third argument; its log is $(call log,BENCH,CORNER)
+review_sim = signoff sim $(REVIEW) $(1) --corner $(2) --samples 0 $(3) > /dev/null || { echo "$(1) at $(2) failed"; exit 1; }
 log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist layout layout-plot lvs-netlist kit-rules sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: sim-schematic netlist layout layout-plot lvs-netlist kit-rules sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -56,6 +56,16 @@ sim: netlist
 	  signoff sim $(CONFIG) $$bench --corner tt | grep -E "^$$bench tt:" || exit 1; \
 	done
 
+# The macro with lna_core's schematic and its wire loads, which the LVS netlist leaves out:
+# make sim-schematic BENCH=sparam CORNER=ss_cold
+BENCH  ?= sparam
+CORNER ?= tt
+build/schematic.toml: signoff/spelt.toml
+	sed 's|build/lvs/lna_core.spice|build/lna_core.spice|' $< > $@
+
+sim-schematic: netlist build/schematic.toml
+	signoff sim build/schematic.toml $(BENCH) --corner $(CORNER) --samples 0 --schematic
+
 # TESTS AND SIGN-OFF
 tests:
 	tclsh tests/run.tcl
@@ -77,7 +87,7 @@ plots: netlist
 
 # CROSSINGS, outside CI: each block's shortest bench and the LNA's sparam and noise
 crossings: netlist
-	@{ echo "# make crossings: signoff sim $(REVIEW) BENCH --corner CORNER --samples 0, schematic"; \
+	@{ echo "# make crossings: signoff sim $(REVIEW) BENCH --corner CORNER --samples 0, lna_core extracted and the other cells schematic"; \
 	  for corner in $(CROSSINGS); do \
 	    for bench in $(SHORTEST); do \
 	      signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:" \
@@ -92,7 +102,7 @@ review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-
 review-zin: netlist
 	@{ echo "# make review-zin: signoff sim $(REVIEW) zin_base --corner CORNER"; \
 	  for corner in tt tt_hbtw tt_hbtb; do \
-	    $(call review_sim,zin_base,$$corner); \
+	    $(call review_sim,zin_base,$$corner,--schematic); \
 	    echo "## $$corner (frequency, Re, Im of the impedance into Q1's bases, ohm)"; \
 	    grep -E '^stopper_ohm' $(call log,zin_base,$$corner); \
 	    awk '/^Index/ {on = 1; next} on && /^[0-9]/ {print $$2, $$3, $$4} /^$$/ {on = 0}' $(call log,zin_base,$$corner); \
@@ -140,7 +150,7 @@ review-feed: netlist
 	    $(call review_sim,ldo_loop_feed,$$corner); \
 	    echo "## $$corner"; grep -E '^feed capacitor' $(call log,ldo_loop_feed,$$corner); \
 	  done; \
-	  $(call review_sim,q1_temperature,tt); \
+	  $(call review_sim,q1_temperature,tt,--schematic); \
 	  echo "## Q1 current and gm over temperature, tt"; grep -E '^temp ' $(call log,q1_temperature,tt); \
 	  } > runs/feed_and_temperature.txt
 	@cat runs/feed_and_temperature.txt

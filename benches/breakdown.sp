@@ -31,7 +31,13 @@ ctester atest 0 20p
 .save v(xdut.vreg) v(xdut.l3b) v(xdut.iref) v(xdut.det) v(xdut.rep)
 .save v(xdut.xcore.col1) v(xdut.xcore.emit1) v(xdut.xcore.feed) v(xdut.xcore.ref_col) v(xdut.xcore.ref_emit)
 .save v(xdut.xbias.base) v(xdut.xbias.collb) v(xdut.xbias.emitb)
-.save @q.xdut.xcore.xq1u1.qnpn13g2[ic]
+.save v(r3_copy)
+
+* Q1 CURRENT SENSE
+* Q1's mean current is read from the drop on R3, scaled by a copy of R3 at the
+* same current density, because the drawn core keeps no device names.
+isense 0 r3_copy dc 5m
+xr3_copy r3_copy 0 0 rsil w=40e-6 l=4.43e-6 m=1 b=0
 
 .control
 * The step is capped at 20 ps, about 20 points a cycle. Without the cap the
@@ -89,8 +95,9 @@ print vce_max_v
 * AFTER THE BURST
 meas tran q2_after_v max vce_q2 from=620n to=1000n
 meas tran vreg_after_v max v(xdut.vreg) from=620n to=1000n
-meas tran q1_unit_ma avg @q.xdut.xcore.xq1u1.qnpn13g2[ic] from=500n to=600n
-let q1_burst_ma = 18*q1_unit_ma*1e3
+let ie1 = v(xdut.xcore.emit1)*5m/v(r3_copy)
+meas tran q1_burst_a avg ie1 from=500n to=600n
+let q1_burst_ma = q1_burst_a*1e3
 print q1_burst_ma
 .endc
 .end

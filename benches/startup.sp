@@ -25,21 +25,18 @@ rtester atest 0 1meg
 ctester atest 0 20p
 
 .save v(vdd) v(xdut.vreg)
-.save @q.xdut.xcore.xq1u1.qnpn13g2[ic] @q.xdut.xcore.xq1u2.qnpn13g2[ic] @q.xdut.xcore.xq1u3.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1u4.qnpn13g2[ic] @q.xdut.xcore.xq1u5.qnpn13g2[ic] @q.xdut.xcore.xq1u6.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1u7.qnpn13g2[ic] @q.xdut.xcore.xq1u8.qnpn13g2[ic] @q.xdut.xcore.xq1u9.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1u10.qnpn13g2[ic] @q.xdut.xcore.xq1u11.qnpn13g2[ic] @q.xdut.xcore.xq1u12.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1u13.qnpn13g2[ic] @q.xdut.xcore.xq1u14.qnpn13g2[ic] @q.xdut.xcore.xq1u15.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1u16.qnpn13g2[ic] @q.xdut.xcore.xq1u17.qnpn13g2[ic] @q.xdut.xcore.xq1u18.qnpn13g2[ic]
+.save v(xdut.xcore.emit1) v(r3_copy)
+
+* Q1 CURRENT SENSE
+* The drawn core keeps no device names, so Q1's current is read from the drop
+* on R3. A copy of R3 at the same current density gives its resistance at
+* this corner and temperature.
+isense 0 r3_copy dc 5m
+xr3_copy r3_copy 0 0 rsil w=40e-6 l=4.43e-6 m=1 b=0
 
 .control
 tran 20n 110u uic
-let ic1 = 0*v(vdd)
-let unit = 1
-while unit le 18
-  let ic1 = ic1 + @q.xdut.xcore.xq1u{$&unit}.qnpn13g2[ic]
-  let unit = unit + 1
-end
+let ic1 = v(xdut.xcore.emit1)*5m/v(r3_copy)
 let vreg = v(xdut.vreg)
 
 * supply ramp start
