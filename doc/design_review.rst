@@ -29,20 +29,21 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
      - Q1's base is a high-Q load, so L1 needs 30 to 35 nH and its loss costs
        about 3 dB of NF.
      - high
-     - C5 of 0.18 pF brings the base reactance near 210 ohm and L1 to
-       14.5 nH. L1 takes 22% of the output noise and the base stopper 14%.
+     - C5 of 0.18 pF brings the base reactance near 210 ohm. With the
+       wiring of Q1's row, L1 is 12.15 nH.
      - noise at every corner; ``make review-noise``
        (runs/noise_contributions.txt).
    * - 3
      - Q2's collector-emitter voltage at -10 dBm reaches 1.6 to 1.7 V at
        ff_hot.
      - high
-     - Q2 is biased at 0.95 V and Q1 at 1.2 V, the load damping is 50 ohm,
-       the cascode base divider is stiff and the feed is 10 kohm. The row is
-       still unmet: Q2 passes 1.6 V near -14 dBm and reaches 1.73 V as the
-       burst reaches -10 dBm, where the run stops.
-     - breakdown at ff_hot; runs/breakdown_attempts.md. Listed in
-       signoff/pending.
+     - The first cut budgeted the swing as 1.5 x Idc x R_L and missed, because
+       Q2 saturated in every trough and its base current collapsed the
+       cascode base. The cure of case 14 couples the output to the port
+       (COUT 5 pF, RD 32 ohm), lowers the cascode base to 0.80 of VREG on an
+       rppd divider, and holds Q1's feed with 15 kohm. Greatest VCE 1.48 V
+       (Q2) on the extracted core, Q1 1.31 V.
+     - breakdown at ff_hot, to the end of the burst; runs/breakdown_attempts.md.
    * - 4
      - The mirror's reference transistor sits at 2 VBE, above 1.6 V cold,
        and the followers reach about 1.45 V cold.
@@ -102,6 +103,62 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
      - ``make review-mux``: the macro in all four EN and TEST states, with
        ATEST forced to 0 V and pulled to VDD through 1 Mohm, at tt, ss_cold
        and ff_hot (runs/mux_states.txt).
+   * - 12
+     - Base wiring moves the match. Each femtofarad at Q1's base lowers the
+       S11 dip by about 3.4 MHz, and the schematic carried nothing there.
+     - high
+     - The base strap and emitter bus are wire loads in lna_core's schematic,
+       left out of the LVS netlist. The first estimate was 21 fF at the base.
+       The first extraction gave 54 fF (30 fF to VSS, 24 fF to the emitter
+       band) and 51 fF of CIN's bottom plate on L1A. The loads now equal the
+       extraction, CIN's bottom plate sits on RFIN and L1 is 12.15 nH. The
+       fixed wiring capacitance narrows the corner spread, and S11 is at most
+       -12.2 dB at every corner on the extracted core.
+     - sparam at every corner on the extracted core; ``make sim-schematic``
+       for the schematic with its loads; runs/s11_match.md.
+   * - 13
+     - Wiring resistance in Q1's emitter and base never reaches a simulation,
+       because extraction is capacitance only.
+     - high
+     - ``make layout`` prints both from squares and sheet resistance: the
+       emitter return is 43 mohm (4.3% of R3) and the base strap 0.51 ohm.
+       The script stops when the emitter return passes 5% of R3. The
+       schematic carries both (RBUS, RSTRAP), so the schematic's NF includes
+       the strap.
+     - ``make layout`` (runs/layout.txt); noise with ``make sim-schematic``
+       at ss, 85 C, 3.0 V.
+   * - 14
+     - Every cure for the breakdown row costs another row. Less load gain
+       costs S21 at ss, 85 C and 3.0 V, more R3 costs NF, a doubled feed eats
+       the bias cell's headroom, and Q1 passes 1.6 V when Q2 cuts off.
+     - high
+     - The swing was budgeted from the ff_hot waveform. Q2 must not saturate,
+       which caps L3B's amplitude near 0.6 V, and Q1 peaks about 0.3 V below
+       the cascode base, which caps that base near 1.85 V. The output is
+       coupled to the port so that less current heats RD, the IREF node comes
+       down first (four helper units), and then the feed rises to 15 kohm.
+       Costs on the extracted core: S21 at least 15.6 dB and NF at most 4.1 dB
+       at ss, 85 C, 3.0 V, mu at least 1.05, start-up unchanged, and the bias
+       cell keeps 0.3 V of output headroom at 2.09 V and -40 C.
+     - breakdown at ff_hot; sparam and noise at the crossings
+       (runs/crossings.txt); core at ss_cold prints the headroom.
+   * - 15
+     - A core row fed by an ideal IREF passes on a bias that the chip cannot
+       give, because IREF sits near 1.9 V cold.
+     - medium
+     - benches/core.sp biases the core from bias_ref's schematic on the same
+       rail at the corner's VREG (2.09, 2.2 and 2.31 V), with the detector's
+       reference diode on IDET, and prints the bias cell's output headroom.
+     - core at every corner of signoff/lna_core.toml.
+   * - 16
+     - A model from Q1's gm and the passive networks misses half the base
+       reactance, so its gain error is several dB, and nothing compares its
+       cubic with the transistors.
+     - medium
+     - None yet. The Verilog-A model and its bench are not built. They are
+       to take the y-parameters of Q1 and Q2 from block runs and compare a
+       two-tone run on the transistors.
+     - Listed in signoff/pending (model, spelt:spec:model_gain).
    * - 17
      - The LDO's input pair carries no current below about 0.7 V, so EN
        rising with the rail discharged slams the pass gate.
@@ -113,10 +170,11 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
      - The end of a -10 dBm burst lifts VREG through the slow loop, and the
        bench never ends the tone.
      - high
-     - The breakdown bench now ends the burst within 20 ns and keeps reading
-       every HBT. No overvoltage path is added yet, because the run stops
-       before the burst ends.
-     - breakdown at ff_hot. Listed in signoff/pending.
+     - The breakdown bench ends the burst within 20 ns and reads every HBT to
+       1000 ns. VREG peaks at 2.33 V after the burst on the extracted core, and
+       the helper, which sits across the rail, reaches 1.46 V. Q2 stays below
+       1.25 V after the burst, so no overvoltage path is added.
+     - breakdown at ff_hot (q2_after_v, vreg_after_v).
    * - 19
      - No bench reads the replica level, so an offset between the TEST
        states reads as gain.

@@ -8,11 +8,14 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Helper loop ringing near 200 MHz.** Three of ten mismatch samples showed |S11| above one at 200 MHz, because the beta-helper loop (IREF node, helper, feed capacitor, reference unit) had little phase margin. A 5 pF capacitor on the IREF node sets its dominant pole.
 - **R3 over its current density.** The kit warned that R3 (20 um wide) carried more than jmax. It is now 40 um wide, and the reference unit's resistor keeps w/18.
 - **Q1 current unreadable in probes.** xschem's bus instances (Q1[17:0]) give names with brackets, which ngspice's @ syntax cannot take. Q1 is drawn as 18 named units.
-- **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. The divider is now 425 ohm over 8.3 kohm, the load damping 50 ohm and the feed 10 kohm, which brought the greatest Q2 voltage at -15 dBm from 2.0 V to 1.5 V. At -10 dBm Q2 still reaches 1.73 V, so the hbt_vce row is unmet (runs/breakdown_attempts.md).
+- **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. A 425 ohm over 8.3 kohm divider, 50 ohm load damping and a 10 kohm feed brought Q2 to 1.73 V, still over the limit. Q1's mean current rose from 7 to 18 mA, Q2 still saturated in every trough and the cascode base kicked up to 2.4 V as the stored charge left. The cure couples the output to the port (COUT 5 pF, RD 32 ohm), sets the cascode base at 0.80 of VREG on an rppd divider whose ratio holds over the corners, and raises the feed to 15 kohm after the helper's four units lower the IREF node. Q2 now peaks at 1.48 V on the extracted core (runs/breakdown_attempts.md).
+- **Feed alone cannot hold the current.** A 30 kohm feed, and even an ideal current source in a diagnostic copy, left Q1 at 1.70 to 1.80 V, because CIN holds Q1's base node and only the base current can pull it down during the ramp, and in deep class C Q1's collector floats up to about 0.3 V below the cascode base. The cure therefore lowers the cascode base as well.
+- **Solver stop in the steady hold.** With the cure, ngspice stopped at 347 ns on Q1's turn-off edge while the waveforms repeated cycle to cycle. The breakdown bench caps the step at 20 ps, about 20 points a cycle, and runs to 1000 ns.
 
 - **Match lost to the row's wiring.** The first estimate of the base strap and emitter bus (21 fF and 1.4 ohm at the base, 40 fF and 0.08 ohm at the emitter) took S11 at ss_cold from -9.8 to -7.8 dB. A 21 ohm rppd stopper, whose resistance drifts little with temperature where rsil rose 39% from -40 to 85 C, and L1 at 13.35 nH brought the corners back to -11.8 dB.
 - **Extraction above the wiring estimate.** The first drawn core put 54.5 fF on Q1's base (29.6 fF to VSS and 24.1 fF to the emitter band) against the estimate of 21 fF, and 51 fF on L1A from CIN's bottom plate. With it the macro's S11 was -8.0 dB at tt and -5.4 dB at ss_cold. CIN now has its bottom plate on RFIN, the schematic carries the extracted strap capacitances, and L1 is 12.3 nH. The fixed wiring capacitance also narrows the spread of the base reactance over the corners, so S11 now holds -12 dB at every corner on the extracted core.
-- **Schematic runs without their wire loads.** Once lna_core had a layout, the macro configuration pointed its schematic at the LVS netlist, which leaves the wire loads out. Schematic runs then disagreed with extraction by 7 dB of S11. The macro configuration now simulates the netlist with the wire loads, and only the core's own configuration, which runs LVS, reads the LVS netlist.
+- **Schematic runs without their wire loads.** Once lna_core had a layout, the macro configuration named the LVS netlist as its schematic, which leaves the wire loads out, and schematic runs disagreed with extraction by 7 dB of S11. Naming the netlist with the loads instead broke the extraction's net names, so probes inside the core failed. The configuration keeps the LVS netlist, and `make sim-schematic` simulates the macro with the loads for design work.
+- **Device probes lost in extraction.** The start-up and breakdown benches summed Q1's units by name, and the extracted core renumbers its devices. Both benches now read Q1's current from R3's drop, scaled by a copy of R3 in the bench.
 
 ## Layout
 - **Magic's DRC style left active.** The first layout wrote its GDS after switching Magic to its full DRC style, which broke the written layers. The GDS is now written before the DRC count.
