@@ -100,7 +100,7 @@ crossings: netlist
 review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux
 
 review-zin: netlist
-	@{ echo "# make review-zin: signoff sim $(REVIEW) zin_base --corner CORNER"; \
+	@{ echo "# make review-zin: signoff sim $(REVIEW) zin_base --corner CORNER --schematic, the core as its LVS netlist, since the bench probes Q1 by name"; \
 	  for corner in tt tt_hbtw tt_hbtb; do \
 	    $(call review_sim,zin_base,$$corner,--schematic); \
 	    echo "## $$corner (frequency, Re, Im of the impedance into Q1's bases, ohm)"; \
@@ -145,9 +145,9 @@ review-ldo-hot: netlist
 	@cat runs/ldo_hot.txt
 
 review-feed: netlist
-	@{ echo "# make review-feed: signoff sim $(REVIEW) ldo_loop_feed --corner CORNER and q1_temperature --corner tt"; \
+	@{ echo "# make review-feed: signoff sim $(REVIEW) ldo_loop_feed --corner CORNER and q1_temperature --corner tt, both --schematic, since they reach devices by name"; \
 	  for corner in tt ss_cold ff_hot; do \
-	    $(call review_sim,ldo_loop_feed,$$corner); \
+	    $(call review_sim,ldo_loop_feed,$$corner,--schematic); \
 	    echo "## $$corner"; grep -E '^feed capacitor' $(call log,ldo_loop_feed,$$corner); \
 	  done; \
 	  $(call review_sim,q1_temperature,tt,--schematic); \

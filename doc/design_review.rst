@@ -50,7 +50,7 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
      - high
      - The reference unit has its own cascode (QRC) on the cascode base
        network, and the followers' bases sit 0.3 V below VREG. The greatest
-       DC voltage is 1.48 V (QH, ff at 85 C and 3.0 V, VREG 2.31 V).
+       DC voltage is 1.43 V (QH, with VREG at 2.31 V).
      - ``make review-hbt-dc`` at nine corners and crossings, VREG at 2.09
        and 2.31 V (runs/hbt_dc.txt).
    * - 5
@@ -137,9 +137,10 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
        the cascode base, which caps that base near 1.85 V. The output is
        coupled to the port so that less current heats RD, the IREF node comes
        down first (four helper units), and then the feed rises to 15 kohm.
-       Costs on the extracted core: S21 at least 15.6 dB and NF at most 4.1 dB
-       at ss, 85 C, 3.0 V, mu at least 1.05, start-up unchanged, and the bias
-       cell keeps 0.3 V of output headroom at 2.09 V and -40 C.
+       Costs on the extracted core: S21 15.3 dB and NF 4.02 dB at ss, 85 C,
+       3.0 V, mu at least 1.08 at every corner and crossing, start-up within
+       0.1 mA of before, and the bias cell keeps 0.3 V of output headroom at
+       2.09 V and -40 C. The supply current at tt rises by 0.8 mA.
      - breakdown at ff_hot; sparam and noise at the crossings
        (runs/crossings.txt); core at ss_cold prints the headroom.
    * - 15

@@ -31,7 +31,6 @@ noise v(rfout) vs lin 1 2.44e9 2.44e9 1
 setplot noise1
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
-setplot noise2
 print all
 .endc
 .end

@@ -11,7 +11,7 @@ set grid
 set key outside right
 set arrow from 2.402, graph 0 to 2.402, graph 1 nohead dt 3
 set arrow from 2.480, graph 0 to 2.480, graph 1 nohead dt 3
-set title "SPELT schematic, benches/sparam.sp at three corners"
+set title "SPELT, lna_core extracted, benches/sparam.sp at three corners"
 plot for [corner in "tt ss_cold ff_hot"] "build/plots/sparam_".corner.".txt" \
        using ($1/1e9):2 with lines lw 2 title "S21 ".corner, \
      for [corner in "tt ss_cold ff_hot"] "build/plots/sparam_".corner.".txt" \

@@ -110,6 +110,13 @@ The bench's step is now capped at 20 ps. Without the cap the solver stopped at
 setting on a circuit that is right, and it changes no figure before the stop.
 Met.
 
+## The cure on the drawn core
+With lna_core drawn and extracted, and L1 re-centred to 12.15 nH, the
+sign-off run (`signoff run signoff/spelt.toml`) gave at ff_hot: greatest VCE
+1.480 V on Q2, Q1 1.313 V, the helper 1.460 V, Q2 after the burst 1.246 V,
+the greatest VREG after the burst 2.329 V, and Q1's mean current 13.7 mA from
+500 to 600 ns, read from R3's drop. The run took 11 minutes. Met.
+
 ## What this shows
 The 1.5 x Idc x R_L budget fails because Q2 saturates and the cascode base
 collapses, not because the swing alone is too large. The swing is budgeted

@@ -16,6 +16,10 @@ crossing at ss, 85 C and 3.0 V, which is the noisiest case.
 | 7 | as 6 with C5 of 0.27, 0.37 and 0.46 pF, and with R3 of 0.5 and 2 ohm | -8.3 to -9.6 dB, predicted | 4.1 dB, predicted |
 | 8 | RB in rppd (20 um wide, 21 ohm), C1 74 fF, L1 13.45 nH | -11.3 dB (ss_cold) | 4.22 dB (ss_hot_low) |
 | 9 | as 8 with L1 13.35 nH | -11.8 dB (ss_cold, ff_hot) | 4.21 dB (ss_hot_low) |
+| 10 | as 9, the first drawn core extracted (54 fF at the base, 51 fF of CIN's bottom plate on L1A) | -5.4 dB (ss_cold), -8.0 dB at tt | not run |
+| 11 | CIN's bottom plate on RFIN, the wire loads set to the extraction (30 fF to VSS and 24 fF to the emitter at the base, 47 fF at the emitter, 0.55 and 0.043 ohm), L1 swept from 11.6 to 14.0 nH | -11.1 dB (ff_cold_high) at 12.2 nH | 4.04 dB (ss_hot_low) at 12.2 nH |
+| 12 | L1 12.3 nH, extracted core | -12.0 dB (ss_cold, ff_cold_high) | not run |
+| 13 | the strong-input cure merged and drawn, L1 12.15 nH, extracted core | -12.2 dB (ss_cold, ff_hot), -11.8 dB (ff_cold_high) | see runs/crossings.txt |
 
 Steps 1 to 3 show that the base network's Q of about 8 cannot hold S11
 below -8 dB while the HBT and MIM corners move its resonance by about 4%,
@@ -58,9 +62,10 @@ the source. The prediction agreed with `sparam` within about 0.5 dB of S11
 and 0.2 dB of NF. That search is not committed. Steps 8 and 9 are bench runs:
 `signoff sim signoff/spelt.toml BENCH --corner C --samples 0` at the three
 corners and `signoff sim benches/review/review.toml BENCH --corner C --samples 0`
-at the six crossings, all recorded in `runs/crossings_match.txt`.
+at the six crossings. Their record was replaced by `runs/crossings.txt`,
+which `make crossings` writes for the design as it now stands.
 
-## Why -12 dB at every corner is out of reach
+## Why -12 dB at every corner was out of reach on the schematic
 
 The base network is a series resonance of L1 with the capacitance at Q1's
 base. At 2.44 GHz the reactance into the bases is -191 ohm at ss_cold and
@@ -81,7 +86,16 @@ costs gain. An rsil stopper drifts +39% from -40 to 85 C while Q1's real part
 also rises when hot, so RB went to rppd, whose drift is small. That step alone
 was worth about 2 dB at the worst corner.
 
-Step 9 is the compromise: -11.8 dB at ss_cold and ff_hot (the stretch row is
+Steps 10 to 13 were run on the drawn core. Step 11 ran the macro with the
+core's schematic and its wire loads (now `make sim-schematic`), and steps 10,
+12 and 13 ran `signoff sim signoff/spelt.toml sparam --corner C --samples 0`
+and the review configuration at the crossings, with the core extracted. The
+extraction put five times the estimated capacitance on the base. That fixed
+capacitance has no corner, so it narrows the spread of the base reactance,
+and with L1 re-centred the three corners meet the -12 dB stretch row. Step 13
+is the design.
+
+Step 9 was the compromise on the schematic before the layout: -11.8 dB at ss_cold and ff_hot (the stretch row is
 missed by 0.2 dB), -11.3 dB at the worst crossing (ff, -40 C, 3.6 V), -10.2 dB
 in the worst of ten mismatch samples there, and NF of 4.21 dB at ss, 85 C,
 3.0 V. With RB raised to about 23 ohm the corners reach -12 dB and NF there
