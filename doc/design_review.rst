@@ -30,7 +30,8 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
        about 3 dB of NF.
      - high
      - C5 of 0.18 pF brings the base reactance near 210 ohm. With the
-       wiring of Q1's row, L1 is 12.15 nH.
+       wiring of Q1's row, L1 is 12.15 nH. At tt L1 takes 16% of the output
+       noise and the base stopper 20%.
      - noise at every corner; ``make review-noise``
        (runs/noise_contributions.txt).
    * - 3
