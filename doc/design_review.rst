@@ -185,3 +185,10 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
        and at most 1.7 mV in ten mismatch samples.
      - replica, with the rows replica_offset and replica_offset_mismatch
        (at most 3 mV).
+   * - 20
+     - At ff_hot Q1 carries 7.1 mA, and the kit's rsil model warns that R3
+       (40 um wide) and the reference's RER pass its current-density limit.
+     - medium
+     - None yet. Both resistors must widen about twofold, which moves R3's
+       landing and the emitter return in the layout and the match with them.
+     - The warnings in every ff_hot run log. Listed in signoff/pending.
