@@ -182,7 +182,7 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
        states reads as gain.
      - high
      - The followers are 16 units each. The offset is 0 mV at every corner
-       and at most 1.7 mV in ten mismatch samples.
+       and at most 1.5 mV in ten mismatch samples.
      - replica, with the rows replica_offset and replica_offset_mismatch
        (at most 3 mV).
    * - 20
