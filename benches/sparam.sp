@@ -6,8 +6,8 @@ xdut vdd 0 vref en test rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 * The bias nodes too: without them the operating point of some ladder values fails
 * every gmin and source step.
-.nodeset v(xdut.iref)=1.65 v(xdut.xcore.feed)=0.9 v(xdut.xcore.base1)=0.83
-.nodeset v(xdut.xcore.col1)=1.23 v(xdut.l2a)=2.1
+.nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
 
 * SUPPLY AND CONTROL
 vsup sup 0 {vdd}
