@@ -27,6 +27,9 @@ proc run_script {script args} {
         set command [list tclsh meas/$script]
     }
     set status [catch {exec {*}$command {*}$args 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
     return [list $status $output]
 }
 
