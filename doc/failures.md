@@ -40,6 +40,9 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Mux too slow hot.** The first gates gave 526 ohm at ss and 85 C. They were doubled in width to 264 ohm.
 
 ## Benches and measurements
+- **Review decks on the extracted core.** Under signoff the noise summary plot (noise2) is never written, so the noise-share deck now reads the contributions from the spectrum plot. The input-impedance, feed and temperature decks reach devices by name, which the extraction renumbers, so `make review` runs them on the core's LVS netlist with `--schematic`.
+- **Stale nodesets.** The sparam and noise decks carried nodesets from before the cure (Q1's collector at 1.23 V, the cascode base at 2.1 V). They now hold the cured operating point (0.89 V and 1.76 V), with no change to any figure.
+- **Exit status lost in the test runner.** Tcl's `catch` gave 1 for any failing child, so a kit-rule verdict of 1 could not be told from an unreadable layout (2). The runner now reads the child's own status.
 - **Parameter defaults.** In ngspice the first .param definition of a name wins, so a deck's later override was silently ignored during the first LNA sweeps.
 - **Operating point of the whole macro.** Two of ten mismatch samples and the first noise run failed their operating point. A nodeset of VREG at 2.2 V, together with the final bias_ref, makes every operating point converge.
 - **NaN read as a number.** Tcl's `string is double` accepts "nan", so a garbled wrdata line passed. The reader now takes only finite decimal numbers.
