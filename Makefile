@@ -14,7 +14,7 @@ log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: sim-schematic netlist layout layout-plot lvs-netlist kit-rules sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -24,6 +24,13 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# VERILOG-A MODEL
+model: build/spelt.osdi
+
+build/spelt.osdi: model/spelt.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # LVS NETLIST
 # Wire-load capacitors marked lvs_ignore stay out of the netlist that LVS compares.
@@ -67,10 +74,10 @@ sim-schematic: netlist build/schematic.toml
 	signoff sim build/schematic.toml $(BENCH) --corner $(CORNER) --samples 0 --schematic
 
 # TESTS AND SIGN-OFF
-tests:
+tests: model
 	tclsh tests/run.tcl
 
-test: netlist layout tests kit-rules
+test: netlist layout model tests kit-rules
 	signoff run $(CONFIG); status=$$?; \
 	signoff run $(CORE); core=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \

@@ -21,9 +21,10 @@ vtest test_src 0 0
 rtest test_src test 1k
 
 * SOURCE AND LOADS
-* The source resistor stays at 290 K at every corner, so NF keeps its reference.
+* The source resistor is noiseless and its 290 K noise is added in the formula,
+* because this ngspice takes a resistor's temp= as 27 C plus that value.
 vs src 0 dc 0 ac 1
-rs src rfin 50 temp=16.85
+rs src rfin 50 noisy=0
 rmixer rfout 0 50 noisy=0
 cmixer rfout 0 150f
 rtester atest 0 1meg
@@ -32,7 +33,7 @@ ctester atest 0 20p
 .control
 noise v(rfout) vs lin 9 2.402e9 2.48e9
 setplot noise1
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf_db)
 print nf_max_db
 .endc

@@ -23,6 +23,8 @@ set unlisted 0
 proc run_script {script args} {
     if {[string match *.py $script]} {
         set command [list $::python layout/$script]
+    } elseif {[string match model/* $script]} {
+        set command [list tclsh $script]
     } else {
         set command [list tclsh meas/$script]
     }
@@ -95,6 +97,25 @@ expect_figure detector_no_drift detector_slope.tcl {tests/cases/detector_middle.
 expect_figure detector_drift detector_slope.tcl {tests/cases/detector_drift.txt 100e-9 150e-9 6 2} drift_max_mv 0.5 0.02
 expect_failure detector_truncated detector_slope.tcl {tests/cases/detector_truncated.txt 100e-9 150e-9 6 2} {record ends before level 5}
 expect_failure detector_missing detector_slope.tcl {tests/cases/no_such_file.txt 100e-9 150e-9 6 2} {no such file}
+
+# TWO TONES
+# The records are written anew by their generator, half a megabyte each.
+set cases build/twotone_cases
+exec tclsh tests/cases/twotone_cases.tcl $cases
+expect_figure twotone_known twotone.tcl {build/twotone_cases/twotone_known.txt -35} iip3_dbm -15.0 0.02
+expect_figure twotone_product twotone.tcl {build/twotone_cases/twotone_known.txt -35} product_dbc -40.0 0.02
+expect_failure twotone_saturated twotone.tcl {build/twotone_cases/twotone_saturated.txt -35} {as strong as the tones}
+expect_failure twotone_short twotone.tcl {build/twotone_cases/twotone_short.txt -35} {shorter than 100 ns}
+expect_failure twotone_missing twotone.tcl {build/twotone_cases/no_such_file.txt -35} {no such file}
+
+# VERILOG-A MODEL
+# A factor of two in gm must lift S21 by 6.02 dB.
+expect_figure model_known model/gain.tcl tests/cases/model_known.params model_s21_db 26.02 0.01
+expect_figure model_double_gm model/gain.tcl tests/cases/model_double_gm.params model_s21_db 32.04 0.01
+expect_figure model_known_match model/gain.tcl tests/cases/model_known.params model_s11_db -60.0 20.0
+expect_failure model_missing model/gain.tcl tests/cases/no_such_file.params {cannot be read}
+expect_failure model_garbled model/gain.tcl tests/cases/model_garbled.params {not a \"name = number\" line}
+expect_failure model_incomplete model/gain.tcl tests/cases/model_incomplete.params {vip3 is missing}
 
 # KIT RULES
 # The layouts are written anew by their generator, because no GDS is kept in the tree.

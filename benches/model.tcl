@@ -1,0 +1,499 @@
+# Model bench: block runs, the model's parameters, the model and the transistors
+set root [pwd]
+source model/network.tcl
+source model/params.tcl
+source model/simulate.tcl
+source meas/detector_slope.tcl
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} {
+    if {![info exists env($name)]} { puts stderr "model: $name is not set"; exit 1 }
+}
+set dir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vt [expr {1.380649e-23*($env(SIGNOFF_TEMP) + 273.15)/1.602176634e-19}]
+set top [file join $root cells spelt.spice]
+set f0 $model_f0
+set omega0 [expr {2*acos(-1)*$f0}]
+set frequencies {2.40e9 2.44e9 2.48e9}
+
+# Q1's and Q2's units are found by their nets in the extracted core
+set q1_nets {col1 base1 emit1}
+set q2_nets {L3B L2A col1}
+
+# NETLIST COPIES
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The netlist with the units of the named devices taken out of lna_core, and
+# those units' lines
+proc split_units {text groups} {
+    set kept {}
+    set units [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+lna_core\s} $line]} { set inside 1 }
+        if {$inside && [regexp -nocase {^\.ends} $line]} { set inside 0 }
+        set fields [regexp -all -inline {\S+} $line]
+        set taken 0
+        if {$inside && [string match -nocase x* [lindex $fields 0]] && [string tolower [lindex $fields 5]] eq "npn13g2"} {
+            dict for {group nets} $groups {
+                if {[lrange $fields 1 3] eq $nets} {
+                    dict lappend units $group $line
+                    set taken 1
+                }
+            }
+        }
+        if {!$taken} { lappend kept $line }
+    }
+    dict for {group nets} $groups {
+        if {![dict exists $units $group]} { error "no npn13g2 unit on nets $nets in lna_core" }
+    }
+    list [join $kept \n] $units
+}
+
+set cells [read_file $netlist]
+lassign [split_units $cells [dict create q1 $q1_nets q2 $q2_nets]] network_cells units
+lassign [split_units $cells [dict create q2 $q2_nets]] input_cells -
+write_file [file join $dir network_cells.spice] $network_cells
+write_file [file join $dir input_cells.spice] $input_cells
+
+# The bench around the whole macro, as benches/sparam.sp has it
+proc macro_deck {title cells body} {
+    global header top
+    return "$title
+.include $header
+.include $cells
+.include $top
+.option method=gear
+
+xdut vdd 0 vref en test rfin rfout atest spelt
+.nodeset v(xdut.vreg)=2.2
+.nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
+
+vsup sup 0 {vdd}
+rsup sup sup_l 0.5
+lsup sup_l vdd 2n
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vtest test_src 0 0
+rtest test_src test 1k
+rtester atest 0 1meg
+ctester atest 0 20p
+$body
+.end"
+}
+
+# Ports: one voltage source a node, each driven alone in its own ac run
+proc port_runs {ports} {
+    global frequencies
+    set lines {}
+    foreach port $ports {
+        lappend lines "alter [lindex $port 0] ac = 1"
+        lappend lines "ac lin 3 [lindex $frequencies 0] [lindex $frequencies end]"
+        foreach other $ports {
+            foreach f {0 1 2} { lappend lines "print i([lindex $other 0])\[$f\]" }
+        }
+        lappend lines "alter [lindex $port 0] ac = 0"
+    }
+    join $lines \n
+}
+
+proc port_sources {ports} {
+    set lines {}
+    foreach port $ports {
+        lassign $port name node level
+        lappend lines "$name $node 0 dc $level ac 0"
+    }
+    join $lines \n
+}
+
+# Admittance matrices, one for each frequency, from the port runs. A source's
+# current flows into its positive node, so the circuit's current is its negative.
+proc port_matrices {text ports} {
+    global frequencies
+    set count [llength $ports]
+    set matrices {}
+    for {set f 0} {$f < [llength $frequencies]} {incr f} {
+        set matrix [matrix_zero $count]
+        for {set i 0} {$i < $count} {incr i} {
+            set name "i([lindex $ports $i 0])\[$f\]"
+            set readings [log_complex $text $name]
+            if {[llength $readings] != $count} {
+                error "$name: [llength $readings] readings, expected $count"
+            }
+            for {set j 0} {$j < $count} {incr j} {
+                lset matrix $i $j [cscale [lindex $readings $j] -1.0]
+            }
+        }
+        lappend matrices $matrix
+    }
+    return $matrices
+}
+
+if {[catch {
+
+# OPERATING POINT
+set text [ngspice_run $dir operating_point [macro_deck "SPELT model, operating point" $netlist "rsource rfin 0 50
+rmixer rfout 0 50
+cmixer rfout 0 150f
+.control
+op
+let idd = -i(vsup)
+print v(xdut.xcore.base1) v(xdut.xcore.emit1) v(xdut.xcore.col1) v(xdut.l2a) v(xdut.l3b) v(xdut.vreg) v(xdut.iref) v(xdut.idet) idd
+.endc"]]
+set op [log_values $text]
+foreach {key node} {base1 xdut.xcore.base1 emit1 xdut.xcore.emit1 col1 xdut.xcore.col1 l2a xdut.l2a l3b xdut.l3b vreg xdut.vreg iref xdut.iref idet xdut.idet} {
+    set level($key) [log_value $op "v($node)"]
+}
+set idd [log_value $op idd]
+
+# Q1 AND Q2 ALONE
+set device_lines {}
+foreach group {q1 q2} nodes {{q1c q1b q1e} {q2c q2b q2e}} {
+    foreach line [dict get $units $group] {
+        set fields [regexp -all -inline {\S+} $line]
+        lappend device_lines [join [concat [list "[lindex $fields 0]_$group"] $nodes 0 [lrange $fields 5 end]]]
+    }
+}
+set device_ports [list \
+    [list vq1c q1c $level(col1)] [list vq1b q1b $level(base1)] [list vq1e q1e $level(emit1)] \
+    [list vq2c q2c $level(l3b)] [list vq2b q2b $level(l2a)] [list vq2e q2e $level(col1)]]
+set text [ngspice_run $dir devices "SPELT model, Q1 and Q2 alone at their operating point
+.include $header
+[join $device_lines \n]
+[port_sources $device_ports]
+.control
+op
+print i(vq1c) i(vq2c)
+[port_runs $device_ports]
+.endc
+.end"]
+set device_matrices [port_matrices $text $device_ports]
+
+# NETWORKS ALONE
+# Everything but Q1 and Q2, with the ports held at the operating point
+set network_ports [list \
+    {vport_rfin rfin 0} {vport_rfout rfout 0} \
+    [list vport_base1 xdut.xcore.base1 $level(base1)] [list vport_emit1 xdut.xcore.emit1 $level(emit1)] \
+    [list vport_col1 xdut.xcore.col1 $level(col1)] [list vport_l2a xdut.l2a $level(l2a)] \
+    [list vport_l3b xdut.l3b $level(l3b)]]
+set text [ngspice_run $dir networks [macro_deck "SPELT model, networks without Q1 and Q2" \
+    [file join $dir network_cells.spice] "[port_sources $network_ports]
+.control
+op
+[port_runs $network_ports]
+.endc"]]
+set network_matrices [port_matrices $text $network_ports]
+
+# GAIN FROM THE BLOCKS
+# Nodes: rfin rfout base1 emit1 col1 l2a l3b
+set results {}
+set mixer 150e-15
+for {set f 0} {$f < [llength $frequencies]} {incr f} {
+    set omega [expr {2*acos(-1)*[lindex $frequencies $f]}]
+    set devices [lindex $device_matrices $f]
+    set q1 {}; set q2 {}
+    foreach i {0 1 2} {
+        set row1 {}; set row2 {}
+        foreach j {0 1 2} {
+            lappend row1 [lindex $devices $i $j]
+            lappend row2 [lindex $devices [expr {$i + 3}] [expr {$j + 3}]]
+        }
+        lappend q1 $row1; lappend q2 $row2
+    }
+    set total [lindex $network_matrices $f]
+    set total [matrix_stamp $total $q1 {4 2 3}]
+    set total [matrix_stamp $total $q2 {6 5 4}]
+
+    set load [list 0.02 [expr {$omega*$mixer}]]
+    set nodes [network_terminated $total {1.0 0.0} $load]
+    set input [c/ [c- {1.0 0.0} [lindex $nodes 0]] {50.0 0.0}]
+    set zin [c/ [lindex $nodes 0] $input]
+    set yout [network_output_admittance $total]
+    set base [lindex $nodes 2]
+    set rx [expr {[cabs $base]/[cabs $input]}]
+    set gm [expr {[cabs [c* [lindex $nodes 1] [c+ $yout $load]]]/[cabs $base]}]
+    set s21 [network_s21 $total [list 0.0 [expr {$omega*$mixer}]]]
+
+    # Q1 and Q2 as bare transconductances, as finding 16 of the design review warns
+    set bare [lindex $network_matrices $f]
+    foreach device [list $q1 $q2] nodes {{4 2 3} {6 5 4}} {
+        set transconductance [list [cabs [lindex $device 0 1]] 0.0]
+        lassign $nodes collector base emitter
+        set bare [matrix_add_at $bare $collector $base $transconductance]
+        set bare [matrix_add_at $bare $collector $emitter [cscale $transconductance -1.0]]
+        set bare [matrix_add_at $bare $emitter $base [cscale $transconductance -1.0]]
+        set bare [matrix_add_at $bare $emitter $emitter $transconductance]
+    }
+    set bare_s21 [network_s21 $bare [list 0.0 [expr {$omega*$mixer}]]]
+    lappend results [dict create omega $omega zin $zin yout $yout rx $rx gm $gm s21 $s21 bare_s21 $bare_s21]
+}
+set centre [lindex $results 1]
+set blocks_s21_db [expr {20*log10([cabs [dict get $centre s21]])}]
+set bare_s21_db [expr {20*log10([cabs [dict get $centre bare_s21]])}]
+
+# Reactance (or susceptance) VALUE at omega0 with SLOPE over the band, as
+# a omega - b/omega. A form with a negative element falls back to the one
+# element that gives VALUE at 2.44 GHz.
+proc fit_pair {value slope omega} {
+    set a [expr {($value/$omega + $slope)/2}]
+    set b [expr {($slope - $value/$omega)*$omega*$omega/2}]
+    if {$a >= 0 && $b >= 0} { return [list $a $b] }
+    if {$value >= 0} { return [list [expr {$value/$omega}] 0.0] }
+    return [list 0.0 [expr {-$value*$omega}]]
+}
+
+proc band_slope {results key part} {
+    set low [lindex $results 0]
+    set high [lindex $results end]
+    expr {([lindex [dict get $high $key] $part] - [lindex [dict get $low $key] $part])/([dict get $high omega] - [dict get $low omega])}
+}
+
+# series R-L-C at the input, where 1 F stands for no capacitor
+lassign [fit_pair [lindex [dict get $centre zin] 1] [band_slope $results zin 1] $omega0] lin elastance
+set cin [expr {$elastance > 0 ? 1/$elastance : 1.0}]
+
+# parallel G-C-L at the output, where 1 H stands for no coil
+lassign [fit_pair [lindex [dict get $centre yout] 1] [band_slope $results yout 1] $omega0] cout inverse
+set lout [expr {$inverse > 0 ? 1/$inverse : 1.0}]
+
+# CUBIC TERM OF Q1 WITH ITS DEGENERATION
+# Q1 driven from RFIN through the input network and biased by the mirror and
+# bias_ref on the rail of the operating point. Its collector is held where
+# Q2's emitter was.
+set tone_dbm -35
+set text [ngspice_run $dir input_device "SPELT model, two tones on Q1 with its degeneration
+.include $header
+.include [file join $dir input_cells.spice]
+.include [file join $root cells coil.spice]
+.option method=gear
+
+vreg vreg 0 $level(vreg)
+ven en 0 {vdd}
+videt idet 0 $level(idet)
+xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b lna_core
+xcoils l1a l1b l2a l2b vreg l3b lna_coils
+xbias vreg 0 en iref idet bias_ref
+vhold xcore.col1 0 dc $level(col1)
+rmixer rfout 0 50
+[twotone_source rfin $tone_dbm]
+
+.control
+[twotone_control i(vhold) [file join $dir input_device.txt]]
+.endc
+.end"]
+set device_iip3_dbm [lindex [twotone_intercept [file join $dir input_device.txt] $tone_dbm] 0]
+set zin [dict get $centre zin]
+set input_at_intercept [expr {sqrt(8*50*1e-3*pow(10, $device_iip3_dbm/10.0))/[cabs [c+ $zin {50.0 0.0}]]}]
+set vip3 [expr {[dict get $centre rx]*$input_at_intercept}]
+
+# NOISE
+set text [ngspice_run $dir noise [macro_deck "SPELT model, noise figure at 2.44 GHz" $netlist "vs src 0 dc 0 ac 1
+rs src rfin 50 noisy=0
+rmixer rfout 0 50 noisy=0
+cmixer rfout 0 150f
+.control
+noise v(rfout) vs lin 1 $f0 $f0
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+print nf_db
+.endc"]]
+set nf_db [log_value [log_values $text] nf_db]
+
+# DETECTOR LAW
+# The detector, the mux and their bias on the rail of the operating point,
+# RFOUT driven by an ideal tone of six amplitudes, 40 ns each
+set amplitudes {0 0.05 0.09 0.14 0.20 0.27}
+set envelope "0 0"
+set measures {}
+for {set k 0} {$k < [llength $amplitudes]} {incr k} {
+    set start [expr {$k*40e-9}]
+    set amplitude [lindex $amplitudes $k]
+    if {$k > 0} { append envelope " [expr {$start + 1e-9}] $amplitude" }
+    append envelope " [expr {$start + 40e-9}] $amplitude"
+    lappend measures "meas tran held$k avg heldv from=[expr {$start + 30e-9}] to=[expr {$start + 40e-9}]"
+}
+set text [ngspice_run $dir detector_law "SPELT model, detector law
+.include $header
+.include $netlist
+.option method=gear
+
+vreg vreg 0 $level(vreg)
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vtest test 0 {vdd}
+viref iref 0 $level(iref)
+xbias vreg 0 en iref idet bias_ref
+xdet vreg 0 rfout idet det rep detector
+xmux vdd 0 en test det rep atest test_mux
+venvelope envelope 0 pwl($envelope)
+brf rfout 0 v = v(envelope)*sin(2*pi*$f0*time)
+rtester atest 0 1meg
+iprobe 0 atest dc 0 ac 1
+
+.control
+op
+let rep_level = v(rep)
+print rep_level
+ac lin 1 1e6 1e6
+let rtest = mag(v(atest))
+print rtest
+tran 10p 240n 0 10p
+let heldv = v(det) - v(rep)
+[join $measures \n]
+let target = held0 + 0.632*(held1 - held0)
+meas tran settle when heldv=\$&target rise=1
+print settle
+.endc
+.end"]
+set law [log_values $text]
+set vrep [log_value $law rep_level]
+set rtest [log_value $law rtest]
+set held {}
+for {set k 0} {$k < [llength $amplitudes]} {incr k} { lappend held [log_value $law held$k] }
+set tdet [expr {[log_value $law settle] - 40e-9}]
+set voff [lindex $held 0]
+if {$tdet <= 0} { error "the detector's settling time is not positive" }
+
+# n and k of held = n vt ln I0(k A/(n vt)) + voff, least squares over a grid of n
+proc bessel_i0 {x} {
+    set sum 1.0; set term 1.0
+    for {set m 1} {$m < 200} {incr m} {
+        set term [expr {$term*($x/2.0)*($x/2.0)/($m*$m)}]
+        set sum [expr {$sum + $term}]
+        if {$term < 1e-15*$sum} break
+    }
+    return $sum
+}
+proc detector_law {amplitude k n vt} {
+    expr {$n*$vt*log([bessel_i0 [expr {$k*$amplitude/($n*$vt)}]])}
+}
+
+set best {}
+for {set n 0.90} {$n <= 1.601} {set n [expr {$n + 0.01}]} {
+    set ks {}
+    for {set k 1} {$k < [llength $amplitudes]} {incr k} {
+        set target [expr {[lindex $held $k] - $voff}]
+        if {$target <= 0} { error "the detector does not rise at [lindex $amplitudes $k] V" }
+        set lower 0.0; set upper 4.0
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($lower + $upper)/2}]
+            if {[detector_law [lindex $amplitudes $k] $middle $n $vt] < $target} { set lower $middle } else { set upper $middle }
+        }
+        lappend ks $middle
+    }
+    set mean [expr {[tcl::mathop::+ {*}$ks]/[llength $ks]}]
+    set error 0.0
+    for {set k 1} {$k < [llength $amplitudes]} {incr k} {
+        set miss [expr {abs([detector_law [lindex $amplitudes $k] $mean $n $vt] + $voff - [lindex $held $k])}]
+        set error [expr {max($error, $miss)}]
+    }
+    if {$best eq "" || $error < [lindex $best 2]} { set best [list $mean $n $error] }
+}
+lassign $best kdet ndet law_error
+
+# PARAMETERS
+set values [dict create rin [lindex $zin 0] lin $lin cin $cin \
+    rx [dict get $centre rx] gm [dict get $centre gm] vip3 $vip3 \
+    gout [lindex [dict get $centre yout] 0] cout $cout lout $lout nf $nf_db \
+    kdet $kdet ndet $ndet tdet $tdet vrep $vrep voff $voff rtest $rtest idd $idd]
+params_write [file join $dir spelt.params] $values "SPELT model parameters at corner $corner, written by benches/model.tcl from block runs\non the netlist that signoff simulates"
+set values [params_read [file join $dir spelt.params]]
+
+# THE MODEL
+lassign [model_sparam $dir $values] model_s21_db model_s11_db
+
+set text [ngspice_run $dir model_noise [model_deck "SPELT model, noise figure" $values "vtest test 0 0
+vs src 0 dc 0 ac 1
+rs src rfin 50 noisy=0
+rmixer rfout 0 50 noisy=0
+cmixer rfout 0 150f
+.control
+noise v(rfout) vs lin 1 $f0 $f0
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+print nf_db
+.endc"]]
+set model_nf_db [log_value [log_values $text] nf_db]
+
+set text [ngspice_run $dir model_twotone [model_deck "SPELT model, two tones" $values "vtest test 0 0
+[twotone_source rfin $tone_dbm]
+rmixer rfout 0 50
+cmixer rfout 0 150f
+.control
+[twotone_control v(rfout) [file join $dir model_twotone.txt]]
+.endc"]]
+set model_iip3_dbm [lindex [twotone_intercept [file join $dir model_twotone.txt] $tone_dbm] 0]
+
+# detector slope as benches/detector.sp reads it, on the model
+set text [ngspice_run $dir model_detector [model_deck "SPELT model, detector slope" $values "vtest test 0 3.3
+bsource src 0 v = sin(2*pi*2.44e9*time) * (time < 100n ? 0 :
++ time < 225n ? 15.89m : time < 350n ? 20.00m : time < 475n ? 25.18m :
++ time < 600n ? 31.70m : time < 725n ? 39.91m : 50.24m)
+rs src rfin 50
+rmixer rfout 0 50
+cmixer rfout 0 150f
+rtester atest 0 1meg
+ctester atest 0 20p
+.control
+tran 15p 850n
+linearize v(atest)
+wrdata [file join $dir model_detector.txt] v(atest)
+.endc"]]
+lassign [detector_slope [file join $dir model_detector.txt] 100e-9 125e-9 6 2] model_slope
+
+# THE TRANSISTORS AT 2.44 GHZ
+set text [ngspice_run $dir transistors [macro_deck "SPELT transistors, S-parameters at 2.44 GHz" $netlist "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+cmixer rfout 0 150f
+.control
+sp lin 3 2.40e9 2.48e9
+let s21db = db(s_2_1)
+print s21db\[1\]
+.endc"]]
+set transistor_s21_db [log_value [log_values $text] {s21db[1]}]
+
+if {$corner eq "tt"} {
+    set text [ngspice_run $dir transistors_twotone [macro_deck "SPELT transistors, two tones" $netlist "[twotone_source rfin $tone_dbm]
+rmixer rfout 0 50
+cmixer rfout 0 150f
+.control
+[twotone_control v(rfout) [file join $dir transistors_twotone.txt]]
+.endc"]]
+    set transistor_iip3_dbm [lindex [twotone_intercept [file join $dir transistors_twotone.txt] $tone_dbm] 0]
+}
+
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# FIGURES
+puts [format "gain_error_db = %.6f" [expr {abs($model_s21_db - $transistor_s21_db)}]]
+puts [format "iip3_dbm = %.3f" $model_iip3_dbm]
+puts [format "model_s21_db = %.5f" $model_s21_db]
+puts [format "blocks_s21_db = %.4f" $blocks_s21_db]
+puts [format "transistor_s21_db = %.5f" $transistor_s21_db]
+puts [format "bare_gm_error_db = %.3f" [expr {abs($bare_s21_db - $transistor_s21_db)}]]
+puts [format "model_s11_db = %.3f" $model_s11_db]
+puts [format "model_nf_db = %.3f" $model_nf_db]
+puts [format "model_detector_slope_mv_db = %.3f" $model_slope]
+puts [format "input_device_iip3_dbm = %.3f" $device_iip3_dbm]
+if {[info exists transistor_iip3_dbm]} { puts [format "transistor_iip3_dbm = %.3f" $transistor_iip3_dbm] }
+puts [format "detector_law_error_mv = %.3f" [expr {$law_error*1e3}]]
+puts [format "supply_current_ma = %.4f" [expr {$idd*1e3}]]

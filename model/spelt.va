@@ -1,0 +1,74 @@
+// Behavioural model of the SPELT LNA macro at 2.44 GHz, pin for pin with the top cell.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
+    inout VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST;
+    electrical VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST;
+    electrical noisy, series, tuned, held;
+    branch (series, tuned) input_coil;
+    branch (RFOUT, VSS) output_coil;
+
+    // INPUT IMPEDANCE, a series R-L-C fitted across the band
+    parameter real rin = 50 from (0:inf);          // ohm
+    parameter real lin = 1n from [0:inf);          // H
+    parameter real cin = 1p from (0:inf);          // F
+
+    // TRANSFER
+    parameter real rx = 100 from (0:inf);          // ohm, Q1's base voltage per input current
+    parameter real gm = 0.1 from [0:inf);          // S, output current per Q1 base voltage
+    parameter real vip3 = 0.1 from (0:inf);        // V, Q1 base amplitude at the third-order intercept
+
+    // OUTPUT ADMITTANCE, a parallel G-C-L fitted across the band
+    parameter real gout = 1m from [0:inf);         // S
+    parameter real cout = 0 from [0:inf);          // F
+    parameter real lout = 1u from (0:inf);         // H
+
+    // NOISE
+    parameter real nf = 3 from [0:inf);            // dB, with a 50 ohm source at 290 K
+
+    // DETECTOR AND TEST PIN
+    parameter real kdet = 0.8 from (0:inf);        // RFOUT to follower base
+    parameter real ndet = 1 from (0:inf);          // follower's emission coefficient
+    parameter real tdet = 1n from (0:inf);         // s, small-signal settling of the hold node
+    parameter real vrep = 1.2;                     // V, replica level at ATEST
+    parameter real voff = 0;                       // V, detector minus replica with no RF
+    parameter real rtest = 1k from (0:inf);        // ohm, follower and gates seen from ATEST
+
+    // SUPPLY
+    parameter real idd = 7m from [0:inf);          // A, normal mode
+
+    real vt, enable, test, iin, vbase, vsat, vnoise2, level;
+
+    analog begin
+        vt = $vt($temperature);
+        enable = 0.5*(1 + tanh((V(EN, VSS) - 0.5*V(VDD, VSS))/0.05));
+        test = 0.5*(1 + tanh((V(TEST, VSS) - 0.5*V(VDD, VSS))/0.05));
+
+        // input noise, referred to the 50 ohm source
+        vnoise2 = 4*`P_K*290*50*(pow(10, nf/10) - 1);
+        V(RFIN, noisy) <+ white_noise(vnoise2, "input");
+        I(noisy, series) <+ V(noisy, series)/rin;
+        V(input_coil) <+ lin*ddt(I(input_coil));
+        I(tuned, VSS) <+ cin*ddt(V(tuned, VSS));
+
+        // compression with the cubic term of vip3: tanh(x) = x - x^3/3 + ...
+        iin = V(noisy, series)/rin;
+        vbase = rx*iin;
+        vsat = vip3/2;
+        I(RFOUT, VSS) <+ -enable*gm*vsat*tanh(vbase/vsat);
+        I(RFOUT, VSS) <+ gout*V(RFOUT, VSS) + cout*ddt(V(RFOUT, VSS));
+        V(output_coil) <+ lout*ddt(I(output_coil));
+
+        // follower peak detector: the hold node settles where the mean of the
+        // exponential follower current equals the sink, n vt ln I0(kdet A/(n vt))
+        I(held, VSS) <+ tdet*ddt(V(held, VSS)) + ndet*vt*(1 - limexp((kdet*V(RFOUT, VSS) - V(held, VSS))/(ndet*vt)));
+
+        // TEST selects the detector or the replica
+        level = vrep + test*(V(held, VSS) + voff);
+        I(ATEST, VSS) <+ enable*(V(ATEST, VSS) - level)/rtest + 1e-12*V(ATEST, VSS);
+
+        I(VDD, VSS) <+ enable*idd;
+        I(VREF, VSS) <+ 1e-12*V(VREF, VSS);
+    end
+endmodule
