@@ -14,7 +14,7 @@ log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -91,6 +91,14 @@ plots: netlist
 	  cp $(dir $(call log,sparam,$$corner))sparam_band.txt build/plots/sparam_$$corner.txt; \
 	done
 	gnuplot doc/plots/sparam.gp
+
+# The model's gain against input power, from its parameters at tt
+plots-model: netlist model
+	@mkdir -p build/plots
+	signoff sim $(CONFIG) model --corner tt > build/plots/model_tt.txt || { cat build/plots/model_tt.txt; exit 1; }
+	cp build/signoff/spelt.sim.model/spec/model/tt/spelt.params build/plots/spelt_tt.params
+	tclsh model/compression.tcl build/plots/spelt_tt.params > build/plots/model_compression.txt
+	gnuplot doc/plots/compression.gp
 
 # CROSSINGS, outside CI: each block's shortest bench and the LNA's sparam and noise
 crossings: netlist

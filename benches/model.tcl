@@ -298,10 +298,82 @@ rmixer rfout 0 50
 .endc
 .end"]
 set device_iip3_dbm [lindex [twotone_intercept [file join $dir input_device.txt] $tone_dbm] 0]
+set device_tone [dict get [twotone_spectrum [file join $dir input_device.txt] 243] 243]
 set zin [dict get $centre zin]
 set input_at_intercept [expr {sqrt(8*50*1e-3*pow(10, $device_iip3_dbm/10.0))/[cabs [c+ $zin {50.0 0.0}]]}]
 set vip3 [expr {[dict get $centre rx]*$input_at_intercept}]
 
+# SLOW COMPRESSION OF Q1 WITH ITS BIAS
+# One tone at the top of the tester's range for 250 ns, read in windows of
+# 25 ns (61 carrier cycles). What the cubic term does not explain of the
+# settled loss is the bias's share.
+set drive_dbm -22
+set text [ngspice_run $dir input_drive "SPELT model, one strong tone on Q1 with its bias
+.include $header
+.include [file join $dir input_cells.spice]
+.include [file join $root cells coil.spice]
+.option method=gear
+
+vreg vreg 0 $level(vreg)
+ven en 0 {vdd}
+videt idet 0 $level(idet)
+xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b lna_core
+xcoils l1a l1b l2a l2b vreg l3b lna_coils
+xbias vreg 0 en iref idet bias_ref
+vhold xcore.col1 0 dc $level(col1)
+rmixer rfout 0 50
+vtone tone 0 sin(0 [expr {sqrt(8*50*1e-3*pow(10, $drive_dbm/10.0))}] $f0)
+rtone tone rfin 50
+
+.control
+tran 10p 250n 0 10p
+linearize i(vhold)
+wrdata [file join $dir input_drive.txt] i(vhold)
+.endc
+.end"]
+lassign [wrdata_read [file join $dir input_drive.txt] 1] scale current
+set envelope {}
+for {set window 0} {$window < 10} {incr window} {
+    set from [expr {$window*25e-9}]
+    set re 0.0; set im 0.0; set count 0
+    foreach time $scale value $current {
+        if {$time < $from || $time >= $from + 25e-9} continue
+        set phase [expr {2*acos(-1)*$f0*$time}]
+        set re [expr {$re + $value*cos($phase)}]
+        set im [expr {$im + $value*sin($phase)}]
+        incr count
+    }
+    if {$count < 100} { error "input_drive: $count samples in window $window" }
+    lappend envelope [expr {2*hypot($re, $im)/$count}]
+}
+set settled [expr {([lindex $envelope end] + [lindex $envelope end-1])/2}]
+set emf_ratio [expr {pow(10, ($drive_dbm - $tone_dbm)/20.0)}]
+set small_signal [expr {$device_tone*$emf_ratio}]
+
+# fundamental of the cubic term alone at this drive
+set swing [expr {[dict get $centre rx]*sqrt(8*50*1e-3*pow(10, $drive_dbm/10.0))/[cabs [c+ $zin {50.0 0.0}]]}]
+set saturation [expr {$vip3/2}]
+set sum 0.0
+for {set n 0} {$n < 360} {incr n} {
+    set angle [expr {2*acos(-1)*($n + 0.5)/360}]
+    set sum [expr {$sum + $saturation*tanh($swing*sin($angle)/$saturation)*sin($angle)}]
+}
+set fast [expr {2*$sum/360/$swing}]
+set bias_share [expr {min(1.0, $settled/$small_signal/$fast)}]
+set mbias [expr {(1/$bias_share - 1)/($swing*$swing/2)}]
+
+# time for the envelope to fall 1 - 1/e of its way, from the first window's centre
+set first [lindex $envelope 0]
+set target [expr {$settled + ($first - $settled)/exp(1)}]
+set tbias 25e-9
+for {set window 1} {$window < [llength $envelope]} {incr window} {
+    set now [lindex $envelope $window]
+    set before [lindex $envelope [expr {$window - 1}]]
+    if {$now <= $target && $before > $target} {
+        set tbias [expr {($window - 1 + ($before - $target)/($before - $now))*25e-9}]
+        break
+    }
+}
 # NOISE
 set text [ngspice_run $dir noise [macro_deck "SPELT model, noise figure at 2.44 GHz" $netlist "vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
@@ -316,18 +388,21 @@ print nf_db
 set nf_db [log_value [log_values $text] nf_db]
 
 # DETECTOR LAW
-# The detector, the mux and their bias on the rail of the operating point,
-# RFOUT driven by an ideal tone of six amplitudes, 40 ns each
+# The detector, the mux, the tester's load and their bias on the rail of the
+# operating point. RFOUT is driven by an ideal tone of six amplitudes, 60 ns
+# each, and then none, so that the level falls at the sink's slew.
 set amplitudes {0 0.05 0.09 0.14 0.20 0.27}
 set envelope "0 0"
 set measures {}
 for {set k 0} {$k < [llength $amplitudes]} {incr k} {
-    set start [expr {$k*40e-9}]
+    set start [expr {$k*60e-9}]
     set amplitude [lindex $amplitudes $k]
     if {$k > 0} { append envelope " [expr {$start + 1e-9}] $amplitude" }
-    append envelope " [expr {$start + 40e-9}] $amplitude"
-    lappend measures "meas tran held$k avg heldv from=[expr {$start + 30e-9}] to=[expr {$start + 40e-9}]"
+    append envelope " [expr {$start + 60e-9}] $amplitude"
+    lappend measures "meas tran held$k avg heldv from=[expr {$start + 45e-9}] to=[expr {$start + 60e-9}]"
 }
+set stop [expr {[llength $amplitudes]*60e-9}]
+append envelope " [expr {$stop + 1e-9}] 0 [expr {$stop + 60e-9}] 0"
 set text [ngspice_run $dir detector_law "SPELT model, detector law
 .include $header
 .include $netlist
@@ -344,21 +419,26 @@ xmux vdd 0 en test det rep atest test_mux
 venvelope envelope 0 pwl($envelope)
 brf rfout 0 v = v(envelope)*sin(2*pi*$f0*time)
 rtester atest 0 1meg
+ctester atest 0 20p
 iprobe 0 atest dc 0 ac 1
 
 .control
 op
 let rep_level = v(rep)
 print rep_level
-ac lin 1 1e6 1e6
+ac lin 1 100e3 100e3
 let rtest = mag(v(atest))
 print rtest
-tran 10p 240n 0 10p
-let heldv = v(det) - v(rep)
+tran 20p [expr {$stop + 60e-9}] 0 20p
+let heldv = v(atest) - v(rep)
 [join $measures \n]
-let target = held0 + 0.632*(held1 - held0)
-meas tran settle when heldv=\$&target rise=1
-print settle
+let upper = held0 + 0.8*(held5 - held0)
+let lower = held0 + 0.4*(held5 - held0)
+meas tran fall_upper when heldv=\$&upper fall=1 td=$stop
+meas tran fall_lower when heldv=\$&lower fall=1 td=$stop
+let fall_time = fall_lower - fall_upper
+let fall_step = upper - lower
+print fall_time fall_step
 .endc
 .end"]
 set law [log_values $text]
@@ -366,9 +446,9 @@ set vrep [log_value $law rep_level]
 set rtest [log_value $law rtest]
 set held {}
 for {set k 0} {$k < [llength $amplitudes]} {incr k} { lappend held [log_value $law held$k] }
-set tdet [expr {[log_value $law settle] - 40e-9}]
+set fall_slew [expr {[log_value $law fall_step]/[log_value $law fall_time]}]
 set voff [lindex $held 0]
-if {$tdet <= 0} { error "the detector's settling time is not positive" }
+if {$fall_slew <= 0} { error "the detector's level does not fall when the tone stops" }
 
 # n and k of held = n vt ln I0(k A/(n vt)) + voff, least squares over a grid of n
 proc bessel_i0 {x} {
@@ -407,9 +487,12 @@ for {set n 0.90} {$n <= 1.601} {set n [expr {$n + 0.01}]} {
 }
 lassign $best kdet ndet law_error
 
+# the hold node falls at n vt / tdet in the model
+set tdet [expr {$ndet*$vt/$fall_slew}]
+
 # PARAMETERS
 set values [dict create rin [lindex $zin 0] lin $lin cin $cin \
-    rx [dict get $centre rx] gm [dict get $centre gm] vip3 $vip3 \
+    rx [dict get $centre rx] gm [dict get $centre gm] vip3 $vip3 mbias $mbias tbias $tbias \
     gout [lindex [dict get $centre yout] 0] cout $cout lout $lout nf $nf_db \
     kdet $kdet ndet $ndet tdet $tdet vrep $vrep voff $voff rtest $rtest idd $idd]
 params_write [file join $dir spelt.params] $values "SPELT model parameters at corner $corner, written by benches/model.tcl from block runs\non the netlist that signoff simulates"
@@ -494,6 +577,7 @@ puts [format "model_s11_db = %.3f" $model_s11_db]
 puts [format "model_nf_db = %.3f" $model_nf_db]
 puts [format "model_detector_slope_mv_db = %.3f" $model_slope]
 puts [format "input_device_iip3_dbm = %.3f" $device_iip3_dbm]
+puts [format "bias_compression_db = %.3f" [expr {-20*log10($bias_share)}]]
 if {[info exists transistor_iip3_dbm]} { puts [format "transistor_iip3_dbm = %.3f" $transistor_iip3_dbm] }
 puts [format "detector_law_error_mv = %.3f" [expr {$law_error*1e3}]]
 puts [format "supply_current_ma = %.4f" [expr {$idd*1e3}]]

@@ -1,7 +1,7 @@
 # Parameter files of the Verilog-A model: one "name = number" a line, # comments
 
 set params_names {
-    rin lin cin rx gm vip3 gout cout lout nf
+    rin lin cin rx gm vip3 mbias tbias gout cout lout nf
     kdet ndet tdet vrep voff rtest idd
 }
 

@@ -5,7 +5,7 @@
 module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
     inout VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST;
     electrical VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST;
-    electrical noisy, series, tuned, held;
+    electrical noisy, series, tuned, held, drive;
     branch (series, tuned) input_coil;
     branch (RFOUT, VSS) output_coil;
 
@@ -18,6 +18,8 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
     parameter real rx = 100 from (0:inf);          // ohm, Q1's base voltage per input current
     parameter real gm = 0.1 from [0:inf);          // S, output current per Q1 base voltage
     parameter real vip3 = 0.1 from (0:inf);        // V, Q1 base amplitude at the third-order intercept
+    parameter real mbias = 0 from [0:inf);         // 1/V^2, gain lost to the bias per mean square base voltage
+    parameter real tbias = 20n from (0:inf);       // s, settling of the bias under drive
 
     // OUTPUT ADMITTANCE, a parallel G-C-L fitted across the band
     parameter real gout = 1m from [0:inf);         // S
@@ -38,7 +40,7 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
     // SUPPLY
     parameter real idd = 7m from [0:inf);          // A, normal mode
 
-    real vt, enable, test, iin, vbase, vsat, vnoise2, level;
+    real vt, enable, test, iin, vbase, vsat, vnoise2, level, bias;
 
     analog begin
         vt = $vt($temperature);
@@ -52,11 +54,17 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
         V(input_coil) <+ lin*ddt(I(input_coil));
         I(tuned, VSS) <+ cin*ddt(V(tuned, VSS));
 
-        // compression with the cubic term of vip3: tanh(x) = x - x^3/3 + ...
+        // fast compression with the cubic term of vip3: tanh(x) = x - x^3/3 + ...
         iin = V(noisy, series)/rin;
         vbase = rx*iin;
         vsat = vip3/2;
-        I(RFOUT, VSS) <+ -enable*gm*vsat*tanh(vbase/vsat);
+
+        // slow compression: the feed holds Q1's mean current, so the gain falls
+        // with the mean square drive as the bias settles
+        I(drive, VSS) <+ tbias*ddt(V(drive, VSS)) + V(drive, VSS) - vbase*vbase;
+        bias = 1/(1 + mbias*max(V(drive, VSS), 0));
+
+        I(RFOUT, VSS) <+ -enable*gm*bias*vsat*tanh(vbase/vsat);
         I(RFOUT, VSS) <+ gout*V(RFOUT, VSS) + cout*ddt(V(RFOUT, VSS));
         V(output_coil) <+ lout*ddt(I(output_coil));
 
