@@ -46,3 +46,10 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Parameter defaults.** In ngspice the first .param definition of a name wins, so a deck's later override was silently ignored during the first LNA sweeps.
 - **Operating point of the whole macro.** Two of ten mismatch samples and the first noise run failed their operating point. A nodeset of VREG at 2.2 V, together with the final bias_ref, makes every operating point converge.
 - **NaN read as a number.** Tcl's `string is double` accepts "nan", so a garbled wrdata line passed. The reader now takes only finite decimal numbers.
+- **Source resistor hotter than 290 K.** The noise decks gave the 50 ohm source `temp=16.85`, which this ngspice takes as 27 C plus 16.85, so the source sat at 317 K at every corner and every NF read about 0.2 dB high (3.13 dB at tt for 2.93). The source is now noiseless and its 290 K noise is added in the formula, NF = 1 + inoise^2/(4 k 290 K 50 ohm), which a 50 ohm load at 85 C checks to 3.49 dB.
+
+## Model
+- **Third-order products buried in drift.** The first two-tone runs read the products with ngspice's `fourier`, whose bare window spread the bias's slow settling into the product bins, 2 bins from the tones, at about the products' own level. The record is now read through a Hann window (`meas/twotone.tcl`), which leaves a drift of 1% with 200 ns below 0.01 dB in its known-answer case.
+- **Detector law read without the tester.** The first law came from the detector with only its own node capacitance and levels of 40 ns. The hold then droops within each carrier cycle, and the model's hold node, fitted to the bare detector's rise, drooped a second time. The law is now read at ATEST with the tester's 20 pF, and the hold node's time constant comes from the level's fall at the sink's slew.
+- **No slow compression.** The first model compressed only through its cubic term and read a detector slope of 3.85 mV/dB at tt against 3.10 on the transistors. At -22 dBm the feed pulls Q1's mean current from 7.1 to 6.2 mA within about 30 ns, which costs another 1.6 dB. The model now carries that loss as a gain factor of the mean square drive, fitted from a 250 ns block run.
+
