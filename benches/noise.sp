@@ -34,6 +34,7 @@ noise v(rfout) vs lin 9 2.402e9 2.48e9
 setplot noise1
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf_db)
+wrdata noise_band.txt nf_db
 print nf_max_db
 .endc
 .end

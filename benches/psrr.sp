@@ -31,5 +31,6 @@ let rejection_db = db(v(vdd)/v(xdut.vreg))
 meas ac psrr_100k_db find rejection_db at=100e3
 meas ac psrr_10m_db find rejection_db at=10e6
 meas ac psrr_worst_db min rejection_db from=1e3 to=100e6
+wrdata psrr.txt rejection_db
 .endc
 .end
