@@ -77,13 +77,24 @@ test: netlist layout tests kit-rules
 	[ $$status -eq 0 ] && [ $$core -eq 0 ]
 
 # PLOTS FOR THE DOCUMENTS, outside CI
-plots: netlist
+# One sign-off run of a bench at the three corners, two at a time; each corner's folder is $(call plot_run,BENCH,CORNER)
+plot_sim = signoff sim $(CONFIG) $(1) --corner tt,ss_cold,ff_hot --samples 0 -j 2 > /dev/null || { echo "$(1) failed"; exit 1; }
+plot_run = build/signoff/spelt.sim.$(1)/spec/$(1)/$(2)
+
+plots: netlist layout
 	@mkdir -p build/plots
+	@for bench in sparam noise psrr replica detector; do $(call plot_sim,$$bench); done
 	@for corner in tt ss_cold ff_hot; do \
-	  $(call review_sim,sparam,$$corner); \
-	  cp $(dir $(call log,sparam,$$corner))sparam_band.txt build/plots/sparam_$$corner.txt; \
+	  cp $(call plot_run,sparam,$$corner)/sparam_band.txt build/plots/sparam_$$corner.txt; \
+	  cp $(call plot_run,noise,$$corner)/noise_band.txt build/plots/noise_$$corner.txt; \
+	  cp $(call plot_run,psrr,$$corner)/psrr.txt build/plots/psrr_$$corner.txt; \
+	  tclsh doc/plots/detector.tcl $(call plot_run,detector,$$corner) $(call plot_run,replica,$$corner) \
+	    build/plots/detector_$$corner.txt || exit 1; \
 	done
 	gnuplot doc/plots/sparam.gp
+	gnuplot doc/plots/noise.gp
+	gnuplot doc/plots/psrr.gp
+	gnuplot doc/plots/detector.gp
 
 # CROSSINGS, outside CI: each block's shortest bench and the LNA's sparam and noise
 crossings: netlist
