@@ -48,7 +48,7 @@ The tester applies one tone at 2.44 GHz between -32 and -22 dBm, reads ATEST wit
 | VREF | 1.2 V | every bench at 1.2 V through 1 kohm |
 | EN, TEST | 0 or VDD, static | every bench drives them through 1 kohm |
 
-The first three are design limits, checked by a bench at each corner. Only 1.2 V has been simulated on VREF. Nothing outside these limits has been simulated: a supply above 3.6 V, an RF input above -10 dBm or away from 2.44 GHz, a pin driven beyond the rails, ESD and storage temperature.
+The first three are design limits that benches check. Supply and temperature are covered by every bench at each corner, and the RF input by the breakdown row at ff_hot, with tt and ss_cold run as well (run T below). Only 1.2 V has been simulated on VREF. Nothing outside these limits has been simulated: a supply above 3.6 V, an RF input above -10 dBm or away from 2.44 GHz, a pin driven beyond the rails, ESD and storage temperature.
 
 The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.48 V at ff_hot, the row's corner, at 1.48 V at tt and at 1.52 V at ss_cold. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
 
