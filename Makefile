@@ -14,7 +14,7 @@ log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux clean
+.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -123,7 +123,7 @@ crossings: netlist
 	@cat runs/crossings.txt
 
 # DESIGN REVIEW RUNS, outside CI; each writes its record under runs/
-review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux
+review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step
 
 review-zin: netlist
 	@{ echo "# make review-zin: signoff sim $(REVIEW) zin_base --corner CORNER --schematic, the core as its LVS netlist, since the bench probes Q1 by name"; \
@@ -156,6 +156,12 @@ review-hbt-dc: netlist
 	    grep -c 'exceeded' $(call log,hbt_dc,$$corner) | sed 's/^/safe-operating warnings: /'; \
 	  done; } > runs/hbt_dc.txt
 	@cat runs/hbt_dc.txt
+
+review-step: netlist
+	@{ echo "# make review-step: signoff sim $(REVIEW) integration_step --corner tt, a -40 dBm tone read from 80 to 100 ns"; \
+	  $(call review_sim,integration_step,tt); \
+	  grep -E '^gain_[a-z0-9_]+ = ' $(call log,integration_step,tt); } > runs/integration_step.txt
+	@cat runs/integration_step.txt
 
 review-ldo-hot: netlist
 	@{ echo "# make review-ldo-hot: signoff sim $(REVIEW) BENCH --corner CORNER, then the start-up post"; \

@@ -5,7 +5,7 @@ source model/params.tcl
 source model/simulate.tcl
 source meas/detector_slope.tcl
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)]} { puts stderr "model: $name is not set"; exit 1 }
 }
 set dir $env(SIGNOFF_DIR)
@@ -581,3 +581,10 @@ puts [format "bias_compression_db = %.3f" [expr {-20*log10($bias_share)}]]
 if {[info exists transistor_iip3_dbm]} { puts [format "transistor_iip3_dbm = %.3f" $transistor_iip3_dbm] }
 puts [format "detector_law_error_mv = %.3f" [expr {$law_error*1e3}]]
 puts [format "supply_current_ma = %.4f" [expr {$idd*1e3}]]
+
+# figure of merit of section 5.4, equation 34, of the reference paper: power
+# gain, IIP3 in mW, the macro's DC power in mW and the noise factor, all at 2.44 GHz
+set power_mw [expr {$env(SIGNOFF_VDD)*$idd*1e3}]
+set fom [expr {10*log10(pow(10, $transistor_s21_db/10)*pow(10, $model_iip3_dbm/10)/($power_mw*pow(10, $nf_db/10)))}]
+puts [format "dc_power_mw = %.3f" $power_mw]
+puts [format "fom_db = %.3f" $fom]

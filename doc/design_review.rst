@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed by hand calculation before any design work, and the
 cases below were worked through it. A second round, on the drawn core, the
-model and the strong-input cures, added cases 12 to 16, and the first cut
-itself showed cases 17 to 19. Each row names the test or run that covers it.
-Rows 1 to 11 and 17 to 19 are met on the schematic unless the last column
-says otherwise. Rows 12 to 16 name the netlist that their figures come from.
+model and the strong-input cures, added cases 12 to 16. The first cut itself
+showed cases 17 to 20, and the runs of the model showed cases 21 and 22.
+Each row names the test or run that covers it. Rows 1 to 11 and 17 to 19 are
+met on the schematic unless the last column says otherwise. Rows 12 to 16 and
+20 to 22 name the netlist that their figures come from.
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +158,15 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
        reactance, so its gain error is several dB, and nothing compares its
        cubic with the transistors.
      - medium
-     - None yet. The Verilog-A model and its bench are not built. They are
-       to take the y-parameters of Q1 and Q2 from block runs and compare a
-       two-tone run on the transistors.
-     - Listed in signoff/pending (model, spelt:spec:model_gain).
+     - The model bench takes the 3x3 admittances of Q1's and Q2's units alone
+       at their operating point and those of the rest of the macro, and
+       solves them together. The gain error is below 1e-4 dB at every
+       corner, where the same networks with bare transconductances miss by
+       0.6 to 2.0 dB. The cubic comes from two tones on Q1 with its input
+       network, degeneration and bias.
+     - model at every corner (gain_error_db, bare_gm_error_db), and at tt
+       iip3_dbm beside transistor_iip3_dbm from two tones on the whole
+       macro.
    * - 17
      - The LDO's input pair carries no current below about 0.7 V, so EN
        rising with the rail discharged slams the pass gate.
@@ -192,3 +198,24 @@ says otherwise. Rows 12 to 16 name the netlist that their figures come from.
      - None yet. Both resistors must widen about twofold, which moves R3's
        landing and the emitter return in the layout and the match with them.
      - The warnings in every ff_hot run log. Listed in signoff/pending.
+   * - 21
+     - The noise decks gave the 50 ohm source ``temp=16.85``, which this
+       ngspice takes as 27 C plus that value, so the source sat at 317 K at
+       every corner and NF read about 0.2 dB high.
+     - low
+     - The source is noiseless and its 290 K noise enters the formula. NF is
+       now 2.93 dB at tt, 2.51 at ss_cold, 3.16 at ff_hot and 3.85 at ss, 85 C
+       and 3.0 V, with lna_core extracted.
+     - noise at every corner; the check of a 50 ohm load at 85 C (3.49 dB)
+       is in doc/failures.md.
+   * - 22
+     - Gear integration at the 15 ps step of the detector bench damps the
+       high-Q input network, so a -40 dBm tone at tt reads 17.45 dB of gain
+       where a 2 ps step reads 17.69 dB, the trapezoidal rule at 15 ps
+       17.65 dB and the S-parameters 17.73 dB (lna_core extracted).
+     - low
+     - None. The error lowers the detector bench's readings, so its slope
+       row is judged on the safe side, and the tester's limits carry it as
+       part of their guard band.
+     - ``make review-step`` (runs/integration_step.txt).
+
