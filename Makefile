@@ -139,7 +139,7 @@ review-noise: netlist
 	@{ echo "# make review-noise: signoff sim $(REVIEW) noise_parts --corner CORNER --schematic, the core as its LVS netlist, so that devices keep their names"; \
 	  for corner in tt ff_hot; do \
 	    $(call review_sim,noise_parts,$$corner,--schematic); \
-	    echo "## $$corner: share of the output noise power at 2.44 GHz, largest first"; \
+	    echo "## $$corner: share of the macro's own output noise power at 2.44 GHz (the source is noiseless), largest first"; \
 	    grep -E '^nf_db' $(call log,noise_parts,$$corner) | head -1; \
 	    awk -F' = ' '/^onoise_spectrum/ {total = $$2} /^onoise_[a-z]/ && !/spectrum|total/ {name = substr($$1, 8); last = name; sub(/.*\./, "", last); if (name ~ / / || last ~ /_/) next; gsub(/xq1u[0-9]+/, "xq1u*", name); gsub(/xq2\[[0-9]+\]/, "xq2[*]", name); part[name] += $$2^2} \
 	      END {for (name in part) printf "%6.2f %%  %s\n", 100 * part[name] / total^2, name}' \

@@ -31,8 +31,8 @@ met on the schematic unless the last column says otherwise. Rows 12 to 16 and
        about 3 dB of NF.
      - high
      - C5 of 0.18 pF brings the base reactance near 210 ohm. With the
-       wiring of Q1's row, L1 is 12.15 nH. At tt L1 takes 16% of the output
-       noise and the base stopper 20%.
+       wiring of Q1's row, L1 is 12.15 nH. At tt L1 makes 35% of the noise
+       that the macro adds and the base stopper 43%.
      - noise at every corner; ``make review-noise``
        (runs/noise_contributions.txt).
    * - 3
