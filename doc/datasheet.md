@@ -1,6 +1,6 @@
 # SPELT datasheet
 
-SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. It gives about 17.5 dB of gain and 3 dB of noise figure across 2.402 to 2.480 GHz from the 3.3 V pin that the CPU and flash share, and it needs no trim.
+SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. It gives about 17.5 dB of gain and 2.9 dB of noise figure across 2.402 to 2.480 GHz from the 3.3 V pin that the CPU and flash share, and it needs no trim.
 
 The amplifier is a cascode of npn13G2 HBTs, Q1 of 18 unit emitters and Q2 of six. An L-C ladder at Q1's base places its left-half-plane zeros on the input poles, so the input impedance stays flat across the band and S11 holds at every corner rather than at one resonance (A Low-Noise SiGe:C HBT Amplifier with Novel Input Matching Technique for Bluetooth Applications, section 4.1). A capless LDO makes the LNA's own 2.2 V rail, a PTAT reference with a beta-helper mirror sets Q1's current, and an HBT peak detector with a replica follower lets a production tester read the gain as a DC level on one pin. The coils L1, L2 and L3 lie outside the drawn core.
 
@@ -66,6 +66,8 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -4
 | T | `signoff sim signoff/spelt.toml ldo_loop current startup macro breakdown --corner tt,ss_cold,ff_hot --samples 0 -j 2` | ldo_loop, current, startup, macro, breakdown |
 | M | `signoff sim signoff/spelt.toml sparam noise current replica -j 2`, each row at its own corners with ten fixed-seed mismatch samples | mismatch and project rows |
 | C | `signoff sim signoff/lna_core.toml core -j 2` | core |
+| N | `signoff sim signoff/spelt.toml noise --corner tt,ss_cold,ff_hot -j 3`, with the source's noise at 290 K (see below) | noise, nf and nf_slow_hot |
+| D | `signoff sim signoff/spelt.toml model --corner tt,ss_cold,ff_hot -j 3` | model |
 
 Every row is met. No transistor row stands in `signoff/pending`.
 
@@ -77,11 +79,11 @@ Every row is met. No transistor row stands in `signoff/pending`.
 | s11, greatest in band (sparam) | at most -8 | -18.4 | -18.4 | -12.2 (ff_hot) | dB | P |
 | s11_stretch, greatest in band (sparam) | at most -12, stretch | -18.4 | -18.4 | -12.2 (ff_hot) | dB | P |
 | mu, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.079 (ss_cold) | 1.096 | 1.117 | | P |
-| nf, greatest in band (noise) | at most 4.5 | 2.73 | 3.13 | 3.35 (ff_hot) | dB | P |
+| nf, greatest in band (noise) | at most 4.5 | 2.51 | 2.93 | 3.16 (ff_hot) | dB | N |
 | function_tt, -40 dBm tone, transient (macro) | at least 14, tt only | | 17.7 | | dB | T |
 | function, -40 dBm tone, transient (macro) | at least 14 | 16.4 (ss_cold) | 17.7 | 18.9 | dB | T |
 
-The band is 2.402 to 2.480 GHz. |Zin| varies by 0.3 to 1.3 dB across it over the corners.
+The band is 2.402 to 2.480 GHz. Runs P and M read NF with the 50 ohm source at 317 K, because this ngspice takes a resistor's `temp=16.85` as 27 C plus 16.85, and gave 0.2 dB more (3.13 dB at tt, 4.02 dB at ss, 85 C and 3.0 V). The noise bench now keeps the source noiseless and adds its 290 K noise in the formula (run N). |Zin| varies by 0.3 to 1.3 dB across it over the corners.
 
 ### Supply and LDO
 
@@ -129,7 +131,7 @@ The zero-signal level at ATEST is 1.173 V at ss_cold, 1.185 V at tt and 1.201 V 
 
 | Row (bench) | Limit | Figure | Unit | Run |
 |---|---|---|---|---|
-| nf_slow_hot, ss_cold at 85 C (noise) | at most 4.5 | 4.02 | dB | M |
+| nf_slow_hot, ss_cold at 85 C (noise) | at most 4.5 | 3.85 | dB | N |
 | s21_slow_hot, ss_cold at 85 C (sparam) | at least 14 | 15.3 | dB | M |
 
 These two rows and s11_fast_cold_mismatch are the project's own. They sit where `make crossings` found the least gain, the most noise and the thinnest match (`runs/crossings.txt`).
@@ -150,7 +152,7 @@ S21, S11 and |Zin| from benches/sparam.sp at tt, ss_cold and ff_hot, lna_core ex
 
 ![Noise figure across the band at the three corners](noise.png)
 
-NF from benches/noise.sp at tt, ss_cold and ff_hot across the bench's own nine-point sweep of the band, lna_core extracted and the other cells schematic (run P).
+NF from benches/noise.sp at tt, ss_cold and ff_hot across the bench's own nine-point sweep of the band, lna_core extracted and the other cells schematic (run N).
 
 ![Detector reading at ATEST against input power at the three corners](detector.png)
 
@@ -166,8 +168,43 @@ lna_core as drawn by `layout/lna_core.tcl` in Magic, 319 x 197 um.
 
 ## Model
 
-The Verilog-A model and its rows, model_gain and iip3, are described in their own section.
+`model/spelt.va` is a Verilog-A model of the macro for OpenVAF, pin for pin with the top cell. Its equations and the block runs behind each parameter are in the SPELT Verilog-A model note (`doc/model.md`). The model bench derives the parameters at each corner from runs of Q1, Q2 and the networks on the same netlist, runs the model, and then runs the transistors (run D).
+
+| Figure (model bench) | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| model_gain, model minus transistors at 2.44 GHz | at most 0.5 | 1.2e-5 | 2.3e-5 | 1.6e-5 | dB |
+| iip3, two tones on the model, stretch | at least -10 | -13.4 | -13.2 | -12.6 | dBm |
+| model_s21, S21 of the model at 2.44 GHz (project row) | at least 14 | 17.73 | 16.45 | 18.91 | dB |
+| S21 of the transistors at 2.44 GHz | | 17.73 | 16.45 | 18.91 | dB |
+| S21 with Q1 and Q2 as bare transconductances, error | | 0.68 | 1.97 | 0.61 | dB |
+| IIP3 of the transistors, two tones on the whole macro | | -12.4 | | | dBm |
+| IIP3 of Q1 with its input network and bias alone | | -13.0 | -12.8 | -12.0 | dBm |
+| S11 of the model at 2.44 GHz | | -21.4 | -14.5 | -14.2 | dB |
+| NF of the model at 2.44 GHz | | 2.93 | 2.51 | 3.16 | dB |
+| Detector slope of the model at ATEST | | 3.47 | 2.62 | 4.14 | mV/dB |
+| Detector slope of the transistors (detector bench) | | 3.10 | 2.57 | 3.67 | mV/dB |
+| Supply current at the operating point | | 7.14 | 5.26 | 9.25 | mA |
+
+The stretch row iip3 is missed at every corner, and it stands in `signoff/pending`. The model's gain agrees with the transistors to within numerical noise, because the devices' and the network's admittances are taken at one operating point and their sum is the small-signal circuit. The detector slope is where the model and the transistors differ most. Part of the difference is the detector bench's own integration, which reads the LNA's gain 0.24 dB low (design review case 22), and the rest was not traced.
+
+![Gain and output power of the model against input power at 2.44 GHz](compression.png)
+
+Transducer gain and output power of the model at 2.44 GHz at tt, from `make plots-model` (model/compression.tcl on the parameters of run D). The compression comes from the model's cubic term and its slow bias term, and its 1 dB point lies at -23.9 dBm. Above about -15 dBm the curve follows the model's tanh law, which no transistor run has checked.
 
 ## Figure of merit
 
-The figure of merit follows A Low-Noise SiGe:C HBT Amplifier with Novel Input Matching Technique for Bluetooth Applications, section 5.4, equation 34. It needs the IIP3, which comes from the model, so it is not computed yet.
+The figure of merit of A Low-Noise SiGe:C HBT Amplifier with Novel Input Matching Technique for Bluetooth Applications, section 5.4, equation 34, is FOM = 10 log(G IIP3 / (P_DC F)), with the power gain G and noise factor F as ratios and IIP3 and P_DC in mW. The model bench computes it at each corner from the transistors' S21 at 2.44 GHz, the model's IIP3, the whole macro's DC power from VDD and the NF at 2.44 GHz (run D).
+
+| Input | tt | ss_cold | ff_hot | The paper |
+|---|---|---|---|---|
+| Gain (dB) | 17.73 | 16.45 | 18.91 | 23 |
+| IIP3 (dBm) | -13.4 | -13.2 | -12.6 | +14.45 |
+| DC power (mW) | 23.6 | 15.8 | 33.3 | 40 |
+| NF (dB) | 2.93 | 2.51 | 3.16 | 2.2 |
+| FOM | -12.3 | -11.2 | -12.1 | 19.22 |
+
+The worst corner is tt, at -12.3. The paper's figure comes from one corner with ideal passives in ADS, and its IIP3 of +14.45 dBm is about 28 dB above ours. Our DC power includes the LDO, the bias and the detector, and our IIP3 is that of a 7 mA input device held by a current feed, which the breakdown row at -10 dBm required.
+
+## Production test
+
+The tester's set-up, sequence and pass limits are in the SPELT production test procedure (`doc/tester_procedure.md`).
