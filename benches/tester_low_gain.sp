@@ -53,6 +53,10 @@ print ic1_drawn_ma
 set ic1_half = "$&ic1_drawn_ma"
 let ic1_half_ma = $ic1_half/2
 set ic1_half = "$&ic1_half_ma"
+ac lin 27 2.402e9 2.48e9
+let s21_db = db(2*v(rfout))
+meas ac drawn_s21_db min s21_db from=2.402e9 to=2.48e9
+destroy all
 
 * HALF CURRENT
 * The bleed is found by bisection on the operating point.
@@ -75,6 +79,9 @@ let bleed = ($low + $high)/2
 alter ibleed dc = bleed
 let half_bleed_ua = bleed*1e6
 print half_bleed_ua
+op
+let half_ic1_op_ma = v(xdut.xcore.emit1)*5m/v(r3_copy)*1e3
+print half_ic1_op_ma
 
 ac lin 27 2.402e9 2.48e9
 let s21_db = db(2*v(rfout))
@@ -123,6 +130,9 @@ let bleed = ($low + $high)/2
 alter ibleed dc = bleed
 let edge_bleed_ua = bleed*1e6
 print edge_bleed_ua
+op
+let edge_ic1_op_ma = v(xdut.xcore.emit1)*5m/v(r3_copy)*1e3
+print edge_ic1_op_ma
 
 ac lin 27 2.402e9 2.48e9
 let s21_db = db(2*v(rfout))
