@@ -45,7 +45,7 @@ The figures below come from `signoff run signoff/spelt.toml` in this checkout, w
 | Model gain against transistors (model) | within 0.5 dB | not built | | | |
 | IIP3 on the model, stretch (model) | at least -10 dBm | not built | | | |
 
-Every item not yet met or built stands in `signoff/pending` with its reason: the Verilog-A model with its two rows, the datasheet, the tester procedure, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor.
+Every item not yet met or built stands in `signoff/pending` with its reason: the Verilog-A model with its two rows, the datasheet, the production test's limit at the crossings, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor.
 
 The three project rows reach crossings of the specification's ranges (ss_cold at 85 C, and ff_hot at -40 C with ten mismatch samples). The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.48 V and Q1 at 1.31 V during the burst. After it, VREG peaks at 2.33 V and Q2 stays below 1.25 V. The curing steps are in `runs/breakdown_attempts.md`. The supply current at tt rose from 6.3 to 7.1 mA with the cure, because the cascode base divider is now stiffer. The detector slope at ss_cold (2.57 mV/dB) fell with the gain there, because the follower works in its square-law range at these levels.
 
@@ -117,5 +117,5 @@ The build needs ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KL
 | `meas/` | Tcl measurements run after a bench |
 | `tests/` | their known-answer tests, with inputs and the generator of the kit-rule layouts in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures and the plots with their generators |
+| `doc/` | the design review table, the design failures, the production test procedure and the plots with their generators |
 | `runs/` | records of runs made outside CI |
