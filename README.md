@@ -2,6 +2,8 @@
 
 SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. A cascode npn13G2 stage with an L-C ladder at the input device's base gives about 17.5 dB of gain across 2.402 to 2.480 GHz. A capless LDO makes the LNA's 2.2 V rail from the 3.3 V pin that the CPU and flash share, a PTAT reference with a beta-helper mirror sets the bias, and an HBT peak detector with a replica lets a production tester read the gain as a DC level on an analog test pin. Nothing is trimmed.
 
+The [datasheet](doc/datasheet.md) gives every row over the corners with its curves. The [production test procedure](doc/tester_procedure.md) sets the tester's reading and its limit, and the [model note](doc/model.md) describes the Verilog-A model of the macro (`model/spelt.va`) and how its parameters are derived.
+
 ```
              VREF (1.2 V)                        RFIN (50 ohm)
                  |                                   |
@@ -100,11 +102,11 @@ The tester reads ATEST once in each mode with one tone at 2.44 GHz and takes the
 
 ## Use
 
-`make sim` writes the leaf netlists and prints the macro, sparam and noise figures at tt. `make layout` draws lna_core into `build/lna_core.gds` with Magic, prints Magic's DRC count and the wiring resistances, and writes the LVS netlist. `make kit-rules` measures LU.b and the wide-line spacing rules on the drawn core with our own script. `make test` runs all of these, the known-answer tests of the Tcl measurements and of the kit-rule script, then `signoff run` on `signoff/spelt.toml` and on `signoff/lna_core.toml`, and prints `signoff/pending`.
+`make model` compiles the Verilog-A model with OpenVAF into `build/spelt.osdi`, which every simulation under signoff loads. `make sim` writes the leaf netlists and prints the macro, sparam and noise figures at tt. `make layout` draws lna_core into `build/lna_core.gds` with Magic, prints Magic's DRC count and the wiring resistances, and writes the LVS netlist. `make kit-rules` measures LU.b and the wide-line spacing rules on the drawn core with our own script. `make test` runs all of these, the known-answer tests of the Tcl measurements, the model and the kit-rule script, then `signoff run` on `signoff/spelt.toml` and on `signoff/lna_core.toml`, and prints `signoff/pending`.
 
-Outside CI, `make crossings` runs each block's shortest bench and the sparam and noise benches at the six crossings and writes `runs/crossings.txt`. `make review` runs the design review records under `runs/`. `make sim-schematic BENCH=sparam CORNER=tt` simulates the macro with lna_core's schematic and its wire loads, for design work. `make plots` and `make layout-plot` redraw the PNG files in `doc/`.
+Outside CI, `make crossings` runs each block's shortest bench and the sparam and noise benches at the six crossings and writes `runs/crossings.txt`. `make review` runs the design review records under `runs/`. `make sim-schematic BENCH=sparam CORNER=tt` simulates the macro with lna_core's schematic and its wire loads, for design work. `make plots`, `make plots-model` and `make layout-plot` redraw the PNG files in `doc/`.
 
-The build needs ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout with its Python module and NumPy, Tcl 8.6, GNU make, patch, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The kit-rule script is Python because KLayout's geometry library has no Tcl binding.
+The build needs ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen, KLayout with its Python module and NumPy, Tcl 8.6, GNU make, patch, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The kit-rule script is Python because KLayout's geometry library has no Tcl binding.
 
 ## Layout of the tree
 
@@ -114,8 +116,9 @@ The build needs ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KL
 | `cells/` | the top level `spelt` and the coil models, hand-written SPICE |
 | `layout/` | the Magic script that draws lna_core, its KLayout PCell helper, and the kit-rule script |
 | `benches/` | the sign-off benches and the core's own bench; `benches/blocks/` holds block benches, `benches/review/` the review decks and `review.toml`, the configuration with the crossings |
-| `meas/` | Tcl measurements run after a bench |
+| `model/` | the Verilog-A model, the Tcl procedures of its bench (parameter files, network algebra, ngspice runs) and its gain and compression scripts |
+| `meas/` | Tcl measurements run after a bench or by the model bench |
 | `tests/` | their known-answer tests, with inputs and the generator of the kit-rule layouts in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures, the production test procedure and the plots with their generators |
+| `doc/` | the datasheet, the model note, the production test procedure, the design review table, the design failures and the plots with their generators |
 | `runs/` | records of runs made outside CI |
