@@ -1,4 +1,3 @@
-# Model bench: block runs, the model's parameters, the model and the transistors
 set root [pwd]
 source model/network.tcl
 source model/params.tcl

@@ -1,6 +1,3 @@
-# ngspice runs of the model and of the block decks, shared by the model bench
-# and the model's own tests
-
 set model_f0 2.44e9
 
 # Run DECK (text) as NAME.sp in DIR and return its log. Any ngspice error, a
