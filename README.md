@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.md) gives every row over the corners with its curv
 
 ## Results
 
-The figures below come from `signoff run signoff/spelt.toml` in this checkout, which ended `SIGNOFF OPEN` with every failed item on the pending list. The CI run on a clean clone (`bash .ci/run`, 12.5 minutes on 8 cores) wrote the same values. In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
+The figures below come from `signoff run signoff/spelt.toml` in this checkout, which ended `SIGNOFF PASS`. The CI run on a clean clone (`bash .ci/run`, 12.5 minutes on 8 cores) wrote the same values. In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
@@ -27,27 +27,32 @@ The figures below come from `signoff run signoff/spelt.toml` in this checkout, w
 | S11 in band (sparam) | at most -8 dB | -18.4 | -12.2 | -12.2 | |
 | S11, stretch (sparam) | at most -12 dB | -18.4 | -12.2 | -12.2 | |
 | mu, 0.1 to 20 GHz (sparam) | at least 1 | 1.096 | 1.079 | 1.117 | |
-| NF in band (noise) | at most 4.5 dB | 3.13 | 2.73 | 3.35 | |
+| NF in band (noise) | at most 4.5 dB | 2.93 | 2.51 | 3.16 | |
 | Rejection at 100 kHz (psrr) | at least 26 dB | 48.1 | 47.6 | 48.4 | |
 | Rejection at 10 MHz (psrr) | at least 12 dB | 22.3 | 24.3 | 20.0 | |
 | LDO phase margin (ldo_loop) | at least 45 deg | 55.1 | 54.3 | 55.8 | |
 | LDO gain margin (ldo_loop) | at least 10 dB | 15.8 | 16.6 | 15.2 | |
 | Supply current, normal mode (current) | at most 9 mA at tt | 7.14 | | | 7.76 |
 | Rail after start-up (startup) | 2.09 to 2.31 V | 2.200 | 2.200 | 2.200 | |
-| Rail peak (startup) | at most 2.31 V | 2.200 | 2.200 | 2.200 | |
+| Rail peak (startup) | at most 2.31 V | 2.200 | 2.229 | 2.200 | |
 | Q1 current after start-up (startup) | at least 3 mA | 5.39 | 3.81 | 7.12 | |
-| Settling after start-up (startup) | at most 10 us | 6.67 | 7.99 | 5.45 | |
+| Settling after start-up (startup) | at most 10 us | 6.67 | 8.02 | 5.45 | |
 | Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.7 | 16.4 | 18.9 | |
 | Detector slope at ATEST (detector) | at least 2 mV/dB | 3.10 | 2.57 | 3.67 | |
 | Greatest HBT VCE at -10 dBm (breakdown) | at most 1.6 V | | | 1.48 | |
 | Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 1.5 |
 | S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.1 |
-| NF at ss, 3.0 V, 85 C (noise, project row) | at most 4.5 dB | | 4.02 | | |
+| NF at ss, 3.0 V, 85 C (noise, project row) | at most 4.5 dB | | 3.85 | | |
 | S21 at ss, 3.0 V, 85 C (sparam, project row) | at least 14 dB | | 15.3 | | |
-| Model gain against transistors (model) | within 0.5 dB | not built | | | |
-| IIP3 on the model, stretch (model) | at least -10 dBm | not built | | | |
+| Model gain against transistors (model) | within 0.5 dB | 1.2e-5 | 2.3e-5 | 1.6e-5 | |
+| IIP3 on the model, stretch (model) | at least -10 dBm | -13.4 | -13.2 | -12.6 | |
+| S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.7 | 16.4 | 18.9 | |
 
-Every item not yet met or built stands in `signoff/pending` with its reason: the Verilog-A model with its two rows, the datasheet, the production test's limit at the crossings, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor.
+Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's limit outside its test conditions, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor. The stretch row iip3 is missed at every corner (-13.4 dBm at worst), and signoff only notes a missed stretch row, so it stands in the list under its own key.
+
+The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.47 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
+
+NF was read about 0.2 dB high until this run, because the noise benches gave the 50 ohm source `temp=16.85`, which this ngspice takes as 27 C plus that value, so the source sat at 317 K. The source is now noiseless and its 290 K noise is added in the formula (design review case 21).
 
 The three project rows reach crossings of the specification's ranges (ss_cold at 85 C, and ff_hot at -40 C with ten mismatch samples). The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.48 V and Q1 at 1.31 V during the burst. After it, VREG peaks at 2.33 V and Q2 stays below 1.25 V. The curing steps are in `runs/breakdown_attempts.md`. The supply current at tt rose from 6.3 to 7.1 mA with the cure, because the cascode base divider is now stiffer. The detector slope at ss_cold (2.57 mV/dB) fell with the gain there, because the follower works in its square-law range at these levels.
 
