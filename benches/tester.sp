@@ -1,6 +1,8 @@
 SPELT production test reading at ATEST, one tone at 2.44 GHz
 .include cells/spelt.spice
-.option method=gear warn=1
+* The trapezoidal rule, because gear at this step damps the input network and
+* reads the gain 0.24 dB low (design review case 22).
+.option method=trap warn=1
 
 xdut vdd 0 vref en test rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
@@ -21,7 +23,7 @@ rtest test_src test 1k
 
 * SOURCE AND LOADS
 * The open-circuit amplitude behind 50 ohm is twice sqrt(2 * 50 ohm * P).
-.param level_dbm = -27
+.param level_dbm = -22
 .param tone_v = {2*sqrt(100*1e-3*pwr(10, level_dbm/10))}
 vs src 0 dc 0 sin(0 {tone_v} 2.44e9)
 rs src rfin 50

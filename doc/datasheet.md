@@ -36,7 +36,7 @@ The amplifier is a cascode of npn13G2 HBTs, Q1 of 18 unit emitters and Q2 of six
 | 1 | 0 | normal (LNA, detector and replica biased) | replica follower, the zero-signal level |
 | 1 | 1 | test (as normal) | detector follower |
 
-The tester applies one tone at 2.44 GHz between -32 and -22 dBm, reads ATEST with TEST low and with TEST high, each 300 ns after TEST changes, and takes the difference. The difference cancels the followers' VBE, so it follows the gain and not the process.
+The tester applies one tone at 2.44 GHz, reads ATEST with TEST low and with TEST high, each 300 ns after TEST changes, and takes the difference. The difference cancels the followers' VBE, so it follows the gain and not the process.
 
 ## Operating conditions and absolute limits
 
@@ -168,7 +168,7 @@ lna_core as drawn by `layout/lna_core.tcl` in Magic, 319 x 197 um.
 
 ## Model
 
-`model/spelt.va` is a Verilog-A model of the macro for OpenVAF, pin for pin with the top cell. Its equations and the block runs behind each parameter are in the SPELT Verilog-A model note (`doc/model.md`). The model bench derives the parameters at each corner from runs of Q1, Q2 and the networks on the same netlist, runs the model, and then runs the transistors (run D).
+`model/spelt.va` is a Verilog-A model of the macro for OpenVAF, pin for pin with the top cell. Its equations and the block runs behind each parameter are in the [model note](model.md). The model bench derives the parameters at each corner from runs of Q1, Q2 and the networks on the same netlist, runs the model, and then runs the transistors (run D).
 
 | Figure (model bench) | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -207,4 +207,4 @@ The worst corner is tt, at -12.3. The paper's figure comes from one corner with 
 
 ## Production test
 
-The tester's set-up, sequence and pass limits are in the SPELT production test procedure (`doc/tester_procedure.md`).
+The tester applies -22 dBm at 2.44 GHz at 27 C and 3.3 V and reads ATEST 300 ns after each change of TEST. A part passes when the difference is at least 40 mV. A good part reads 55.0 mV at tt, 43.1 mV at the slow process corner and 73.1 mV at the fast one, and a part whose S21 is 14 dB reads 31.0 to 35.4 mV. The set-up, the derivation of the limit and what the test cannot screen are in the [production test procedure](tester_procedure.md).

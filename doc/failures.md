@@ -53,3 +53,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Detector law read without the tester.** The first law came from the detector with only its own node capacitance and levels of 40 ns. The hold then droops within each carrier cycle, and the model's hold node, fitted to the bare detector's rise, drooped a second time. The law is now read at ATEST with the tester's 20 pF, and the hold node's time constant comes from the level's fall at the sink's slew.
 - **No slow compression.** The first model compressed only through its cubic term and read a detector slope of 3.85 mV/dB at tt against 3.10 on the transistors. At -22 dBm the feed pulls Q1's mean current from 7.1 to 6.2 mA within about 30 ns, which costs another 1.6 dB. The model now carries that loss as a gain factor of the mean square drive, fitted from a 250 ns block run.
 
+## Production test
+- **Limit over the temperature corners.** The first limit, 23 mV at -27 dBm, was set over tt, ss_cold and ff_hot. At the crossings a good part at ss, 85 C and 3.0 V read 19.0 mV and a 14 dB part at ff, -40 C and 3.6 V read 21.0 mV, because the temperature moves the detector law against the gain. The test now runs at 27 C and 3.3 V, with its limit set over the process corners there.
+- **Window too narrow at -27 dBm.** At 27 C the slow good part and the highest 14 dB part lay 6.8 mV apart at 3.9 mV/dB, so the 4 mV guard band cost a full dB. At -22 dBm they lie 7.7 mV apart at 6.6 mV/dB, and the limit is 40 mV.
+
