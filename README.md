@@ -47,10 +47,11 @@ The figures below come from `signoff run signoff/spelt.toml` in this checkout, w
 | Model gain against transistors (model) | within 0.5 dB | 1.2e-5 | 2.3e-5 | 1.6e-5 | |
 | IIP3 on the model, stretch (model) | at least -10 dBm | -13.4 | -13.2 | -12.6 | |
 | S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.7 | 16.4 | 18.9 | |
+| Production test reading at 27 C and 3.3 V (tester, project row) | at least 40 mV | 55.0 | 43.1 | 73.1 | |
 
 Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's limit outside its test conditions, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor. The stretch row iip3 is missed at every corner (-13.4 dBm at worst), and signoff only notes a missed stretch row, so it stands in the list under its own key.
 
-The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.47 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 55.0 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner. The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
+The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.47 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 55.0 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V (`signoff sim signoff/spelt.toml tester --corner tt,ss_cold,ff_hot -j 3`, made after the sign-off run). The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
 
 NF was read about 0.2 dB high until this run, because the noise benches gave the 50 ohm source `temp=16.85`, which this ngspice takes as 27 C plus that value, so the source sat at 317 K. The source is now noiseless and its 290 K noise is added in the formula (design review case 21).
 
