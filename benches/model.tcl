@@ -271,16 +271,17 @@ set cin [expr {$elastance > 0 ? 1/$elastance : 1.0}]
 lassign [fit_pair [lindex [dict get $centre yout] 1] [band_slope $results yout 1] $omega0] cout inverse
 set lout [expr {$inverse > 0 ? 1/$inverse : 1.0}]
 
-# CUBIC TERM OF Q1 WITH ITS DEGENERATION
-# Q1 driven from RFIN through the input network and biased by the mirror and
-# bias_ref on the rail of the operating point. Its collector is held where
-# Q2's emitter was.
-set tone_dbm -35
-set text [ngspice_run $dir input_device "SPELT model, two tones on Q1 with its degeneration
+# Q1 with its input network, degeneration and bias, the mirror and bias_ref
+# on the rail of the operating point, its collector held where Q2's emitter
+# was, and SOURCE at RFIN. The trapezoidal rule keeps the input network's Q,
+# which gear damps at these steps.
+proc input_block {name title source control} {
+    global dir header root level
+    ngspice_run $dir $name "$title
 .include $header
 .include [file join $dir input_cells.spice]
 .include [file join $root cells coil.spice]
-.option method=gear
+.option method=trap
 
 vreg vreg 0 $level(vreg)
 ven en 0 {vdd}
@@ -290,12 +291,18 @@ xcoils l1a l1b l2a l2b vreg l3b lna_coils
 xbias vreg 0 en iref idet bias_ref
 vhold xcore.col1 0 dc $level(col1)
 rmixer rfout 0 50
-[twotone_source rfin $tone_dbm]
+$source
 
 .control
-[twotone_control i(vhold) [file join $dir input_device.txt]]
+$control
 .endc
-.end"]
+.end"
+}
+
+# CUBIC TERM OF Q1 WITH ITS DEGENERATION
+set tone_dbm -35
+input_block input_device "SPELT model, two tones on Q1 with its degeneration" \
+    [twotone_source rfin $tone_dbm] [twotone_control i(vhold) [file join $dir input_device.txt]]
 set device_iip3_dbm [lindex [twotone_intercept [file join $dir input_device.txt] $tone_dbm] 0]
 set device_tone [dict get [twotone_spectrum [file join $dir input_device.txt] 243] 243]
 set zin [dict get $centre zin]
@@ -307,29 +314,12 @@ set vip3 [expr {[dict get $centre rx]*$input_at_intercept}]
 # 25 ns (61 carrier cycles). What the cubic term does not explain of the
 # settled loss is the bias's share.
 set drive_dbm -22
-set text [ngspice_run $dir input_drive "SPELT model, one strong tone on Q1 with its bias
-.include $header
-.include [file join $dir input_cells.spice]
-.include [file join $root cells coil.spice]
-.option method=gear
-
-vreg vreg 0 $level(vreg)
-ven en 0 {vdd}
-videt idet 0 $level(idet)
-xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b lna_core
-xcoils l1a l1b l2a l2b vreg l3b lna_coils
-xbias vreg 0 en iref idet bias_ref
-vhold xcore.col1 0 dc $level(col1)
-rmixer rfout 0 50
-vtone tone 0 sin(0 [expr {sqrt(8*50*1e-3*pow(10, $drive_dbm/10.0))}] $f0)
-rtone tone rfin 50
-
-.control
-tran 10p 250n 0 10p
+input_block input_drive "SPELT model, one strong tone on Q1 with its bias" \
+    "vtone tone 0 sin(0 [expr {sqrt(8*50*1e-3*pow(10, $drive_dbm/10.0))}] $f0)
+rtone tone rfin 50" \
+    "tran 10p 250n 0 10p
 linearize i(vhold)
-wrdata [file join $dir input_drive.txt] i(vhold)
-.endc
-.end"]
+wrdata [file join $dir input_drive.txt] i(vhold)"
 lassign [wrdata_read [file join $dir input_drive.txt] 1] scale current
 set envelope {}
 for {set window 0} {$window < 10} {incr window} {
