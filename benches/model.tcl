@@ -363,8 +363,11 @@ for {set window 1} {$window < [llength $envelope]} {incr window} {
         break
     }
 }
+
 # NOISE
-set text [ngspice_run $dir noise [macro_deck "SPELT model, noise figure at 2.44 GHz" $netlist "vs src 0 dc 0 ac 1
+# The source is noiseless and its 290 K noise enters the formula, because this
+# ngspice takes a resistor's temp= as 27 C plus that value.
+set noise_bench "vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 rmixer rfout 0 50 noisy=0
 cmixer rfout 0 150f
@@ -373,7 +376,8 @@ noise v(rfout) vs lin 1 $f0 $f0
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
-.endc"]]
+.endc"
+set text [ngspice_run $dir noise [macro_deck "SPELT model, noise figure at 2.44 GHz" $netlist $noise_bench]]
 set nf_db [log_value [log_values $text] nf_db]
 
 # DETECTOR LAW
@@ -491,16 +495,7 @@ set values [params_read [file join $dir spelt.params]]
 lassign [model_sparam $dir $values] model_s21_db model_s11_db
 
 set text [ngspice_run $dir model_noise [model_deck "SPELT model, noise figure" $values "vtest test 0 0
-vs src 0 dc 0 ac 1
-rs src rfin 50 noisy=0
-rmixer rfout 0 50 noisy=0
-cmixer rfout 0 150f
-.control
-noise v(rfout) vs lin 1 $f0 $f0
-setplot noise1
-let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
-print nf_db
-.endc"]]
+$noise_bench"]]
 set model_nf_db [log_value [log_values $text] nf_db]
 
 set text [ngspice_run $dir model_twotone [model_deck "SPELT model, two tones" $values "vtest test 0 0
