@@ -22,13 +22,6 @@ set q1_nets {col1 base1 emit1}
 set q2_nets {L3B L2A col1}
 
 # NETLIST COPIES
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -62,7 +55,7 @@ proc split_units {text groups} {
     list [join $kept \n] $units
 }
 
-set cells [read_file $netlist]
+set cells [read_text $netlist]
 lassign [split_units $cells [dict create q1 $q1_nets q2 $q2_nets]] network_cells units
 lassign [split_units $cells [dict create q2 $q2_nets]] input_cells -
 write_file [file join $dir network_cells.spice] $network_cells
@@ -231,12 +224,12 @@ for {set f 0} {$f < [llength $frequencies]} {incr f} {
 
     # Q1 and Q2 as bare transconductances, as finding 16 of the design review warns
     set bare [lindex $network_matrices $f]
-    foreach device [list $q1 $q2] nodes {{4 2 3} {6 5 4}} {
+    foreach device [list $q1 $q2] terminals {{4 2 3} {6 5 4}} {
         set transconductance [list [cabs [lindex $device 0 1]] 0.0]
-        lassign $nodes collector base emitter
-        set bare [matrix_add_at $bare $collector $base $transconductance]
+        lassign $terminals collector control emitter
+        set bare [matrix_add_at $bare $collector $control $transconductance]
         set bare [matrix_add_at $bare $collector $emitter [cscale $transconductance -1.0]]
-        set bare [matrix_add_at $bare $emitter $base [cscale $transconductance -1.0]]
+        set bare [matrix_add_at $bare $emitter $control [cscale $transconductance -1.0]]
         set bare [matrix_add_at $bare $emitter $emitter $transconductance]
     }
     set bare_s21 [network_s21 $bare [list 0.0 [expr {$omega*$mixer}]]]
