@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.md) gives every row over the corners with its curv
 
 ## Results
 
-The figures below come from `signoff run signoff/spelt.toml` in this checkout, which ended `SIGNOFF PASS`. The CI run on a clean clone (`bash .ci/run`, 12.5 minutes on 8 cores) wrote the same values. In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
+The figures below come from `signoff run signoff/spelt.toml` in this checkout, which ended `SIGNOFF PASS`. The CI run on a clean clone (`bash .ci/run`, 13 min 42 s on 8 cores) ended `SIGNOFF PASS` for both configurations and wrote the same values to the digits shown; the model figures in the datasheet come from that run (`runs/model.txt`), after the model bench moved its input-device runs to the trapezoidal rule. In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/spelt.toml` in this checkout, w
 
 Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's limit outside its test conditions, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor. The stretch row iip3 is missed at every corner (-13.4 dBm at worst), and signoff only notes a missed stretch row, so it stands in the list under its own key.
 
-The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.47 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 55.0 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V (`signoff sim signoff/spelt.toml tester --corner tt,ss_cold,ff_hot -j 3`, made after the sign-off run). The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
+The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.48 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 55.0 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V (`signoff sim signoff/spelt.toml tester --corner tt,ss_cold,ff_hot -j 3`, made after the sign-off run). The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
 
 NF was read about 0.2 dB high until this run, because the noise benches gave the 50 ohm source `temp=16.85`, which this ngspice takes as 27 C plus that value, so the source sat at 317 K. The source is now noiseless and its 290 K noise is added in the formula (design review case 21).
 

@@ -67,7 +67,7 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -4
 | M | `signoff sim signoff/spelt.toml sparam noise current replica -j 2`, each row at its own corners with ten fixed-seed mismatch samples | mismatch and project rows |
 | C | `signoff sim signoff/lna_core.toml core -j 2` | core |
 | N | `signoff sim signoff/spelt.toml noise --corner tt,ss_cold,ff_hot -j 3`, with the source's noise at 290 K (see below) | noise, nf and nf_slow_hot |
-| D | `signoff sim signoff/spelt.toml model --corner tt,ss_cold,ff_hot -j 3` | model |
+| D | `signoff run signoff/spelt.toml` in the clean-clone CI run, bench model at each corner (`runs/model.txt`) | model |
 
 Every row is met. No transistor row stands in `signoff/pending`.
 
@@ -181,7 +181,7 @@ lna_core as drawn by `layout/lna_core.tcl` in Magic, 319 x 197 um.
 | IIP3 of Q1 with its input network and bias alone | | -13.0 | -12.8 | -12.0 | dBm |
 | S11 of the model at 2.44 GHz | | -21.4 | -14.5 | -14.2 | dB |
 | NF of the model at 2.44 GHz | | 2.93 | 2.51 | 3.16 | dB |
-| Detector slope of the model at ATEST | | 3.47 | 2.62 | 4.14 | mV/dB |
+| Detector slope of the model at ATEST | | 3.48 | 2.63 | 4.14 | mV/dB |
 | Detector slope of the transistors (detector bench) | | 3.10 | 2.57 | 3.67 | mV/dB |
 | Supply current at the operating point | | 7.14 | 5.26 | 9.25 | mA |
 
@@ -189,7 +189,7 @@ The stretch row iip3 is missed at every corner, and it stands in `signoff/pendin
 
 ![Gain and output power of the model against input power at 2.44 GHz](compression.png)
 
-Transducer gain and output power of the model at 2.44 GHz at tt, from `make plots-model` (model/compression.tcl on the parameters of run D). The compression comes from the model's cubic term and its slow bias term, and its 1 dB point lies at -23.9 dBm. Above about -15 dBm the curve follows the model's tanh law, which no transistor run has checked.
+Transducer gain and output power of the model at 2.44 GHz at tt, from `make plots-model` (model/compression.tcl on the tt parameters of run D). The compression comes from the model's cubic term and its slow bias term, and its 1 dB point lies at -23.9 dBm. Above about -15 dBm the curve follows the model's tanh law, which no transistor run has checked.
 
 ## Figure of merit
 
