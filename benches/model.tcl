@@ -491,13 +491,19 @@ set text [ngspice_run $dir model_noise [model_deck "SPELT model, noise figure" $
 $noise_bench"]]
 set model_nf_db [log_value [log_values $text] nf_db]
 
-set text [ngspice_run $dir model_twotone [model_deck "SPELT model, two tones" $values "vtest test 0 0
-[twotone_source rfin $tone_dbm]
+# two tones into the mixer's load, recorded at RFOUT into RECORD
+proc twotone_bench {record} {
+    global dir tone_dbm
+    return "[twotone_source rfin $tone_dbm]
 rmixer rfout 0 50
 cmixer rfout 0 150f
 .control
-[twotone_control v(rfout) [file join $dir model_twotone.txt]]
-.endc"]]
+[twotone_control v(rfout) [file join $dir $record]]
+.endc"
+}
+
+ngspice_run $dir model_twotone [model_deck "SPELT model, two tones" $values "vtest test 0 0
+[twotone_bench model_twotone.txt]"]
 set model_iip3_dbm [lindex [twotone_intercept [file join $dir model_twotone.txt] $tone_dbm] 0]
 
 # detector slope as benches/detector.sp reads it, on the model
@@ -529,12 +535,7 @@ print s21db\[1\]
 set transistor_s21_db [log_value [log_values $text] {s21db[1]}]
 
 if {$corner eq "tt"} {
-    set text [ngspice_run $dir transistors_twotone [macro_deck "SPELT transistors, two tones" $netlist "[twotone_source rfin $tone_dbm]
-rmixer rfout 0 50
-cmixer rfout 0 150f
-.control
-[twotone_control v(rfout) [file join $dir transistors_twotone.txt]]
-.endc"]]
+    ngspice_run $dir transistors_twotone [macro_deck "SPELT transistors, two tones" $netlist [twotone_bench transistors_twotone.txt]]
     set transistor_iip3_dbm [lindex [twotone_intercept [file join $dir transistors_twotone.txt] $tone_dbm] 0]
 }
 
