@@ -299,7 +299,7 @@ input_block input_device "SPELT model, two tones on Q1 with its degeneration" \
 set device_iip3_dbm [lindex [twotone_intercept [file join $dir input_device.txt] $tone_dbm] 0]
 set device_tone [dict get [twotone_spectrum [file join $dir input_device.txt] 243] 243]
 set zin [dict get $centre zin]
-set input_at_intercept [expr {sqrt(8*50*1e-3*pow(10, $device_iip3_dbm/10.0))/[cabs [c+ $zin {50.0 0.0}]]}]
+set input_at_intercept [expr {[emf_of_dbm $device_iip3_dbm]/[cabs [c+ $zin {50.0 0.0}]]}]
 set vip3 [expr {[dict get $centre rx]*$input_at_intercept}]
 
 # SLOW COMPRESSION OF Q1 WITH ITS BIAS
@@ -308,7 +308,7 @@ set vip3 [expr {[dict get $centre rx]*$input_at_intercept}]
 # settled loss is the bias's share.
 set drive_dbm -22
 input_block input_drive "SPELT model, one strong tone on Q1 with its bias" \
-    "vtone tone 0 sin(0 [expr {sqrt(8*50*1e-3*pow(10, $drive_dbm/10.0))}] $f0)
+    "vtone tone 0 sin(0 [emf_of_dbm $drive_dbm] $f0)
 rtone tone rfin 50" \
     "tran 10p 250n 0 10p
 linearize i(vhold)
@@ -333,7 +333,7 @@ set emf_ratio [expr {pow(10, ($drive_dbm - $tone_dbm)/20.0)}]
 set small_signal [expr {$device_tone*$emf_ratio}]
 
 # fundamental of the cubic term alone at this drive
-set swing [expr {[dict get $centre rx]*sqrt(8*50*1e-3*pow(10, $drive_dbm/10.0))/[cabs [c+ $zin {50.0 0.0}]]}]
+set swing [expr {[dict get $centre rx]*[emf_of_dbm $drive_dbm]/[cabs [c+ $zin {50.0 0.0}]]}]
 set saturation [expr {$vip3/2}]
 set sum 0.0
 for {set n 0} {$n < 360} {incr n} {

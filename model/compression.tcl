@@ -13,7 +13,7 @@ if {[catch {
     file mkdir $dir
     set rows {}
     for {set power -45} {$power <= 0} {incr power} {
-        set emf [expr {sqrt(8*50*1e-3*pow(10, $power/10.0))}]
+        set emf [emf_of_dbm $power]
         set text [ngspice_run $dir level [model_deck "SPELT model, one tone" $values "vtest test 0 0
 vsource src 0 sin(0 $emf 2.44e9)
 rsource src rfin 50

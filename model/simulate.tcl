@@ -59,13 +59,18 @@ proc log_value {values name} {
     dict get $values $name
 }
 
+# Open-circuit amplitude behind 50 ohm of a tone of POWER_DBM available
+proc emf_of_dbm {power_dbm} {
+    expr {sqrt(8*50*1e-3*pow(10, $power_dbm/10.0))}
+}
+
 # TWO TONES
 # Tones at 2.43 and 2.45 GHz, read by meas/twotone.tcl over the last 100 ns of
 # a 120 ns run
 source [file join [file dirname [file normalize [info script]]] .. meas twotone.tcl]
 
 proc twotone_source {node power_dbm} {
-    set emf [expr {sqrt(8*50*1e-3*pow(10, $power_dbm/10.0))}]
+    set emf [emf_of_dbm $power_dbm]
     return "vtone1 tone1 0 sin(0 $emf 2.43e9)
 vtone2 tone2 tone1 sin(0 $emf 2.45e9)
 rtone tone2 $node 50"
