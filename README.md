@@ -49,13 +49,13 @@ The figures below come from `signoff run signoff/spelt.toml` in this checkout, w
 | S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.7 | 16.4 | 18.9 | |
 | Production test reading at 27 C and 3.3 V (tester, project row) | at least 40 mV | 55.0 | 43.1 | 73.1 | |
 
-Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's limit outside its test conditions, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor. The stretch row iip3 is missed at every corner (-13.4 dBm at worst), and signoff only notes a missed stretch row, so it stands in the list under its own key.
+Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, Magic's DRC reports on kit cells and MIM plates, and R3's current density at ff_hot, where the kit's rsil model warns on R3 and the reference's emitter resistor. The stretch row iip3 is missed at every corner (-13.4 dBm at worst), and signoff only notes a missed stretch row, so it stands in the list under its own key.
 
-The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.48 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 55.0 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V (`signoff sim signoff/spelt.toml tester --corner tt,ss_cold,ff_hot -j 3`, made after the sign-off run). The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
+The three model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (lna_core extracted, the other cells schematic); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 1e-4 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point. At tt the model's IIP3 is -13.4 dBm and two tones on the transistors give -12.4 dBm. Its detector slope reads 3.48 mV/dB at tt against the detector bench's 3.10 (the [model note](doc/model.md) and the datasheet give the comparison at every corner). The figure of merit of the reference paper's section 5.4, equation 34, is -12.3 at tt, the worst corner, against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 55.0 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V (`signoff sim signoff/spelt.toml tester --corner tt,ss_cold,ff_hot -j 3`, made after the sign-off run). The planted coil fault (every coil's Q typed as 1.2) takes the model's S21 to 6.8 dB and is caught by the model's own gain row.
 
 NF was read about 0.2 dB high until this run, because the noise benches gave the 50 ohm source `temp=16.85`, which this ngspice takes as 27 C plus that value, so the source sat at 317 K. The source is now noiseless and its 290 K noise is added in the formula (design review case 21).
 
-The three project rows reach crossings of the specification's ranges (ss_cold at 85 C, and ff_hot at -40 C with ten mismatch samples). The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.48 V and Q1 at 1.31 V during the burst. After it, VREG peaks at 2.33 V and Q2 stays below 1.25 V. The curing steps are in `runs/breakdown_attempts.md`. The supply current at tt rose from 6.3 to 7.1 mA with the cure, because the cascode base divider is now stiffer. The detector slope at ss_cold (2.57 mV/dB) fell with the gain there, because the follower works in its square-law range at these levels.
+The three project rows on the sparam and noise benches reach crossings of the specification's ranges (ss_cold at 85 C, and ff_hot at -40 C with ten mismatch samples). The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.48 V and Q1 at 1.31 V during the burst. After it, VREG peaks at 2.33 V and Q2 stays below 1.25 V. The curing steps are in `runs/breakdown_attempts.md`. The supply current at tt rose from 6.3 to 7.1 mA with the cure, because the cascode base divider is now stiffer. The detector slope at ss_cold (2.57 mV/dB) fell with the gain there, because the follower works in its square-law range at these levels.
 
 ![S21, S11 and the input impedance at the three corners](doc/sparam.png)
 
