@@ -49,9 +49,11 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Source resistor hotter than 290 K.** The noise decks gave the 50 ohm source `temp=16.85`, which this ngspice takes as 27 C plus 16.85, so the source sat at 317 K at every corner and every NF read about 0.2 dB high (3.13 dB at tt for 2.93). The source is now noiseless and its 290 K noise is added in the formula, NF = 1 + inoise^2/(4 k 290 K 50 ohm), which a 50 ohm load at 85 C checks to 3.49 dB.
 
 ## Model
-- **Third-order products buried in drift.** The first two-tone runs read the products with ngspice's `fourier`, whose bare window spread the bias's slow settling into the product bins, 2 bins from the tones, at about the products' own level. The record is now read through a Hann window (`meas/twotone.tcl`), which leaves a drift of 1% with 200 ns below 0.01 dB in its known-answer case.
+- **Third-order products near the record's floor.** The first two-tone runs read the products with ngspice's `fourier`, whose bare window lets a bias that is still settling leak into bins two away from the tones. A Hann window (`meas/twotone.tcl`) closes that path, and its known-answer case holds a 1% drift to 0.01 dB. On Q1's block run both windows gave the products within 0.2 dB, but the record also holds lines at 2.40 and 2.48 GHz, which are no product of the tones, at about half the products' level. Their origin was not found, and the intercept moved by at most 1 dB between tones of -35 and -28 dBm.
 - **Detector law read without the tester.** The first law came from the detector with only its own node capacitance and levels of 40 ns. The hold then droops within each carrier cycle, and the model's hold node, fitted to the bare detector's rise, drooped a second time. The law is now read at ATEST with the tester's 20 pF, and the hold node's time constant comes from the level's fall at the sink's slew.
 - **No slow compression.** The first model compressed only through its cubic term and read a detector slope of 3.85 mV/dB at tt against 3.10 on the transistors. At -22 dBm the feed pulls Q1's mean current from 7.1 to 6.2 mA within about 30 ns, which costs another 1.6 dB. The model now carries that loss as a gain factor of the mean square drive, fitted from a 250 ns block run.
+
+- **Gear damps the input network.** At the 15 ps step of the detector and first tester benches, gear integration read a -40 dBm tone 0.24 dB below a 2 ps step at tt. The tester benches and the model's input-device runs now use the trapezoidal rule. The detector bench keeps gear, which errs low for its slope row.
 
 ## Production test
 - **Limit over the temperature corners.** The first limit, 23 mV at -27 dBm, was set over tt, ss_cold and ff_hot. At the crossings a good part at ss, 85 C and 3.0 V read 19.0 mV and a 14 dB part at ff, -40 C and 3.6 V read 21.0 mV, because the temperature moves the detector law against the gain. The test now runs at 27 C and 3.3 V, with its limit set over the process corners there.
