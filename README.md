@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.md) gives every row over the corners with its curv
 
 ## Results
 
-The figures below come from `signoff run signoff/spelt.toml` in this checkout, which ended `SIGNOFF PASS`. The CI run on a clean clone (`bash .ci/run`, 13 min 42 s on 8 cores) ended `SIGNOFF PASS` for both configurations and wrote the same values to the digits shown; the model figures in the datasheet come from that run (`runs/model.txt`), after the model bench moved its input-device runs to the trapezoidal rule. In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
+The figures below come from `signoff run signoff/spelt.toml` in this checkout, which ended `SIGNOFF PASS`. The CI run on a clean clone (`bash .ci/run`, 13 min 42 s on 8 cores, and 17 min 15 s on the last commit that changed code, 6f0bea6) ended `SIGNOFF PASS` for both configurations and wrote the same values to the digits shown; the model figures in the datasheet come from that run (`runs/model.txt`), after the model bench moved its input-device runs to the trapezoidal rule. In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
