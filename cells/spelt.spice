@@ -1,19 +1,19 @@
 * SPELT top level: leaf cells, coils and estimated wire loads
 .include cells/coil.spice
 
-.subckt spelt VDD VSS VREF EN TEST RFIN RFOUT ATEST
+.subckt spelt VDD VSS VREF EN TEST GAIN RFIN RFOUT ATEST
 
 * SUPPLY AND BIAS
 xldo VDD VSS VREF EN VREG ldo
-xbias VREG VSS EN IREF IDET bias_ref
+xbias VREG VSS EN IREF IDET GAINB bias_ref
 
 * LNA CORE AND COILS
-xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B lna_core
+xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B GAIN GAINB lna_core
 xcoils L1A L1B L2A L2B VREG L3B lna_coils
 
 * DETECTOR AND TEST MUX
 xdet VREG VSS RFOUT IDET DET REP detector
-xmux VDD VSS EN TEST DET REP ATEST test_mux
+xmux VDD VSS EN TEST DET REP ATEST GAIN GAINB test_mux
 
 * WIRE LOADS
 * Estimated from the floorplan: about 0.2 fF/um for the wide rails and
@@ -26,6 +26,8 @@ cw_rep REP VSS 20f
 cw_atest ATEST VSS 80f
 cw_en EN VSS 60f
 cw_test TEST VSS 40f
+cw_gain GAIN VSS 60f
+cw_gainb GAINB VSS 60f
 cw_vref VREF VSS 30f
 cw_rfin RFIN VSS 40f
 cw_rfout RFOUT VSS 40f

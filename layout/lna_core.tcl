@@ -3,9 +3,10 @@ set status [catch {
 # DEVICE SIZES
 # Widths, lengths and squares in um, as in schematics/lna_core.sch. Resistors
 # with a segment count are drawn as that many equal straight bars in series.
+# MOS widths are totals over nf fingers.
 set devices {
     CIN     {cap_cmim w 63.2  l 63.2}
-    C1      {cap_cmim w 7     l 7}
+    C1      {cap_cmim w 15    l 8}
     CF      {cap_cmim w 18.2  l 18.2}
     C5      {cap_cmim w 11    l 11}
     C6      {cap_cmim w 25.7  l 25.7}
@@ -15,17 +16,33 @@ set devices {
     CREG0   {cap_cmim w 57.7  l 57.7}
     CREG1   {cap_cmim w 57.7  l 57.7}
     CREF    {cap_cmim w 57.7  l 57.7}
+    CBI     {cap_cmim w 52    l 52}
+    CBO     {cap_cmim w 52    l 52}
+    CGC     {cap_cmim w 52    l 52}
     RF      {rppd  w 1     l 57.64 segments 1}
     RBLEED  {rhigh w 1     l 21.9  segments 1}
     RB      {rppd  w 20    l 1.35  segments 1}
     R3      {rsil  w 40    l 4.43  segments 1}
     RL2     {rppd  w 4     l 1.27  segments 1}
     RCB1    {rppd  w 2     l 3     segments 1}
-    RCB2    {rppd  w 2     l 12.82 segments 1}
-    RD      {rppd  w 6.2   l 0.5   segments 1}
+    RCB2    {rppd  w 2     l 1.71  segments 1}
+    RCB3    {rppd  w 2     l 10.85 segments 1}
+    RD      {rppd  w 9     l 0.5   segments 1}
     ROUT    {rppd  w 2     l 1.27  segments 1}
     RER     {rsil  w 2.222 l 4.43  segments 1}
     RBR     {rppd  w 0.5   l 521   segments 10}
+    RCL     {rhigh w 1     l 73    segments 4}
+    RBI     {rhigh w 1     l 14.6  segments 1}
+    RBO     {rhigh w 1     l 14.6  segments 1}
+    RGS     {rhigh w 1     l 14.6  segments 1}
+    RGH     {rhigh w 1     l 14.6  segments 1}
+    RGC     {rhigh w 1     l 110   segments 3}
+    MB1     {sg13_hv_nmos w 80  l 0.45 nf 8}
+    MB2     {sg13_hv_nmos w 80  l 0.45 nf 8}
+    MBS     {sg13_hv_nmos w 20  l 0.45 nf 2}
+    MBC     {sg13_hv_nmos w 40  l 0.45 nf 4}
+    MGC     {sg13_hv_nmos w 2   l 0.45 nf 1}
+    MRD     {sg13_hv_pmos w 720 l 0.45 nf 24}
 }
 set q1_units 18
 set q2_units 6
@@ -89,6 +106,12 @@ proc pin_label {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# A net's name on a shape, for the extracted netlist; not a port.
+proc net_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
 proc place {instance cell x y {orient ""}} {
     if {$cell eq "npn13G2"} {
         lappend ::npn_rects [list [expr {$x - 3.35}] [expr {$y - 3.33}] [expr {$x + 3.35}] [expr {$y + 3.78}]]
@@ -123,6 +146,8 @@ proc cell_ports {cell} {
 # Resistors and MIMs come from Magic's generators, except rhigh: Magic writes
 # it without nSD and EXTBlock, so the kit's KLayout PCell is read instead.
 # Magic's rppd also lacks EXTBlock, which a mask hint adds as the PCell draws it.
+# The sg13_hv MOS devices come from Magic's generator, which the kit's KLayout
+# deck passes; a single finger needs conn_gates, or its gate pad is below M1.d.
 gds readonly true
 gds read $kit_gds
 file mkdir $out_dir/pcell
@@ -133,13 +158,26 @@ foreach {name spec} $devices {
     set w [dict get $size w]
     set l [dict get $size l]
     if {$type eq "rhigh"} {
+        set bar [expr {round(100.0 * $l / [dict get $size segments]) / 100.0}]
         set gds $out_dir/pcell/${name}_rhigh.gds
-        exec klayout -zz -rd device=rhigh -rd name=${name}_rhigh -rd w=$w -rd l=$l \
+        exec klayout -zz -rd device=rhigh -rd name=${name}_rhigh -rd w=$w -rd l=$bar \
             -rd out=$gds -r $script_dir/pcell.py 2>@1
         gds read $gds
         set cell($name) ${name}_rhigh
         set half [expr {$w / 2.0}]
-        set ports($cell($name)) [dict create R1 [list $half [expr {$l + 0.28}]] R2 [list $half -0.28]]
+        set ports($cell($name)) [dict create R1 [list $half [expr {$bar + 0.28}]] R2 [list $half -0.28]]
+        continue
+    }
+    if {[string match sg13_hv_* $type]} {
+        # Magic's generator, with its guard ring and gates joined. Sources and
+        # drains stay on M1 strips, which the buses below reach with Via1.
+        set nf [dict get $size nf]
+        set key "$type $w $l $nf"
+        if {![info exists made($key)]} {
+            set made($key) [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf \
+                guard 1 conn_gates 1 viasrc 0 viadrn 0]
+        }
+        set cell($name) $made($key)
         continue
     }
     if {$type eq "cap_cmim"} {
@@ -206,6 +244,21 @@ proc res_top {name x y} {
     device $name $x [expr {$y - $dy}]
 }
 
+# A segmented resistor as bars side by side, PITCH apart from X, tops at Y,
+# joined end to end on LAYERS.
+proc meander {name x y pitch {layers m1}} {
+    set segments [size $name segments]
+    for {set k 0} {$k < $segments} {incr k} {
+        res_top ${name}_$k [expr {$x + $pitch * $k}] $y
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set port [expr {$k % 2 ? "R1" : "R2"}]
+        lassign [pad ${name}_$k $port] - y1 x2 y2t
+        lassign [pad ${name}_[expr {$k + 1}] $port] x1
+        foreach layer $layers { rect $layer $x1 $y1 $x2 $y2t }
+    }
+}
+
 # Resistor terminal pad, as a rectangle around its port, from the bar width.
 proc pad {name port} {
     lassign [term $name $port] x y
@@ -214,6 +267,59 @@ proc pad {name port} {
 }
 
 proc col {i} { expr {$i * $::pitch} }
+
+# MOS placed by its centre. Magic's generator puts the S/D strips 0.83 um
+# apart, drains on the even ones from the left, the gate bars on M2 0.075 um
+# beyond the fingers' ends and the guard ring's M1 0.59 um beyond the outer
+# strips and 0.67 um beyond the fingers.
+proc mos_finger {name} {
+    expr {[size $name w] / double([size $name nf])}
+}
+
+proc mos_strips {name parity} {
+    lassign $::origin($name) x y
+    set nf [size $name nf]
+    set xs {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        lappend xs [expr {$x + ($k - $nf / 2.0) * 0.83}]
+    }
+    return $xs
+}
+
+proc mos_ring {name} {
+    lassign $::origin($name) x y
+    set dx [expr {[size $name nf] / 2.0 * 0.83 + 0.59}]
+    set dy [expr {[mos_finger $name] / 2.0 + 0.67}]
+    list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# M2 bus over one half of the fingers from x1 to x2, with Via1 on the strips
+# of one parity (0 drains, 1 sources).
+proc mos_bus {name parity half x1 x2} {
+    lassign $::origin($name) x y
+    set h [expr {[mos_finger $name] / 2.0}]
+    # A bus over 10 um wide keeps 0.6 um from other M2 (M2.f).
+    lassign [expr {$h > 10.0 ? {0.35 0.65} : {0.3 0.3}}] inner outer
+    if {$half eq "top"} {
+        lassign [list [expr {$y + $inner}] [expr {$y + $h - $outer}]] y1 y2
+    } else {
+        lassign [list [expr {$y - $h + $outer}] [expr {$y - $inner}]] y1 y2
+    }
+    rect m2 $x1 $y1 $x2 $y2
+    foreach xs [mos_strips $name $parity] {
+        rect via1 [expr {$xs - 0.1}] [expr {$y1 + 0.1}] [expr {$xs + 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# Gate bar on M2, top or bottom, carried on to y_to.
+proc mos_gate {name side y_to} {
+    lassign $::origin($name) x y
+    set nf [size $name nf]
+    set dx [expr {$nf > 1 ? $nf / 2.0 * 0.83 : 0.415}]
+    set h [expr {[mos_finger $name] / 2.0}]
+    set yb [expr {$side eq "top" ? $y + $h + 0.075 : $y - $h - 0.365}]
+    rect m2 [expr {$x - $dx}] [expr {min($yb, $y_to)}] [expr {$x + $dx}] [expr {max($yb + 0.29, $y_to)}]
+}
 
 # TRANSISTOR ROWS
 # Q1 row: dummy, QR, Q1 units, dummy. Q2 row above, centred on Q1, with the
@@ -260,6 +366,7 @@ for {set i 2} {$i <= $q1_units + 1} {incr i} {
     rect m1 [expr {$x - 0.9}] -4.4 [expr {$x + 0.9}] -1.0
 }
 rect m1 $strap_x1 -6.6 $strap_x2 -4.4
+net_label base1 m1 [expr {$strap_x1 + 0.2}] -6.0 [expr {$strap_x1 + 0.8}] -5.0
 rect m1 $gap_x1 -7.0 $gap_x2 -4.4
 foreach {x1 x2} [list $strap_x1 $gap_x1 $gap_x2 $strap_x2] {
     rect m2 $x1 -6.6 $x2 -4.4
@@ -280,6 +387,7 @@ set band [list [expr {$xa - 3.0}] -0.9 [expr {$xb + 3.0}] 3.9]
 set band_m2 [list [expr {$xa - 3.0}] -0.9 [expr {$xb + 3.0}] 0.9]
 stack {*}$band_m2 2 5
 stack {*}$band 3 5
+net_label emit1 m2 [expr {$xa - 2.5}] -0.5 [expr {$xa - 1.5}] 0.5
 
 # Dummies: every terminal on M1, tied to substrate ties
 foreach x [list 0 $xd] {
@@ -312,6 +420,7 @@ for {set i 0} {$i < $q2_units} {incr i} {
 rect m1 [expr {$xr - 0.9}] 1.0 [expr {$xr + 0.9}] 8.4
 via 1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
 rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
+net_label ref_col m2 [expr {$xr - 0.5}] 11.0 [expr {$xr + 0.5}] 12.0
 rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.0}]
 rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 - 1.0}]
 rect m1 -0.5 15.6 $xr 16.6
@@ -319,7 +428,8 @@ stack -0.5 15.1 2.2 17.1 1 6
 rect m6 -0.85 14.75 2.55 29.0
 pin_label IREF m6 -0.85 14.75 2.55 17.45
 
-# QH bases on IREF below the row, collectors to VREG, emitters to the feed bus
+# QH bases on IREF below the row, collectors to the helper_col line on M3
+# (RCB2 and RCB3 at the right), emitters to the feed bus
 if {$qh_units > 1} {
     rect m1 $xr 15.6 [expr {$qh_last + 0.9}] 16.6
 }
@@ -328,10 +438,12 @@ foreach x $qh_x {
         rect m1 [expr {$x - 0.9}] 15.6 [expr {$x + 0.9}] [expr {$y3 - 1.0}]
     }
     rect m1 [expr {$x - 0.9}] [expr {$y3 + 1.0}] [expr {$x + 0.9}] [expr {$y3 + 4.0}]
-    stack [expr {$x - 1.0}] [expr {$y3 + 2.0}] [expr {$x + 1.0}] [expr {$y3 + 4.0}] 1 6
+    stack [expr {$x - 1.0}] [expr {$y3 + 2.0}] [expr {$x + 1.0}] [expr {$y3 + 4.0}] 1 3
 }
+set helper_line [list [expr {$xr - 1.0}] [expr {$y3 + 2.0}] 0 [expr {$y3 + 4.0}]]
 set feed_bus [list -42.0 [expr {$y3 - 0.7}] $qh_last [expr {$y3 + 0.7}]]
 rect m2 {*}$feed_bus
+net_label feed m2 -30.0 [lindex $feed_bus 1] -29.0 [lindex $feed_bus 3]
 
 # DECOUPLING ROW
 set x -11.4
@@ -342,9 +454,8 @@ foreach name {CREF CREG0 CREG1 C2} {
 lassign [mim CREG0] creg0_x1 - creg0_x2
 lassign [mim CREG1] creg1_x1
 lassign [mim C2] c2_x1
-rect m6 [expr {$xr - 1.35}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] [expr {$y3 + 4.35}]
 rect m6 [expr {$creg0_x1 + 0.4}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] 29.0
-pin_label VREG m6 [expr {$xr - 1.35}] [expr {$y3 + 1.65}] [expr {$xr + 1.35}] [expr {$y3 + 4.35}]
+pin_label VREG m6 [expr {$creg0_x1 + 0.4}] [expr {$y3 + 1.65}] [expr {$creg0_x1 + 3.9}] [expr {$y3 + 4.35}]
 rect m6 [expr {$creg0_x2 - 0.6}] 50.0 [expr {$creg1_x1 + 0.6}] 60.0
 foreach name {CREF CREG0 CREG1 C2} {
     lassign [mim $name] x1 - x2 y2top
@@ -352,8 +463,9 @@ foreach name {CREF CREG0 CREG1 C2} {
 }
 
 # CASCODE BASE NETWORK AND LOAD
-# RCB2, RCB1 and RL2 hang below the L2A strap. RCB1 and RD meet VREG on
-# TopMetal1 from CREG1, RL2 reaches C2 on TopMetal1.
+# RCB2, RCB1 and RL2 hang below the L2A strap. RCB1 meets VREG on TopMetal1
+# from CREG1, RL2 reaches C2 on TopMetal1. RCB3 stands left of RCB2, its top
+# level with RCB2's foot (helper_col), its own foot on the ground bus.
 res_top RCB2 $right_x 8.6
 res_top RCB1 [expr {$right_x + 6.0}] 8.6
 res_top RL2 [expr {$right_x + 15.0}] 8.6
@@ -361,9 +473,20 @@ foreach name {RCB2 RCB1 RL2} {
     lassign [pad $name R1] x1 y1 x2 y2t
     rect m1 $x1 $y1 $x2 9.2
 }
-lassign [pad RCB2 R2] x1 y1 x2 y2t
+set rcb3_x [expr {$right_x - 3.5}]
+res_top RCB3 $rcb3_x [lindex [term RCB2 R2] 1]
+lassign [pad RCB2 R2] - hc_y1 hc_x2 hc_y2
+lassign [pad RCB3 R1] hc_x1
+rect m1 $hc_x1 $hc_y1 $hc_x2 $hc_y2
+rect m1 $hc_x1 $hc_y1 [expr {$hc_x1 + 1.96}] 8.4
+stack $hc_x1 7.0 [expr {$hc_x1 + 1.96}] 8.4 1 3
+rect m3 $hc_x1 7.0 [expr {$hc_x1 + 1.96}] [lindex $helper_line 3]
+lset helper_line 2 [expr {$hc_x1 + 1.96}]
+rect m3 {*}$helper_line
+net_label helper_col m3 [expr {$xr + 3.0}] [lindex $helper_line 1] [expr {$xr + 4.0}] [lindex $helper_line 3]
+lassign [pad RCB3 R2] x1 y1 x2 y2t
 rect m1 $x1 -5.5 $x2 $y2t
-# A long RCB2 ends on the ground bus, so its M2 foot is merged into the bus.
+# RCB3 ends on the ground bus, so its M2 foot is merged into the bus.
 rect m2 $x1 -5.5 $x2 $y2t
 
 lassign [pad RCB1 R2] x1 y1 x2 y2t
@@ -379,17 +502,6 @@ stack $x1 1.5 $x2 4.8 1 6
 rect m6 [expr {$x1 - 0.35}] 1.15 [expr {$c2_x1 + 3.9}] 5.15
 rect m6 [expr {$c2_x1 + 0.4}] 1.15 [expr {$c2_x1 + 3.9}] 29.0
 pin_label L2B m6 [expr {$x1 - 0.35}] 1.15 [expr {$x2 + 0.35}] 5.15
-
-# RD sits on the L3B bus, its top end on the VREG column
-set xrd [expr {($vreg_x1 + $vreg_x2) / 2.0}]
-lassign [port_of RD R1] - r1y
-lassign [port_of RD R2] - r2y
-device RD $xrd [expr {$y2 + 7.1 - $r2y}]
-lassign [pad RD R2] x1 y1 x2 y2t
-rect m2 $x1 [expr {$y2 + 6.5}] $x2 $y2t
-lassign [pad RD R1] x1 y1 x2 y2t
-rect m1 $x1 $y1 $x2 [expr {$y2t + 2.4}]
-stack $x1 [expr {$y2t + 0.6}] $x2 [expr {$y2t + 2.4}] 1 6
 
 # C3 and COUT on the load, ROUT to ground. COUT hangs from a fixed top
 # edge below C2, and ROUT and the east side of the ring follow its width.
@@ -474,8 +586,8 @@ rect m1 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
 rect m2 [expr {$xd - 2.0}] [expr {$g_y1}] [expr {$xd + 1.0}] -5.0
 rect m1 [expr {$xd - 2.0}] -7.0 $ring_x2 -5.0
 rect m2 [expr {$xd - 2.0}] -7.0 $ring_x2 -5.0
-# The via array leaves out RCB2's foot, whose own cuts may land on the bus.
-lassign [pad RCB2 R2] x1 - x2
+# The via array leaves out RCB3's foot, whose own cuts may land on the bus.
+lassign [pad RCB3 R2] x1 - x2
 via 1 [expr {$xd - 2.0}] -7.0 [expr {$x1 - 0.5}] -5.0
 via 1 [expr {$x2 + 0.5}] -7.0 [expr {$ring_x2 - 3.5}] -5.0
 
@@ -485,6 +597,7 @@ via 1 [expr {$x2 + 0.5}] -7.0 [expr {$ring_x2 - 3.5}] -5.0
 res_top RER 14.0 -7.85
 rect m2 [expr {$xr - 0.925}] -8.3 [expr {$xr + 0.925}] 0.0
 rect m2 [expr {$xr - 0.925}] -8.3 15.2 -7.4
+net_label ref_emit m2 [expr {$xr - 0.5}] -4.0 [expr {$xr + 0.5}] -3.0
 lassign [pad RER R2] x1 y1 x2 y2t
 rect m1 $x1 -14.5 $x2 $y2t
 rect m1 $x1 -14.5 [expr {$g_x1 + 0.5}] -13.5
@@ -492,16 +605,7 @@ rect m1 [expr {$g_x1 - 2.0}] $g_y1 [expr {$g_x1 + 0.5}] -13.5
 
 set segments [size RBR segments]
 set rbr_top -9.6
-for {set k 0} {$k < $segments} {incr k} {
-    res_top RBR_$k [expr {-13.5 - 1.5 * $k}] $rbr_top
-}
-for {set k 0} {$k < $segments - 1} {incr k} {
-    set port [expr {$k % 2 ? "R1" : "R2"}]
-    lassign [pad RBR_$k $port] - y1 x2 y2t
-    lassign [pad RBR_[expr {$k + 1}] $port] x1
-    rect m1 $x1 $y1 $x2 $y2t
-    rect m2 $x1 $y1 $x2 $y2t
-}
+meander RBR -13.5 $rbr_top -1.5 {m1 m2}
 rect m1 [expr {$xr - 0.9}] -8.4 [expr {$xr + 0.9}] -1.0
 lassign [pad RBR_0 R1] x1 y1 x2 y2t
 rect m1 $x1 -8.4 [expr {$xr + 0.9}] -7.5
@@ -553,16 +657,218 @@ set rfin [list [expr {$cin_x1 - 3.0}] [expr {$cin_y1 + 2.0}] [expr {$cin_x1 - 0.
 rect m5 {*}$rfin
 pin_label RFIN m5 {*}$rfin
 
-cap_at C1 [expr {$cin_x2 + 3.0}] [expr {$cin_y2 - [size C1 l]}]
+cap_at C1 [expr {$cin_x2 + 3.0}] [expr {$cin_y2 - 6.1}]
 lassign [mim C1] c1_x1 c1_y1 c1_x2 c1_y2
 rect m6 [expr {$cin_x2 - 1.0}] [expr {$c1_y1 + 1.0}] [expr {$c1_x1 + 1.0}] [expr {$c1_y2 - 1.0}]
-rect m5 [expr {$c1_x1 + 1.0}] -106.0 [expr {$c1_x2 - 1.0}] [expr {$c1_y1 - 0.6}]
+# C1's bottom plate joins C6's, which the ground plate holds.
+rect m5 [expr {$c1_x1 + 1.0}] [expr {$c1_y2 - 0.4}] [expr {$c1_x2 - 1.0}] [expr {$c6_y1 + 0.4}]
+
+# LOAD SWITCH
+# MRD stands right of C2, over COUT's top edge, with RD between them: RD's
+# lower end lands on COUT's top plate (L3B), its upper end on MRD's drains
+# (damp). VREG comes from the column at RCB1 on TopMetal2.
+set mrd_x 240.0
+set mrd_y 50.0
+device MRD $mrd_x $mrd_y
+lassign [mos_ring MRD] mr_x1 mr_y1 mr_x2 mr_y2
+res_top RD $mrd_x 28.6
+lassign [pad RD R2] x1 y1 x2 y2t
+rect m1 $x1 24.6 $x2 $y2t
+stack $x1 24.6 $x2 26.6 1 6
+rect m6 [expr {$x1 - 0.35}] [expr {$co_y2 - 1.0}] [expr {$x2 + 0.35}] 26.95
+lassign [pad RD R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 30.1
+via 1 $x1 29.3 $x2 30.1
+rect m2 $x1 29.3 [expr {$mr_x2 + 4.0}] 30.1
+rect m2 [expr {$mr_x2 + 2.0}] 29.3 [expr {$mr_x2 + 4.0}] $mrd_y
+mos_bus MRD 0 bottom [expr {$mrd_x - 10.2}] [expr {$mr_x2 + 4.0}]
+net_label damp m2 [expr {$mr_x2 + 2.0}] 30.5 [expr {$mr_x2 + 4.0}] 31.5
+set vreg_tm2 [list [expr {$mr_x1 - 7.0}] 50.3 [expr {$mr_x1 - 3.0}] [expr {$mrd_y + 14.7}]]
+mos_bus MRD 1 top [lindex $vreg_tm2 0] [expr {$mrd_x + 9.3}]
+stack {*}$vreg_tm2 1 7
+rect m1 [lindex $vreg_tm2 0] [lindex $vreg_tm2 1] [expr {$mr_x1 + 0.1}] [lindex $vreg_tm2 3]
+rect m7 [lindex $vreg_tm2 0] 22.5 [lindex $vreg_tm2 2] [lindex $vreg_tm2 3]
+rect m7 $vreg_x1 22.5 [lindex $vreg_tm2 2] 26.5
+stack $vreg_x1 22.5 $vreg_x2 26.5 6 7
+mos_gate MRD top [expr {$mrd_y + 17.5}]
+rect via2 [expr {$mrd_x - 9.8}] [expr {$mrd_y + 16.1}] [expr {$mrd_x + 9.8}] [expr {$mrd_y + 17.4}]
+
+# LOW-GAIN BYPASS
+set ring_y1 -121.0
+# CBI sits right of CIN and takes RFIN on its top plate from CIN's bottom
+# plate; CBO sits under COUT and takes RFOUT on its top plate from COUT's
+# bottom plate. The series switches stand beside their caps and the shunt
+# MBS on the bymid line between them, so the off bypass hangs two small
+# drains and a bottom plate behind each 4 pF.
+set by_y -71.0
+cap_at CBI 112.0 [expr {$by_y - 26.0}]
+cap_at CBO 208.0 [expr {$by_y - 26.0}]
+lassign [mim CBI] cbi_x1 cbi_y1 cbi_x2 cbi_y2
+lassign [mim CBO] cbo_x1 cbo_y1 cbo_x2 cbo_y2
+rect m5 [expr {$cin_x2 - 0.5}] [expr {$by_y - 4.0}] [expr {$cbi_x1 - 3.4}] [expr {$by_y + 3.0}]
+stack [expr {$cbi_x1 - 8.0}] [expr {$by_y - 4.0}] [expr {$cbi_x1 - 4.0}] [expr {$by_y + 3.0}] 5 6
+rect m6 [expr {$cbi_x1 - 8.35}] [expr {$by_y - 4.35}] [expr {$cbi_x1 + 2.0}] [expr {$by_y + 3.35}]
+rect m5 230.0 [expr {$cbo_y2 + 4.0}] 240.0 [expr {$co_y1 + 0.2}]
+stack 230.0 [expr {$cbo_y2 + 4.0}] 240.0 [expr {$cbo_y2 + 7.0}] 5 6
+rect m6 229.65 [expr {$cbo_y2 - 1.0}] 240.35 [expr {$cbo_y2 + 7.35}]
+
+device MB1 [expr {$cbi_x2 + 7.0}] $by_y
+device MB2 [expr {$cbo_x1 - 7.0}] $by_y
+device MBS [expr {([lindex $origin(MB1) 0] + [lindex $origin(MB2) 0]) / 2.0}] [expr {$by_y - 5.0}]
+lassign [mos_ring MB1] m1_x1 m1_y1 m1_x2 m1_y2
+lassign [mos_ring MB2] m2_x1 m2_y1 m2_x2 m2_y2
+lassign [mos_ring MBS] ms_x1 ms_y1 ms_x2 ms_y2
+# byin and byout: the caps' bottom plates down to the drain buses
+# Via4 keeps 1.5 um off the MIM (MIM.i); the stacks stand over the guard rings
+# from M2 up, and RBI and RBO come up on M1 beside the rings.
+set byin [list [expr {$cbi_x2 + 1.5}] [expr {$by_y + 0.3}] [expr {$cbi_x2 + 4.5}] [expr {$by_y + 4.7}]]
+set byout [list [expr {$cbo_x1 - 4.5}] [expr {$by_y + 0.3}] [expr {$cbo_x1 - 1.5}] [expr {$by_y + 4.7}]]
+rect m5 [expr {$cbi_x2 - 0.5}] [expr {$by_y - 4.0}] [lindex $byin 2] [expr {$by_y + 4.0}]
+rect m5 [lindex $byout 0] [expr {$by_y - 4.0}] [expr {$cbo_x1 + 0.5}] [expr {$by_y + 4.0}]
+stack {*}$byin 2 5
+stack {*}$byout 2 5
+set byin_m1 [list [expr {$cbi_x2 + 1.0}] [expr {$by_y + 0.3}] [expr {$cbi_x2 + 2.5}] [expr {$by_y + 1.3}]]
+set byout_m1 [list [expr {$cbo_x1 - 2.5}] [expr {$by_y + 0.3}] [expr {$cbo_x1 - 1.0}] [expr {$by_y + 1.3}]]
+foreach stub [list $byin_m1 $byout_m1] {
+    rect m2 {*}$stub
+    via 1 {*}$stub
+}
+mos_bus MB1 0 top [lindex $byin 0] [expr {[lindex $origin(MB1) 0] + 3.45}]
+mos_bus MB2 0 top [expr {[lindex $origin(MB2) 0] - 3.5}] [lindex $byout 2]
+net_label byin m2 {*}$byin
+net_label byout m2 {*}$byout
+# bymid: the sources of both switches and the drains of MBS on one bus
+mos_bus MB1 1 bottom [expr {[lindex $origin(MB1) 0] - 2.7}] [expr {[lindex $origin(MB2) 0] + 2.7}]
+mos_bus MB2 1 bottom [expr {[lindex $origin(MB1) 0] - 2.7}] [expr {[lindex $origin(MB2) 0] + 2.7}]
+mos_bus MBS 0 top [expr {[lindex $origin(MB1) 0] - 2.7}] [expr {[lindex $origin(MB2) 0] + 2.7}]
+net_label bymid m2 [expr {$m1_x2 + 1.0}] [expr {$by_y - 4.7}] [expr {$m1_x2 + 2.0}] [expr {$by_y - 0.3}]
+# MBS sources to the ring
+set mbs_vss [list [expr {$ms_x2 + 2.0}] [expr {$ring_y1 + 2.5}] [expr {$ms_x2 + 4.0}] [expr {$by_y - 5.3}]]
+mos_bus MBS 1 bottom [expr {[lindex $origin(MBS) 0] - 1.0}] [lindex $mbs_vss 2]
+rect m2 {*}$mbs_vss
+
+# gser on M3: both switch gates
+set gser_y [expr {$m1_y2 + 3.0}]
+foreach name {MB1 MB2} {
+    mos_gate $name top [expr {$gser_y + 1.0}]
+    set x [lindex $origin($name) 0]
+    rect via2 [expr {$x - 3.2}] [expr {$gser_y - 0.9}] [expr {$x + 3.2}] [expr {$gser_y + 0.9}]
+}
+set gser_x [expr {$m2_x2 - 1.7}]
+rect m3 [expr {$m1_x1 + 0.5}] [expr {$gser_y - 1.0}] [expr {$gser_x + 1.6}] [expr {$gser_y + 1.0}]
+net_label gser m3 [expr {$gser_x - 1.0}] [expr {$gser_y - 1.0}] $gser_x [expr {$gser_y + 1.0}]
+# MRD's gate bar on M3, reached from gclamp on M4 (drawn with the clamp below)
+set mrd_gate [list [expr {$mrd_x - 10.5}] [expr {$mrd_y + 15.9}] [expr {$mrd_x + 10.5}] [expr {$mrd_y + 17.5}]]
+rect m3 {*}$mrd_gate
+
+# Feeds: RBI and RBO hang below the switches from byin and byout to the ring,
+# RGS between MB1 and MBS from gser down to the BYP line, RGH below MBS from
+# its lower gate bar (gsh) down to the GAIN line.
+set byp_y [expr {$ring_y1 + 8.0}]
+set gain_y [expr {$ring_y1 + 5.0}]
+set feed_top [expr {$m1_y1 - 2.1}]
+res_top RBI [expr {[lindex $origin(MB1) 0] - 0.5}] $feed_top
+res_top RBO [expr {[lindex $origin(MB2) 0] - 0.5}] $feed_top
+foreach {name stub} [list RBI $byin_m1 RBO $byout_m1] {
+    lassign [pad $name R1] x1 y1 x2 y2t
+    lassign $stub s1 - s2 s_y1
+    rect m1 [expr {min($x1, $s1)}] [expr {$y1 - 0.5}] [expr {max($x2, $s2)}] $y2t
+    rect m1 $s1 [expr {$y1 - 0.5}] $s2 [expr {$s_y1 + 1.0}]
+    lassign [pad $name R2] x1 y1 x2 y2t
+    rect m1 $x1 [expr {$ring_y1 + 2.5}] $x2 $y2t
+}
+res_top RGS [expr {$m1_x2 + 4.0}] $feed_top
+lassign [pad RGS R1] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 [expr {$gser_y + 1.0}]
+stack [expr {$x1 - 0.2}] [expr {$gser_y - 1.0}] [expr {$x2 + 0.2}] [expr {$gser_y + 1.0}] 1 3
+lassign [pad RGS R2] x1 y1 x2 y2t
+rect m1 $x1 [expr {$byp_y - 0.5}] $x2 $y2t
+stack [expr {$x1 - 0.2}] [expr {$byp_y - 0.5}] [expr {$x2 + 0.2}] [expr {$byp_y + 0.5}] 1 3
+set rgh_x [expr {[lindex $origin(MBS) 0] - 1.0}]
+res_top RGH $rgh_x [expr {$ms_y1 - 2.3}]
+lassign [pad RGH R1] x1 y1 x2 y2t
+mos_gate MBS bottom [expr {$y1 - 0.3}]
+rect m1 $x1 $y1 $x2 [expr {$y2t + 0.8}]
+rect m2 $x1 $y1 $x2 [expr {$y2t + 0.8}]
+via 1 $x1 $y1 $x2 [expr {$y2t + 0.8}]
+net_label gsh m2 [lindex $origin(MBS) 0] [expr {$y2t + 0.2}] [expr {[lindex $origin(MBS) 0] + 0.5}] [expr {$y2t + 0.7}]
+lassign [pad RGH R2] x1 y1 x2 y2t
+rect m1 $x1 [expr {$gain_y - 1.0}] $x2 $y2t
+stack [expr {$x1 - 0.2}] [expr {$gain_y - 1.0}] [expr {$x2 + 0.2}] [expr {$gain_y + 1.0}] 1 3
+
+# L1 CLAMP
+# MBC stands left of C5 under the RER ground line: drains up to L1B's pad,
+# sources to that line, gate (gclamp) down on M2 past L1A to CGC, RGC and MGC
+# at the lower left.
+device MBC 24.0 -23.0
+lassign [mos_ring MBC] mc_x1 mc_y1 mc_x2 mc_y2
+mos_bus MBC 0 top [expr {$mc_x1 + 0.1}] 30.5
+# The Via1 keeps off RB's contacts at the pad's top edge.
+rect m2 28.9 [expr {[lindex $origin(MBC) 1] + 0.3}] 30.5 -9.7
+rect m1 28.9 -10.8 30.5 -9.7
+via 1 28.9 -10.8 30.5 -9.7
+mos_bus MBC 1 bottom 17.0 [expr {[lindex $origin(MBC) 0] + 1.0}]
+rect m2 17.0 -27.7 18.7 -13.5
+via 1 17.0 -14.5 18.7 -13.5
+cap_at CGC -42.0 [expr {$ring_y1 + 4.5}]
+lassign [mim CGC] cgc_x1 cgc_y1 cgc_x2 cgc_y2
+rect m5 -30.0 [expr {$ring_y1 + 1.0}] -20.0 [expr {$cgc_y1 + 0.2}]
+set gclamp_y [expr {$cgc_y2 + 1.0}]
+stack 12.0 $gclamp_y 15.0 [expr {$gclamp_y + 2.5}] 1 6
+rect m6 [expr {$cgc_x2 - 3.0}] [expr {$cgc_y2 - 1.5}] 15.35 [expr {$gclamp_y + 2.85}]
+rect m2 12.0 $gclamp_y 25.0 [expr {$gclamp_y + 2.5}]
+set segments [size RGC segments]
+meander RGC 16.0 [expr {$gclamp_y + 1.5}] 2.5
+lassign [pad RGC_0 R1] x1 y1 x2 y2t
+rect m1 12.0 $gclamp_y $x2 [expr {$gclamp_y + 2.5}]
+set last RGC_[expr {$segments - 1}]
+lassign [pad $last [expr {$segments % 2 ? "R2" : "R1"}]] x1 y1 x2 y2t
+rect m1 $x1 [expr {$byp_y - 0.5}] $x2 $y2t
+stack [expr {$x1 - 0.2}] [expr {$byp_y - 0.5}] [expr {$x2 + 0.2}] [expr {$byp_y + 0.5}] 1 3
+set byp_x1 [expr {$x1 - 0.2}]
+rect m3 $byp_x1 [expr {$byp_y - 0.5}] [expr {[lindex [pad RGS R2] 2] + 0.2}] [expr {$byp_y + 0.5}]
+pin_label BYP m3 $byp_x1 [expr {$byp_y - 0.5}] [expr {$byp_x1 + 1.4}] [expr {$byp_y + 0.5}]
+
+device MGC 28.0 [expr {$ring_y1 + 13.0}]
+set x [lindex $origin(MGC) 0]
+mos_bus MGC 0 top 23.0 [expr {$x + 0.1}]
+rect m2 23.0 [expr {$mc_y1 + 0.3}] 25.0 [expr {[lindex $origin(MGC) 1] + 0.7}]
+mos_gate MBC bottom [expr {$mc_y1 + 0.3}]
+net_label gclamp m2 23.0 [expr {$gclamp_y + 3.0}] 25.0 [expr {$gclamp_y + 4.0}]
+# gclamp to MRD's gate on M4, which only via stacks cross: along the clamp's
+# stack row to x 216, up the gap left of the M4 pad at 222.5, and over to the
+# gate bar. MRD then opens the load's damping only as MBC grounds L1.
+set gclamp_x 216.0
+rect m4 12.0 $gclamp_y [expr {$gclamp_x + 2.5}] [expr {$gclamp_y + 2.5}]
+rect m4 $gclamp_x $gclamp_y [expr {$gclamp_x + 2.5}] [lindex $mrd_gate 3]
+rect m4 $gclamp_x [lindex $mrd_gate 1] [expr {[lindex $mrd_gate 0] + 6.0}] [lindex $mrd_gate 3]
+via 3 [lindex $mrd_gate 0] [lindex $mrd_gate 1] [expr {[lindex $mrd_gate 0] + 6.0}] [lindex $mrd_gate 3]
+mos_bus MGC 1 bottom [expr {$x}] 31.5
+rect m2 30.0 [expr {$ring_y1 + 2.5}] 31.5 [expr {[lindex $origin(MGC) 1] - 0.3}]
+mos_gate MGC bottom [expr {$gain_y - 1.0}]
+via 2 [expr {$x - 0.415}] [expr {$gain_y - 1.0}] [expr {$x + 0.415}] [expr {$gain_y + 1.0}]
+rect m3 [expr {$x - 0.6}] [expr {$gain_y - 1.0}] [expr {[lindex [pad RGH R2] 2] + 0.2}] [expr {$gain_y + 1.0}]
+pin_label GAIN m3 [expr {$x - 0.6}] [expr {$gain_y - 1.0}] [expr {$x + 0.8}] [expr {$gain_y + 1.0}]
+
+# Q1's COLLECTOR LOAD
+# RCL's bars stand right of the dummy under the ground bus; col1 comes off
+# the end of the collector bus on M3, and the last bar's top is on the bus.
+set rcl_x [expr {$xd + 3.5}]
+set segments [size RCL segments]
+meander RCL $rcl_x -10.0 2.5
+lassign [pad RCL_0 R1] x1 y1 x2 y2t
+stack [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.3}] -8.0 1 3
+rect m3 [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.3}] 6.9
+rect m3 [expr {$xb - 1.7}] 4.7 [expr {$x2 + 0.3}] 6.9
+via 2 [expr {$xb - 1.7}] 4.7 [expr {$xb + 0.9}] 6.9
+lassign [pad RCL_[expr {$segments - 1}] [expr {$segments % 2 ? "R2" : "R1"}]] x1 y1 x2 y2t
+rect m1 $x1 $y1 $x2 -5.5
+net_label col1 m2 [expr {$xa - 0.5}] 4.7 [expr {$xa + 0.5}] 6.9
 
 # SUBSTRATE RING
 # A contacted ptap under M1 and M2 rings the cell; the top and bottom
 # sides carry M3 to M5 as well for the decoupling plates.
 set ring_x1 -48.0
-set ring_y1 -106.0
 set ring_y2 91.0
 # Vias stay on the outer half of each side, off the tap contacts.
 set sides [list \
@@ -596,19 +902,25 @@ gds write lna_core
 
 # MAGIC DRC
 # Errors fall in three groups. The kit's npn13G2 has LU.d and CntB.h1 errors
-# of its own (its pSD ring has no contacts), which Magic reports again on
-# every instance that our metal crosses. Magic's TopMetal1 rules flag MIM
-# top plates: Slt.c has no exemption for MIM (Slt.e1), and MIM.e cannot tell
-# a plate's own feed from unrelated TopMetal1. Anything else is ours.
-proc inside {box rects margin} {
+# of its own (its pSD ring has no contacts), and Magic reports four LU.d again
+# on every instance, however it is wired. Magic's TopMetal1 rules flag MIM top
+# plates: Slt.c has no exemption for MIM (Slt.e1), and MIM.e cannot tell a
+# plate's own feed from unrelated TopMetal1. Anything else is ours.
+proc containing {box rects margin} {
     lassign $box x1 y1 x2 y2
+    set index 0
     foreach rect $rects {
         lassign $rect a1 b1 a2 b2
         if {$x1 >= $a1 - $margin && $y1 >= $b1 - $margin && $x2 <= $a2 + $margin && $y2 <= $b2 + $margin} {
-            return 1
+            return $index
         }
+        incr index
     }
-    return 0
+    return -1
+}
+
+proc inside {box rects margin} {
+    expr {[containing $box $rects $margin] >= 0}
 }
 
 set mims {}
@@ -644,7 +956,7 @@ foreach {why boxes} [drc listall why] {
             incr found(mim)
         } else {
             incr found(own)
-            lappend own_boxes $box
+            puts "magic drc: ours: $why at $box"
         }
     }
     foreach group {kit mim own} {
@@ -654,6 +966,25 @@ foreach {why boxes} [drc listall why] {
         }
     }
 }
+
+# LU.d per npn13G2 instance
+set per_instance [lrepeat [llength $npn_rects] 0]
+foreach {why boxes} [drc listall why] {
+    if {![regexp {LU\.d} $why]} continue
+    foreach box $boxes {
+        set index [containing $box $npn_rects 0.0]
+        if {$index >= 0} {
+            lset per_instance $index [expr {[lindex $per_instance $index] + 1}]
+        }
+    }
+}
+set tally {}
+foreach count $per_instance {
+    dict incr tally $count
+}
+set spread [lmap {count instances} [lsort -stride 2 -integer $tally] {format "%d on %d" $count $instances}]
+puts "magic drc: LU.d per npn13G2 instance in lna_core: [join $spread {, }] of [llength $npn_rects] instances"
+
 puts "magic drc: [expr {$errors(kit) + $errors(mim) + $errors(own)}] errors: in or on kit cells $errors(kit),\
  Magic's TopMetal1 rules on MIM plates $errors(mim), ours $errors(own)"
 if {$errors(own) > 0} {

@@ -120,7 +120,7 @@ T {OUTPUT MIRRORS} 0 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MR1 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 20 1730 0 0 {name=l63 lab=IREF}
+C {lab_pin.sym} 20 1730 0 0 {name=l63 lab=iref_mirror}
 C {lab_pin.sym} 20 1670 0 0 {name=l64 lab=VREG}
 C {lab_pin.sym} -20 1700 0 0 {name=l65 lab=gatep}
 C {lab_pin.sym} 20 1700 0 0 {name=l66 lab=VREG}
@@ -128,7 +128,7 @@ T {15 units for 0.3 mA, l=4u for output resistance} 40 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1700 0 0 {name=MR2 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 420 1730 0 0 {name=l67 lab=IREF}
+C {lab_pin.sym} 420 1730 0 0 {name=l67 lab=iref_mirror}
 C {lab_pin.sym} 420 1670 0 0 {name=l68 lab=VREG}
 C {lab_pin.sym} 380 1700 0 0 {name=l69 lab=gatep}
 C {lab_pin.sym} 420 1700 0 0 {name=l70 lab=VREG}
@@ -136,7 +136,7 @@ T {IREF unit} 440 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1700 0 0 {name=MR3 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 820 1730 0 0 {name=l71 lab=IREF}
+C {lab_pin.sym} 820 1730 0 0 {name=l71 lab=iref_mirror}
 C {lab_pin.sym} 820 1670 0 0 {name=l72 lab=VREG}
 C {lab_pin.sym} 780 1700 0 0 {name=l73 lab=gatep}
 C {lab_pin.sym} 820 1700 0 0 {name=l74 lab=VREG}
@@ -144,7 +144,7 @@ T {IREF unit} 840 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1700 0 0 {name=MR4 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 1220 1730 0 0 {name=l75 lab=IREF}
+C {lab_pin.sym} 1220 1730 0 0 {name=l75 lab=iref_mirror}
 C {lab_pin.sym} 1220 1670 0 0 {name=l76 lab=VREG}
 C {lab_pin.sym} 1180 1700 0 0 {name=l77 lab=gatep}
 C {lab_pin.sym} 1220 1700 0 0 {name=l78 lab=VREG}
@@ -152,7 +152,7 @@ T {IREF unit} 1240 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1700 0 0 {name=MR5 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 1620 1730 0 0 {name=l79 lab=IREF}
+C {lab_pin.sym} 1620 1730 0 0 {name=l79 lab=iref_mirror}
 C {lab_pin.sym} 1620 1670 0 0 {name=l80 lab=VREG}
 C {lab_pin.sym} 1580 1700 0 0 {name=l81 lab=gatep}
 C {lab_pin.sym} 1620 1700 0 0 {name=l82 lab=VREG}
@@ -160,7 +160,7 @@ T {IREF unit} 1640 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1700 0 0 {name=MR6 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 2020 1730 0 0 {name=l83 lab=IREF}
+C {lab_pin.sym} 2020 1730 0 0 {name=l83 lab=iref_mirror}
 C {lab_pin.sym} 2020 1670 0 0 {name=l84 lab=VREG}
 C {lab_pin.sym} 1980 1700 0 0 {name=l85 lab=gatep}
 C {lab_pin.sym} 2020 1700 0 0 {name=l86 lab=VREG}
@@ -168,7 +168,7 @@ T {IREF unit} 2040 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1700 0 0 {name=MR7 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 2420 1730 0 0 {name=l87 lab=IREF}
+C {lab_pin.sym} 2420 1730 0 0 {name=l87 lab=iref_mirror}
 C {lab_pin.sym} 2420 1670 0 0 {name=l88 lab=VREG}
 C {lab_pin.sym} 2380 1700 0 0 {name=l89 lab=gatep}
 C {lab_pin.sym} 2420 1700 0 0 {name=l90 lab=VREG}
@@ -176,7 +176,7 @@ T {IREF unit} 2440 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1700 0 0 {name=MR8 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 2820 1730 0 0 {name=l91 lab=IREF}
+C {lab_pin.sym} 2820 1730 0 0 {name=l91 lab=iref_mirror}
 C {lab_pin.sym} 2820 1670 0 0 {name=l92 lab=VREG}
 C {lab_pin.sym} 2780 1700 0 0 {name=l93 lab=gatep}
 C {lab_pin.sym} 2820 1700 0 0 {name=l94 lab=VREG}
@@ -184,7 +184,7 @@ T {IREF unit} 2840 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1700 0 0 {name=MR9 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 3220 1730 0 0 {name=l95 lab=IREF}
+C {lab_pin.sym} 3220 1730 0 0 {name=l95 lab=iref_mirror}
 C {lab_pin.sym} 3220 1670 0 0 {name=l96 lab=VREG}
 C {lab_pin.sym} 3180 1700 0 0 {name=l97 lab=gatep}
 C {lab_pin.sym} 3220 1700 0 0 {name=l98 lab=VREG}
@@ -192,7 +192,7 @@ T {IREF unit} 3240 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1700 0 0 {name=MR10 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 3620 1730 0 0 {name=l99 lab=IREF}
+C {lab_pin.sym} 3620 1730 0 0 {name=l99 lab=iref_mirror}
 C {lab_pin.sym} 3620 1670 0 0 {name=l100 lab=VREG}
 C {lab_pin.sym} 3580 1700 0 0 {name=l101 lab=gatep}
 C {lab_pin.sym} 3620 1700 0 0 {name=l102 lab=VREG}
@@ -200,7 +200,7 @@ T {IREF unit} 3640 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1700 0 0 {name=MR11 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 4020 1730 0 0 {name=l103 lab=IREF}
+C {lab_pin.sym} 4020 1730 0 0 {name=l103 lab=iref_mirror}
 C {lab_pin.sym} 4020 1670 0 0 {name=l104 lab=VREG}
 C {lab_pin.sym} 3980 1700 0 0 {name=l105 lab=gatep}
 C {lab_pin.sym} 4020 1700 0 0 {name=l106 lab=VREG}
@@ -208,7 +208,7 @@ T {IREF unit} 4040 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1700 0 0 {name=MR12 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 4420 1730 0 0 {name=l107 lab=IREF}
+C {lab_pin.sym} 4420 1730 0 0 {name=l107 lab=iref_mirror}
 C {lab_pin.sym} 4420 1670 0 0 {name=l108 lab=VREG}
 C {lab_pin.sym} 4380 1700 0 0 {name=l109 lab=gatep}
 C {lab_pin.sym} 4420 1700 0 0 {name=l110 lab=VREG}
@@ -216,7 +216,7 @@ T {IREF unit} 4440 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 1700 0 0 {name=MR13 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 4820 1730 0 0 {name=l111 lab=IREF}
+C {lab_pin.sym} 4820 1730 0 0 {name=l111 lab=iref_mirror}
 C {lab_pin.sym} 4820 1670 0 0 {name=l112 lab=VREG}
 C {lab_pin.sym} 4780 1700 0 0 {name=l113 lab=gatep}
 C {lab_pin.sym} 4820 1700 0 0 {name=l114 lab=VREG}
@@ -224,7 +224,7 @@ T {IREF unit} 4840 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 1700 0 0 {name=MR14 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 5220 1730 0 0 {name=l115 lab=IREF}
+C {lab_pin.sym} 5220 1730 0 0 {name=l115 lab=iref_mirror}
 C {lab_pin.sym} 5220 1670 0 0 {name=l116 lab=VREG}
 C {lab_pin.sym} 5180 1700 0 0 {name=l117 lab=gatep}
 C {lab_pin.sym} 5220 1700 0 0 {name=l118 lab=VREG}
@@ -232,7 +232,7 @@ T {IREF unit} 5240 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 1700 0 0 {name=MR15 l=4u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=66.8p ad=60.8p ps=366.68u pd=326.08u}
-C {lab_pin.sym} 5620 1730 0 0 {name=l119 lab=IREF}
+C {lab_pin.sym} 5620 1730 0 0 {name=l119 lab=iref_mirror}
 C {lab_pin.sym} 5620 1670 0 0 {name=l120 lab=VREG}
 C {lab_pin.sym} 5580 1700 0 0 {name=l121 lab=gatep}
 C {lab_pin.sym} 5620 1700 0 0 {name=l122 lab=VREG}
@@ -287,3 +287,37 @@ C {lab_pin.sym} 420 3470 0 0 {name=l144 lab=VREG}
 C {lab_pin.sym} 380 3500 0 0 {name=l145 lab=EN}
 C {lab_pin.sym} 420 3500 0 0 {name=l146 lab=VREG}
 T {holds the kick off while EN is low} 440 3440 0 0 0.2 0.2 {}
+C {ipin.sym} -800 500 0 0 {name=p6 lab=GAINB}
+T {GAIN GATE} 0 3800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4100 0 0 {name=MG l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+C {lab_pin.sym} 20 4070 0 0 {name=mg_0 lab=iref_mirror}
+C {lab_pin.sym} -20 4100 0 0 {name=mg_1 lab=gate_gain}
+C {lab_pin.sym} 20 4130 0 0 {name=mg_2 lab=IREF}
+C {lab_pin.sym} 20 4100 0 0 {name=mg_3 lab=VREG}
+T {IREF switch, 90 mV drop at 0.3 mA} 40 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 4100 0 0 {name=MGD l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 420 4070 0 0 {name=mgd_0 lab=IREF}
+C {lab_pin.sym} 380 4100 0 0 {name=mgd_1 lab=gate_gain}
+C {lab_pin.sym} 420 4130 0 0 {name=mgd_2 lab=VSS}
+C {lab_pin.sym} 420 4100 0 0 {name=mgd_3 lab=VSS}
+T {holds the helper off in low gain} 440 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 4100 0 0 {name=RGG model=rhigh w=1e-6 l=110e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 800 4070 0 0 {name=rgg_0 lab=GAINB}
+C {lab_pin.sym} 800 4130 0 0 {name=rgg_1 lab=gate_gain}
+T {150 kohm} 820 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 4100 0 0 {name=CGG model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 4070 0 0 {name=cgg_0 lab=gate_gain}
+C {lab_pin.sym} 1100 4130 0 0 {name=cgg_1 lab=VSS}
+T {4 pF, 600 ns ramp so the rail rides the load step} 1120 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4100 0 0 {name=MGS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1420 4070 0 0 {name=mgs_0 lab=iref_mirror}
+C {lab_pin.sym} 1380 4100 0 0 {name=mgs_1 lab=gate_gain}
+C {lab_pin.sym} 1420 4130 0 0 {name=mgs_2 lab=VSS}
+C {lab_pin.sym} 1420 4100 0 0 {name=mgs_3 lab=VSS}
+T {steers the mirror to ground in low gain; weak, so the current moves over the ramp and the rail sees no step} 1440 4040 0 0 0.2 0.2 {}

@@ -25,10 +25,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=63.2e-6 l=63.2e-6 
 C {lab_pin.sym} 0 -30 0 0 {name=n1 lab=L1A}
 C {lab_pin.sym} 0 30 0 0 {name=n2 lab=RFIN}
 T {6 pF DC block, -j11 ohm in band} 20 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=15e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=n3 lab=L1A}
 C {lab_pin.sym} 300 30 0 0 {name=n4 lab=VSS}
-T {74 fF, least drawn size: the corner search finds no use for a larger shunt} 320 -60 0 0 0.2 0.2 {}
+T {0.18 pF, with L1 at 11.85 nH, sets the match that holds -12 dB at ss_cold and ff_hot with the drawn bypass on RFIN} 320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF model=rppd w=1e-6 l=57.64e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=n5 lab=feed}
 C {lab_pin.sym} 600 30 0 0 {name=n6 lab=L1A}
@@ -183,19 +183,23 @@ C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RCB1 model=rppd w=2e-6 l=3e-6 b=0 m=1 s
 C {lab_pin.sym} 900 770 0 0 {name=n29 lab=VREG}
 C {lab_pin.sym} 900 830 0 0 {name=n30 lab=L2A}
 T {424 ohm top of the cascode base divider, stiff against Q2 base current} 920 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RCB2 model=rppd w=2e-6 l=12.82e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RCB2 model=rppd w=2e-6 l=1.71e-6 b=0 m=1 spiceprefix=X body=VSS}
 C {lab_pin.sym} 1200 770 0 0 {name=n31 lab=L2A}
-C {lab_pin.sym} 1200 830 0 0 {name=n32 lab=VSS}
-T {1.70 kohm rppd like RCB1, cascode base at 0.8 VREG so Q2 stays out of saturation at -10 dBm} 1220 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 830 0 0 {name=n32 lab=helper_col}
+T {with RCB3 1.70 kohm, cascode base at 0.8 VREG so Q2 stays out of saturation at -10 dBm} 1220 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=RCB3 model=rppd w=2e-6 l=10.85e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 1500 770 0 0 {name=n231 lab=helper_col}
+C {lab_pin.sym} 1500 830 0 0 {name=n232 lab=VSS}
+T {tap at 0.68 VREG feeds the helpers, so none holds more than 1.6 V while feed is down in low gain} 1520 740 0 0 0.2 0.2 {}
 T {LOAD AND OUTPUT} -100 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=n33 lab=L3B}
 C {lab_pin.sym} 0 1230 0 0 {name=n34 lab=VSS}
 T {0.5 pF tunes L3 to the band} 20 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RD model=rppd w=6.2e-6 l=0.5e-6 b=0 m=1 spiceprefix=X body=VSS}
-C {lab_pin.sym} 300 1170 0 0 {name=n35 lab=VREG}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RD model=rppd w=9e-6 l=0.5e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 300 1170 0 0 {name=n35 lab=damp}
 C {lab_pin.sym} 300 1230 0 0 {name=n36 lab=L3B}
-T {32 ohm load damping, with COUT sets the gain at a small swing on L3B} 320 1140 0 0 0.2 0.2 {}
+T {22 ohm, with the 10 ohm of MRD on the 32 ohm load damping; with COUT sets the gain at a small swing on L3B} 320 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=COUT model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=n37 lab=L3B}
 C {lab_pin.sym} 600 1230 0 0 {name=n38 lab=RFOUT}
@@ -230,25 +234,25 @@ C {lab_pin.sym} 900 1570 0 0 {name=n53 lab=feed}
 C {lab_pin.sym} 900 1630 0 0 {name=n54 lab=ref_base}
 T {270 kohm = 18 x RF, same base drop as Q1} 920 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 1600 0 0 {name=QH1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 1570 0 0 {name=n55 lab=VREG}
+C {lab_pin.sym} 1220 1570 0 0 {name=n55 lab=helper_col}
 C {lab_pin.sym} 1180 1600 0 0 {name=n56 lab=IREF}
 C {lab_pin.sym} 1220 1630 0 0 {name=n57 lab=feed}
 C {lab_pin.sym} 1220 1600 0 0 {name=n58 lab=VSS}
 T {beta helper, four units keep IREF low enough for the 15 kohm feed} 1240 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 1600 0 0 {name=QH2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 1570 0 0 {name=n201 lab=VREG}
+C {lab_pin.sym} 1820 1570 0 0 {name=n201 lab=helper_col}
 C {lab_pin.sym} 1780 1600 0 0 {name=n202 lab=IREF}
 C {lab_pin.sym} 1820 1630 0 0 {name=n203 lab=feed}
 C {lab_pin.sym} 1820 1600 0 0 {name=n71 lab=VSS}
 T {helper unit} 1840 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 1600 0 0 {name=QH3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 1570 0 0 {name=n72 lab=VREG}
+C {lab_pin.sym} 2120 1570 0 0 {name=n72 lab=helper_col}
 C {lab_pin.sym} 2080 1600 0 0 {name=n73 lab=IREF}
 C {lab_pin.sym} 2120 1630 0 0 {name=n74 lab=feed}
 C {lab_pin.sym} 2120 1600 0 0 {name=n75 lab=VSS}
 T {helper unit} 2140 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2400 1600 0 0 {name=QH4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 1570 0 0 {name=n76 lab=VREG}
+C {lab_pin.sym} 2420 1570 0 0 {name=n76 lab=helper_col}
 C {lab_pin.sym} 2380 1600 0 0 {name=n77 lab=IREF}
 C {lab_pin.sym} 2420 1630 0 0 {name=n78 lab=feed}
 C {lab_pin.sym} 2420 1600 0 0 {name=n79 lab=VSS}
@@ -257,3 +261,90 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CREF model=cap_cmim w=57.7e-6 l=5
 C {lab_pin.sym} 1500 1570 0 0 {name=n59 lab=IREF}
 C {lab_pin.sym} 1500 1630 0 0 {name=n60 lab=VSS}
 T {5 pF dominant pole of the helper loop} 1520 1540 0 0 0.2 0.2 {}
+C {ipin.sym} 1800 400 0 0 {name=p11 lab=GAIN}
+C {ipin.sym} 1800 440 0 0 {name=p12 lab=BYP}
+T {LOW-GAIN BYPASS} -100 1850 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CBI model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=cbi_0 lab=RFIN}
+C {lab_pin.sym} 0 2030 0 0 {name=cbi_1 lab=byin}
+T {4 pF DC block, -j16 ohm in band} 20 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MB1 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+C {lab_pin.sym} 320 1970 0 0 {name=mb1_0 lab=byin}
+C {lab_pin.sym} 280 2000 0 0 {name=mb1_1 lab=gser}
+C {lab_pin.sym} 320 2030 0 0 {name=mb1_2 lab=bymid}
+C {lab_pin.sym} 320 2000 0 0 {name=mb1_3 lab=VSS}
+T {series switch, 18 ohm on; 80 um keeps the low-gain loss near 6 dB} 340 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MB2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+C {lab_pin.sym} 620 1970 0 0 {name=mb2_0 lab=byout}
+C {lab_pin.sym} 580 2000 0 0 {name=mb2_1 lab=gser}
+C {lab_pin.sym} 620 2030 0 0 {name=mb2_2 lab=bymid}
+C {lab_pin.sym} 620 2000 0 0 {name=mb2_3 lab=VSS}
+T {series switch, as MB1} 640 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2000 0 0 {name=MBS l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {lab_pin.sym} 920 1970 0 0 {name=mbs_0 lab=bymid}
+C {lab_pin.sym} 880 2000 0 0 {name=mbs_1 lab=gsh}
+C {lab_pin.sym} 920 2030 0 0 {name=mbs_2 lab=VSS}
+C {lab_pin.sym} 920 2000 0 0 {name=mbs_3 lab=VSS}
+T {shunt, grounds the middle in high gain} 940 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CBO model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1970 0 0 {name=cbo_0 lab=RFOUT}
+C {lab_pin.sym} 1200 2030 0 0 {name=cbo_1 lab=byout}
+T {4 pF DC block, -j16 ohm in band} 1220 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 2000 0 0 {name=RBI model=rhigh w=1e-6 l=14.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 1500 1970 0 0 {name=rbi_0 lab=byin}
+C {lab_pin.sym} 1500 2030 0 0 {name=rbi_1 lab=VSS}
+T {20 kohm holds the channel at 0 V} 1520 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 2000 0 0 {name=RBO model=rhigh w=1e-6 l=14.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 1800 1970 0 0 {name=rbo_0 lab=byout}
+C {lab_pin.sym} 1800 2030 0 0 {name=rbo_1 lab=VSS}
+T {same} 1820 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 2000 0 0 {name=RGS model=rhigh w=1e-6 l=14.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 2100 1970 0 0 {name=rgs_0 lab=BYP}
+C {lab_pin.sym} 2100 2030 0 0 {name=rgs_1 lab=gser}
+T {20 kohm gate feed} 2120 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 2000 0 0 {name=RGH model=rhigh w=1e-6 l=14.6e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 2400 1970 0 0 {name=rgh_0 lab=GAIN}
+C {lab_pin.sym} 2400 2030 0 0 {name=rgh_1 lab=gsh}
+T {20 kohm gate feed} 2420 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 2000 0 0 {name=MBC l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+C {lab_pin.sym} 2720 1970 0 0 {name=mbc_0 lab=L1B}
+C {lab_pin.sym} 2680 2000 0 0 {name=mbc_1 lab=gclamp}
+C {lab_pin.sym} 2720 2030 0 0 {name=mbc_2 lab=VSS}
+C {lab_pin.sym} 2720 2000 0 0 {name=mbc_3 lab=VSS}
+T {grounds L1 in low gain, so the off base is no trap across RFIN; its slow gate lets the bias fall first} 2740 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 2000 0 0 {name=MRD l=0.45u w=720u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=145.8p ad=136.8p ps=789.7u pd=729.1u}
+C {lab_pin.sym} 3020 1970 0 0 {name=mrd_0 lab=VREG}
+C {lab_pin.sym} 2980 2000 0 0 {name=mrd_1 lab=gclamp}
+C {lab_pin.sym} 3020 2030 0 0 {name=mrd_2 lab=damp}
+C {lab_pin.sym} 3020 2000 0 0 {name=mrd_3 lab=VREG}
+T {opens RD in low gain, so the load tank does not eat the bypass output; its gate is MBC's slow gclamp, so the damping holds until the bias has gone (on gser the core rang at 3 GHz as GAIN fell)} 3040 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3600 2000 0 0 {name=RCL model=rhigh w=1e-6 l=73e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 3600 1970 0 0 {name=rcl_0 lab=col1}
+C {lab_pin.sym} 3600 2030 0 0 {name=rcl_1 lab=VSS}
+T {100 kohm, 10 uA keeps Q2 on with Q1 off, so col1 holds near 1 V and Q1 under 1.6 V} 3620 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3300 2000 0 0 {name=RGC model=rhigh w=1e-6 l=110e-6 b=0 m=1 spiceprefix=X body=VSS}
+C {lab_pin.sym} 3300 1970 0 0 {name=rgc_0 lab=BYP}
+C {lab_pin.sym} 3300 2030 0 0 {name=rgc_1 lab=gclamp}
+T {150 kohm} 3320 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 2000 0 0 {name=CGC model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 1970 0 0 {name=cgc_0 lab=gclamp}
+C {lab_pin.sym} 3900 2030 0 0 {name=cgc_1 lab=VSS}
+T {4 pF, the clamp closes some 600 ns after the bias starts to fall, so the rail sees no load step} 3920 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2000 0 0 {name=MGC l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 4220 1970 0 0 {name=mgc_0 lab=gclamp}
+C {lab_pin.sym} 4180 2000 0 0 {name=mgc_1 lab=GAIN}
+C {lab_pin.sym} 4220 2030 0 0 {name=mgc_2 lab=VSS}
+C {lab_pin.sym} 4220 2000 0 0 {name=mgc_3 lab=VSS}
+T {opens the clamp at once when GAIN rises} 4240 1940 0 0 0.2 0.2 {}

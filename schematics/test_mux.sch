@@ -116,3 +116,36 @@ C {lab_pin.sym} 780 1000 0 0 {name=p69 lab=ENB}
 C {lab_pin.sym} 820 1030 0 0 {name=p70 lab=VSS}
 C {lab_pin.sym} 820 1000 0 0 {name=p71 lab=VSS}
 T {and the node between the gates} 850 940 0 0 0.2 0.2 {}
+C {ipin.sym} 1300 400 0 0 {name=p48 lab=GAIN}
+C {opin.sym} 1300 500 0 0 {name=p49 lab=GAINB}
+T {GAIN GATE, low only while EN is high and GAIN is low} 0 1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MPG1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 20 1470 0 0 {name=mpg1_0 lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=mpg1_1 lab=GAIN}
+C {lab_pin.sym} 20 1530 0 0 {name=mpg1_2 lab=gain_nor}
+C {lab_pin.sym} 20 1500 0 0 {name=mpg1_3 lab=VDD}
+T {two in series, twice the inverter PMOS} 40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPG2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 20 1770 0 0 {name=mpg2_0 lab=gain_nor}
+C {lab_pin.sym} -20 1800 0 0 {name=mpg2_1 lab=ENB}
+C {lab_pin.sym} 20 1830 0 0 {name=mpg2_2 lab=GAINB}
+C {lab_pin.sym} 20 1800 0 0 {name=mpg2_3 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MNG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 420 1770 0 0 {name=mng1_0 lab=GAINB}
+C {lab_pin.sym} 380 1800 0 0 {name=mng1_1 lab=GAIN}
+C {lab_pin.sym} 420 1830 0 0 {name=mng1_2 lab=VSS}
+C {lab_pin.sym} 420 1800 0 0 {name=mng1_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MNG2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 1770 0 0 {name=mng2_0 lab=GAINB}
+C {lab_pin.sym} 780 1800 0 0 {name=mng2_1 lab=ENB}
+C {lab_pin.sym} 820 1830 0 0 {name=mng2_2 lab=VSS}
+C {lab_pin.sym} 820 1800 0 0 {name=mng2_3 lab=VSS}
+T {EN low holds the bypass open} 840 1740 0 0 0.2 0.2 {}
