@@ -14,7 +14,7 @@ log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step clean
+.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step review-current-density clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -93,21 +93,26 @@ plots: netlist layout
 	@for bench in sparam noise psrr replica detector; do $(call plot_sim,$$bench); done
 	@for corner in tt ss_cold ff_hot; do \
 	  cp $(call plot_run,sparam,$$corner)/sparam_band.txt build/plots/sparam_$$corner.txt; \
+	  cp $(call plot_run,sparam,$$corner)/sparam_low_band.txt build/plots/sparam_low_$$corner.txt; \
 	  cp $(call plot_run,noise,$$corner)/noise_band.txt build/plots/noise_$$corner.txt; \
 	  cp $(call plot_run,psrr,$$corner)/psrr.txt build/plots/psrr_$$corner.txt; \
 	  tclsh doc/plots/detector.tcl $(call plot_run,detector,$$corner) $(call plot_run,replica,$$corner) \
 	    build/plots/detector_$$corner.txt || exit 1; \
 	done
 	gnuplot doc/plots/sparam.gp
+	gnuplot doc/plots/sparam_modes.gp
 	gnuplot doc/plots/noise.gp
 	gnuplot doc/plots/psrr.gp
 	gnuplot doc/plots/detector.gp
 
-# The model's gain against input power, from its parameters at tt
+# The model's gain against input power in both modes, from its parameters at tt,
+# and the transistors' low-gain sweep at tt
 plots-model: netlist model
 	@mkdir -p build/plots
 	signoff sim $(CONFIG) model --corner tt > build/plots/model_tt.txt || { cat build/plots/model_tt.txt; exit 1; }
+	signoff sim $(CONFIG) compression --corner tt > build/plots/compression_tt.txt || { cat build/plots/compression_tt.txt; exit 1; }
 	cp build/signoff/spelt.sim.model/spec/model/tt/spelt.params build/plots/spelt_tt.params
+	cp build/signoff/spelt.sim.compression/spec/compression/tt/compression_low.txt build/plots/transistors_compression_low.txt
 	tclsh model/compression.tcl build/plots/spelt_tt.params > build/plots/model_compression.txt
 	gnuplot doc/plots/compression.gp
 
@@ -123,7 +128,7 @@ crossings: netlist
 	@cat runs/crossings.txt
 
 # DESIGN REVIEW RUNS, outside CI; each writes its record under runs/
-review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step
+review: review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step review-current-density
 
 review-zin: netlist
 	@{ echo "# make review-zin: signoff sim $(REVIEW) zin_base --corner CORNER --schematic, the core as its LVS netlist, since the bench probes Q1 by name"; \
@@ -195,6 +200,19 @@ review-mux: netlist
 	    echo "## $$corner"; grep -E '^(forced|pulled) ' $(call log,mux_states,$$corner); \
 	  done; } > runs/mux_states.txt
 	@cat runs/mux_states.txt
+
+review-current-density: netlist
+	@{ echo "# make review-current-density: signoff sim $(REVIEW) current_density --corner CORNER --samples 0 --schematic, then tclsh meas/current_density.tcl on its log"; \
+	  echo "# Schematic of every cell, the core as its LVS netlist, since the deck reads resistors by name. DC current is the r3_cmc model's body current 40 us after the supply ramp."; \
+	  echo "# Limits are the kit's, in mA per um of drawn width, from its PCell technology parameters."; \
+	  for corner in ff_hot ss_cold; do \
+	    $(call review_sim,current_density,$$corner,--schematic); \
+	    echo "## $$corner"; \
+	    grep -E '^vreg_(v|drift_v) ' $(call log,current_density,$$corner) | awk '{print $$1, $$3}' | paste -sd' '; \
+	    grep -cE 'jmax|vmax' $(call log,current_density,$$corner) | sed 's/^/resistor model warnings (jmax, vmax): /'; \
+	    tclsh meas/current_density.tcl $(call log,current_density,$$corner) || exit 1; \
+	  done; } > runs/current_density.txt
+	@cat runs/current_density.txt
 
 clean:
 	rm -rf build

@@ -1,8 +1,12 @@
 SPELT HBT collector-emitter voltages during and after a -10 dBm burst
 .include cells/spelt.spice
 .option method=gear warn=1
+* KLU, ngspice's other sparse solver: on the first 30 to 40 ns of the long
+* benches it took the same steps to the same values as the default solver in
+* about three quarters of the time (runs/step_control.txt).
+.option klu
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 
 * SUPPLY AND CONTROL
@@ -15,6 +19,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 * 0.2 V open circuit behind 50 ohm is -10 dBm available. The burst ramps up
@@ -29,7 +35,7 @@ rtester atest 0 1meg
 ctester atest 0 20p
 
 .save v(xdut.vreg) v(xdut.l3b) v(xdut.iref) v(xdut.det) v(xdut.rep)
-.save v(xdut.xcore.col1) v(xdut.xcore.emit1) v(xdut.xcore.feed) v(xdut.xcore.ref_col) v(xdut.xcore.ref_emit)
+.save v(xdut.xcore.col1) v(xdut.xcore.emit1) v(xdut.xcore.feed) v(xdut.xcore.helper_col) v(xdut.xcore.ref_col) v(xdut.xcore.ref_emit)
 .save v(xdut.xbias.base) v(xdut.xbias.collb) v(xdut.xbias.emitb)
 .save v(r3_copy)
 
@@ -50,7 +56,7 @@ let vce_q1 = v(xdut.xcore.col1) - v(xdut.xcore.emit1)
 let vce_q2 = v(xdut.l3b) - v(xdut.xcore.col1)
 let vce_qrc = v(xdut.iref) - v(xdut.xcore.ref_col)
 let vce_qr = v(xdut.xcore.ref_col) - v(xdut.xcore.ref_emit)
-let vce_qh = v(xdut.vreg) - v(xdut.xcore.feed)
+let vce_qh = v(xdut.xcore.helper_col) - v(xdut.xcore.feed)
 let vce_bias_unit = v(xdut.xbias.base)
 let vce_bias_octal = v(xdut.xbias.collb) - v(xdut.xbias.emitb)
 let vce_det = v(xdut.vreg) - v(xdut.det)

@@ -3,13 +3,13 @@ lna_core alone: S-parameters with its coils, biased by bias_ref on the same rail
 .include build/bias_ref.spice
 .option method=gear
 
-xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b lna_core
+xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b en 0 lna_core
 xcoils l1a l1b l2a l2b vreg l3b lna_coils
 .nodeset v(vreg)=2.2
 
 * BIAS
 * The detector's reference diode stands in for the detector on IDET.
-xbias vreg 0 en iref idet bias_ref
+xbias vreg 0 en iref idet 0 bias_ref
 xmdiode idet idet 0 0 sg13_hv_nmos w=8u l=2u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * RAIL AND CONTROL

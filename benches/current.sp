@@ -2,7 +2,7 @@ SPELT supply current in normal mode, after the supply ramp
 .include cells/spelt.spice
 .option method=gear
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 
 * SUPPLY AND CONTROL
 * The pin ramps from 0 to vdd in 10 us; EN and VREF follow as on the board.
@@ -14,6 +14,8 @@ rvref vref_src vref 1k
 ren vdd en 10k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * RF TERMINATIONS AND LOADS
 rsource rfin 0 50

@@ -1,8 +1,12 @@
 SPELT detector slope at the test pin, six tone levels in test mode
 .include cells/spelt.spice
 .option method=gear warn=1
+* KLU, ngspice's other sparse solver: on the first 30 to 40 ns of the long
+* benches it took the same steps to the same values as the default solver in
+* about three quarters of the time (runs/step_control.txt).
+.option klu
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 
 * SUPPLY AND CONTROL
@@ -15,6 +19,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 {vdd}
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 * From 100 ns the tone steps every 125 ns from -32 to -22 dBm available, at

@@ -2,7 +2,7 @@ SPELT noise figure, 50 ohm source at 290 K
 .include cells/spelt.spice
 .option method=gear
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 * The bias nodes too: without them the operating point of some ladder values fails
 * every gmin and source step.
@@ -19,6 +19,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 * The source resistor is noiseless and its 290 K noise is added in the formula,
@@ -37,5 +39,14 @@ let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf_db)
 wrdata noise_band.txt nf_db
 print nf_max_db
+
+* LOW GAIN
+alter vgain dc=0
+noise v(rfout) vs lin 9 2.402e9 2.48e9
+setplot noise3
+let nf_low_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_low_max_db = vecmax(nf_low_db)
+wrdata noise_low_band.txt nf_low_db
+print nf_low_max_db
 .endc
 .end

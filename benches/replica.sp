@@ -2,8 +2,13 @@ SPELT replica and detector levels at the test pin with no RF
 .include cells/spelt.spice
 .option method=gear warn=1
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
+* The core's typical levels as well: from VREG's alone the operating point of
+* one mismatch sample diverged (NaN in an HBT's self-heating) after MRD's gate
+* moved to gclamp.
+.nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
 
 * SUPPLY AND CONTROL
 * TEST is low (replica) to 300 ns and high (detector) after, and each level
@@ -17,6 +22,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 pwl(0 0 300n 0 310n {vdd})
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 rs rfin 0 50

@@ -2,7 +2,7 @@ SPELT small-signal S-parameters, 50 ohm ports
 .include cells/spelt.spice
 .option method=gear
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 * The bias nodes too: without them the operating point of some ladder values fails
 * every gmin and source step.
@@ -19,6 +19,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * RF PORTS AND LOADS
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -53,5 +55,25 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 let mu_min = vecmin(mu)
 print mu_min
+
+* LOW GAIN
+* The same sweeps with GAIN low. The step is taken point by point against the
+* high-gain sweep, which stays in the first plot.
+alter vgain dc=0
+op
+sp lin 91 2.2e9 2.65e9
+let s21_low_db = db(s_2_1)
+let s11_low_db = db(s_1_1)
+let step_db = sp1.s21db - s21_low_db
+meas sp s21_low_max_db max s21_low_db from=2.402e9 to=2.48e9
+meas sp s11_low_max_db max s11_low_db from=2.402e9 to=2.48e9
+meas sp gain_step_db min step_db from=2.402e9 to=2.48e9
+wrdata sparam_low_band.txt s21_low_db s11_low_db
+
+sp dec 40 0.1e9 20e9
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let mu_low_min = vecmin(mu)
+print mu_low_min
 .endc
 .end

@@ -2,7 +2,7 @@ SPELT start-up: supply ramp with EN high, then EN low and high again
 .include cells/spelt.spice
 .option method=gear
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 
 * SUPPLY AND CONTROL
 * VDD ramps in 10 us with EN following it. EN then falls at 40 us and stays
@@ -16,6 +16,8 @@ ven en_src 0 pwl(0 0 1u 0 11u {vdd} 40u {vdd} 40.001u 0 80u 0 80.001u {vdd})
 ren en_src en 1k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * RF TERMINATIONS AND LOADS
 rsource rfin 0 50

@@ -3,8 +3,12 @@ SPELT production test reading at ATEST, one tone at 2.44 GHz
 * The trapezoidal rule, because gear at this step damps the input network and
 * reads the gain 0.24 dB low (design review case 22).
 .option method=trap warn=1
+* KLU, ngspice's other sparse solver: on the first 30 to 40 ns of the long
+* benches it took the same steps to the same values as the default solver in
+* about three quarters of the time (runs/step_control.txt).
+.option klu
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 
 * SUPPLY AND CONTROL
@@ -20,9 +24,13 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 pwl(0 {vdd} 100n {vdd} 110n 0 410n 0 420n {vdd})
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 * The open-circuit amplitude behind 50 ohm is twice sqrt(2 * 50 ohm * P).
+* The gain screen is read at -22 dBm in high gain; the step screen is
+* benches/tester_step.sp.
 .param level_dbm = -22
 .param tone_v = {2*sqrt(100*1e-3*pwr(10, level_dbm/10))}
 vs src 0 dc 0 sin(0 {tone_v} 2.44e9)
@@ -68,5 +76,6 @@ let ic1 = v(xdut.xcore.emit1)*5m/v(r3_copy)
 meas tran ic1_a avg ic1 from=620n to=720n
 let ic1_ma = ic1_a*1e3
 print ic1_ma
+
 .endc
 .end

@@ -4,7 +4,7 @@ SPELT production test reading of parts with too little gain
 * reads the gain 0.24 dB low (design review case 22).
 .option method=trap warn=1
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 .nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
 .nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
@@ -21,6 +21,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 pwl(0 {vdd} 100n {vdd} 110n 0 410n 0 420n {vdd})
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 .param level_dbm = -22

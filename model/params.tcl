@@ -3,6 +3,9 @@
 set params_names {
     rin lin cin rx gm vip3 mbias tbias gout cout lout nf
     kdet ndet tdet vrep voff rtest idd
+    rin_low lin_low cin_low gout_low cout_low lout_low
+    g11 c11 g12 c12 g21 c21 g22 c22
+    vbyp idd_low
 }
 
 proc params_read {path} {

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
-    inout VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST;
-    electrical VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST;
+module spelt_va(VDD, VSS, VREF, EN, TEST, GAIN, RFIN, RFOUT, ATEST);
+    inout VDD, VSS, VREF, EN, TEST, GAIN, RFIN, RFOUT, ATEST;
+    electrical VDD, VSS, VREF, EN, TEST, GAIN, RFIN, RFOUT, ATEST;
     electrical noisy, series, tuned, held, drive;
     branch (series, tuned) input_coil;
     branch (RFOUT, VSS) output_coil;
@@ -39,23 +39,51 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
 
     // SUPPLY
     parameter real idd = 7m from [0:inf);          // A, normal mode
+    parameter real idd_low = 1m from [0:inf);      // A, low gain
 
-    real vt, enable, test, iin, vbase, vsat, vnoise2, level, bias;
+    // LOW GAIN: the core with Q1 off, in the forms above
+    parameter real rin_low = 10 from (0:inf);      // ohm
+    parameter real lin_low = 0 from [0:inf);       // H
+    parameter real cin_low = 1 from (0:inf);       // F
+    parameter real gout_low = 0 from [0:inf);      // S
+    parameter real cout_low = 0 from [0:inf);      // F
+    parameter real lout_low = 1 from (0:inf);      // H
+
+    // BYPASS ON: each admittance entry at 2.44 GHz as G + C d/dt. The
+    // switches off are part of the fits above.
+    parameter real g11 = 0, c11 = 0, g12 = 0, c12 = 0;
+    parameter real g21 = 0, c21 = 0, g22 = 0, c22 = 0;
+    parameter real vbyp = 1 from (0:inf);          // V, RFIN amplitude scale of the forward limiter
+
+    real vt, enable, test, high, on, iin, vbase, vsat, vnoise2, level, bias;
+    real r, l, c, g, cp, lp, vlimit;
 
     analog begin
         vt = $vt($temperature);
         enable = 0.5*(1 + tanh((V(EN, VSS) - 0.5*V(VDD, VSS))/0.05));
         test = 0.5*(1 + tanh((V(TEST, VSS) - 0.5*V(VDD, VSS))/0.05));
+        high = 0.5*(1 + tanh((V(GAIN, VSS) - 0.5*V(VDD, VSS))/0.05));
+
+        // GAIN is static, so each element takes its mode's value. The
+        // coefficients go inside ddt, because OpenVAF gives a ddt with a
+        // voltage-dependent factor outside it an implicit equation of its
+        // own, and those moved the detector slope by 0.12 mV/dB in high gain.
+        r = high*rin + (1 - high)*rin_low;
+        l = high*lin + (1 - high)*lin_low;
+        c = high*cin + (1 - high)*cin_low;
+        g = high*gout + (1 - high)*gout_low;
+        cp = high*cout + (1 - high)*cout_low;
+        lp = high*lout + (1 - high)*lout_low;
 
         // input noise, referred to the 50 ohm source
         vnoise2 = 4*`P_K*290*50*(pow(10, nf/10) - 1);
         V(RFIN, noisy) <+ white_noise(vnoise2, "input");
-        I(noisy, series) <+ V(noisy, series)/rin;
-        V(input_coil) <+ lin*ddt(I(input_coil));
-        I(tuned, VSS) <+ cin*ddt(V(tuned, VSS));
+        I(noisy, series) <+ V(noisy, series)/r;
+        V(input_coil) <+ ddt(l*I(input_coil));
+        I(tuned, VSS) <+ ddt(c*V(tuned, VSS));
 
         // fast compression with the cubic term of vip3: tanh(x) = x - x^3/3 + ...
-        iin = V(noisy, series)/rin;
+        iin = V(noisy, series)/r;
         vbase = rx*iin;
         vsat = vip3/2;
 
@@ -64,9 +92,16 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
         I(drive, VSS) <+ tbias*ddt(V(drive, VSS)) + V(drive, VSS) - vbase*vbase;
         bias = 1/(1 + mbias*max(V(drive, VSS), 0));
 
-        I(RFOUT, VSS) <+ -enable*gm*bias*vsat*tanh(vbase/vsat);
-        I(RFOUT, VSS) <+ gout*V(RFOUT, VSS) + cout*ddt(V(RFOUT, VSS));
-        V(output_coil) <+ lout*ddt(I(output_coil));
+        I(RFOUT, VSS) <+ -enable*high*gm*bias*vsat*tanh(vbase/vsat);
+        I(RFOUT, VSS) <+ g*V(RFOUT, VSS) + ddt(cp*V(RFOUT, VSS));
+        V(output_coil) <+ ddt(lp*I(output_coil));
+
+        // bypass, on only in low gain with EN high; its forward transfer is
+        // driven by RFIN through a tanh limiter
+        on = enable*(1 - high);
+        vlimit = vbyp*tanh(V(RFIN, VSS)/vbyp);
+        I(RFIN, VSS) <+ on*(g11*V(RFIN, VSS) + g12*V(RFOUT, VSS)) + ddt(on*(c11*V(RFIN, VSS) + c12*V(RFOUT, VSS)));
+        I(RFOUT, VSS) <+ on*(g21*vlimit + g22*V(RFOUT, VSS)) + ddt(on*(c21*vlimit + c22*V(RFOUT, VSS)));
 
         // follower peak detector: the hold node settles where the mean of the
         // exponential follower current equals the sink, n vt ln I0(kdet A/(n vt))
@@ -76,7 +111,8 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, RFIN, RFOUT, ATEST);
         level = vrep + test*(V(held, VSS) + voff);
         I(ATEST, VSS) <+ enable*(V(ATEST, VSS) - level)/rtest + 1e-12*V(ATEST, VSS);
 
-        I(VDD, VSS) <+ enable*idd;
+        I(VDD, VSS) <+ enable*(high*idd + (1 - high)*idd_low);
         I(VREF, VSS) <+ 1e-12*V(VREF, VSS);
+        I(GAIN, VSS) <+ 1e-12*V(GAIN, VSS);
     end
 endmodule

@@ -88,6 +88,14 @@ expect_failure startup_outside startup_settle.tcl {tests/cases/startup_two.txt 3
 expect_failure startup_columns startup_settle.tcl {tests/cases/startup_columns.txt 0 1e-6} {columns, expected 4}
 expect_failure startup_missing startup_settle.tcl {tests/cases/no_such_file.txt 0 1e-6} {no such file}
 
+# GAIN SWITCH SETTLING
+expect_figure gain_settle_rise gain_settle.tcl {tests/cases/gain_rise.txt 2e-6 9.9e-6 0.05} settle_us 1.19 0.015
+expect_figure gain_settle_overshoot gain_settle.tcl {tests/cases/gain_overshoot.txt 2e-6 9.9e-6 0.05} settle_us 0.34 0.015
+expect_failure gain_settle_outside gain_settle.tcl {tests/cases/gain_rise.txt 2e-6 20e-6 0.05} {outside the record}
+expect_failure gain_settle_off gain_settle.tcl {tests/cases/gain_off.txt 2e-6 9.9e-6 0.05} {final value is zero}
+expect_failure gain_settle_tolerance gain_settle.tcl {tests/cases/gain_rise.txt 2e-6 9.9e-6 -1} {not a positive fraction}
+expect_failure gain_settle_missing gain_settle.tcl {tests/cases/no_such_file.txt 2e-6 9.9e-6 0.05} {no such file}
+
 # DETECTOR SLOPE
 expect_figure detector_least_middle detector_slope.tcl {tests/cases/detector_middle.txt 100e-9 150e-9 6 2} slope_min_mv_db 4.0 0.01
 expect_figure detector_least_first detector_slope.tcl {tests/cases/detector_first.txt 100e-9 150e-9 6 2} slope_min_mv_db 3.0 0.01
@@ -97,6 +105,16 @@ expect_figure detector_no_drift detector_slope.tcl {tests/cases/detector_middle.
 expect_figure detector_drift detector_slope.tcl {tests/cases/detector_drift.txt 100e-9 150e-9 6 2} drift_max_mv 0.5 0.02
 expect_failure detector_truncated detector_slope.tcl {tests/cases/detector_truncated.txt 100e-9 150e-9 6 2} {record ends before level 5}
 expect_failure detector_missing detector_slope.tcl {tests/cases/no_such_file.txt 100e-9 150e-9 6 2} {no such file}
+
+# RESISTOR CURRENT DENSITY
+# Each type has its own limit, so the known case puts the worst ratio on the
+# rhigh line although rsil carries the most current per um.
+expect_figure density_known current_density.tcl tests/cases/current_density_known.txt worst_ratio 0.55 0.0001
+expect_figure density_worst_first current_density.tcl tests/cases/current_density_first.txt worst_ratio 0.90 0.0001
+expect_verdict density_worst_named current_density.tcl tests/cases/current_density_first.txt 0 {^worst: xdut.xldo.xrb \(rppd\), 1.08 mA/um against 1.2$}
+expect_failure density_garbled current_density.tcl tests/cases/current_density_garbled.txt {'0.9x6' is not a number}
+expect_failure density_uncounted current_density.tcl tests/cases/current_density_uncounted.txt {holds 4 r3_cmc devices, the deck printed 3}
+expect_failure density_missing current_density.tcl tests/cases/no_such_file.txt {no such file}
 
 # TWO TONES
 # The records are written anew by their generator, half a megabyte each.
@@ -113,6 +131,8 @@ expect_failure twotone_missing twotone.tcl {build/twotone_cases/no_such_file.txt
 expect_figure model_known model/gain.tcl tests/cases/model_known.params model_s21_db 26.02 0.01
 expect_figure model_double_gm model/gain.tcl tests/cases/model_double_gm.params model_s21_db 32.04 0.01
 expect_figure model_known_match model/gain.tcl tests/cases/model_known.params model_s11_db -60.0 20.0
+expect_figure model_known_low model/gain.tcl tests/cases/model_known.params model_s21_low_db -6.02 0.01
+expect_figure model_known_low_match model/gain.tcl tests/cases/model_known.params model_s11_low_db -6.02 0.01
 expect_failure model_missing model/gain.tcl tests/cases/no_such_file.params {cannot be read}
 expect_failure model_garbled model/gain.tcl tests/cases/model_garbled.params {not a \"name = number\" line}
 expect_failure model_incomplete model/gain.tcl tests/cases/model_incomplete.params {vip3 is missing}

@@ -17,7 +17,7 @@ ren en_src en 1k
 viref iref 0 pwl(0 0 5u 1.75 40u 1.75 42u 0.8 45u 0.8 65u {vreg-0.2} 70u {vreg-0.1})
 videt idet 0 pwl(0 0 5u 1.0 40u 1.0 42u 0.6 45u 0.6 65u 1.3)
 
-x1 vreg 0 en iref idet bias_ref
+x1 vreg 0 en iref idet 0 bias_ref
 
 * Every tran starts from discharged nodes (uic), because the all-zero operating
 * point drives the HBT self-heating into NaN and gmin stepping.

@@ -18,7 +18,7 @@ xq2 iref_m iref_m 0 0 npn13G2 Nx=1
 videt idet idet_s 0
 xmd idet_s idet_s 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-x1 vreg 0 en iref idet bias_ref
+x1 vreg 0 en iref idet 0 bias_ref
 
 * Every tran starts from discharged nodes (uic), as at power-up.
 .control

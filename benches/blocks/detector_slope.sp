@@ -38,7 +38,7 @@ Cmix rfout 0 150f
 
 * CELLS
 Xdet vreg 0 rfout idet det rep detector
-Xmux vdd 0 en test det rep atest test_mux
+Xmux vdd 0 en test det rep atest en gainb test_mux
 Rtester atest 0 1Meg
 Ctester atest 0 20p
 

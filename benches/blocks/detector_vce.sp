@@ -22,7 +22,7 @@ Vtest test 0 PWL(0 0 {ramp} {vdd})
 Vrf rfout_src 0 0
 Rsrc rfout_src rfout 25
 Xdet vreg 0 rfout idet det rep detector
-Xmux vdd 0 en test det rep atest test_mux
+Xmux vdd 0 en test det rep atest en gainb test_mux
 Rtester atest 0 1Meg
 Ctester atest 0 20p
 

@@ -7,9 +7,9 @@ Ven en 0 {vdd}
 Vtest test 0 {vdd}
 Vtest_low test_low 0 0
 Vlevel level 0 1.2
-Xdet vdd 0 en test level level atest test_mux
+Xdet vdd 0 en test level level atest en gainb test_mux
 Isink atest 0 10u
-Xrep vdd 0 en test_low level level atest_rep test_mux
+Xrep vdd 0 en test_low level level atest_rep en gainb_rep test_mux
 Isink_rep atest_rep 0 10u
 
 .control

@@ -20,7 +20,7 @@ Ven en 0 PWL(0 0 2u 0 2.01u {vdd})
 Vtest test 0 PWL(0 0 {ramp} 0 1.5u 0 1.51u {vdd} 2u {vdd} 2.01u 0 2.5u 0 2.51u {vdd})
 Vatest atest 0 0
 
-Xmux vdd 0 en test det rep atest test_mux
+Xmux vdd 0 en test det rep atest en gainb test_mux
 
 .save i(Vatest) i(Vdet_meter) i(Vrep_meter)
 

@@ -2,7 +2,7 @@ SPELT DC collector-emitter voltage of every HBT, rail at 2.09 and 2.31 V
 .include cells/spelt.spice
 .option method=gear warn=1
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 
 * SUPPLY AND CONTROL
@@ -16,6 +16,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * TERMINATIONS AND LOADS
 rs rfin 0 50
@@ -33,7 +35,7 @@ foreach rail 2.09 2.31
   let vce_q2 = v(xdut.l3b) - v(xdut.xcore.col1)
   let vce_qrc = v(xdut.iref) - v(xdut.xcore.ref_col)
   let vce_qr = v(xdut.xcore.ref_col) - v(xdut.xcore.ref_emit)
-  let vce_qh = v(xdut.vreg) - v(xdut.xcore.feed)
+  let vce_qh = v(xdut.xcore.helper_col) - v(xdut.xcore.feed)
   let vce_bias_unit = v(xdut.xbias.base)
   let vce_bias_octal = v(xdut.xbias.collb) - v(xdut.xbias.emitb)
   let vce_det = v(xdut.vreg) - v(xdut.det)

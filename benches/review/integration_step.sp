@@ -2,7 +2,7 @@ SPELT gain of a -40 dBm tone against the integration method and step
 .include cells/spelt.spice
 .option method=gear
 
-xdut vdd 0 vref en test rfin rfout atest spelt
+xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
 
 * SUPPLY AND CONTROL
@@ -15,6 +15,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtest test_src 0 0
 rtest test_src test 1k
+vgain gain_src 0 {vdd}
+rgain gain_src gain 1k
 
 * SOURCE AND LOADS
 * 6.325 mV open-circuit amplitude behind 50 ohm is -40 dBm available.

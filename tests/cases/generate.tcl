@@ -50,6 +50,28 @@ for {set k 0} {$k <= 4000} {incr k} {
 emit startup_two.txt $lines
 emit startup_columns.txt [lmap line [lrange $lines 0 100] {lrange $line 0 2}]
 
+# GAIN SWITCHING
+# GAIN rises at 2 us. Q1's current rises to 5 mA with 0.4 us (5% at 1.198 us),
+# or overshoots by 20% and decays with 0.25 us (5% at 0.347 us).
+proc gain_case {shape} {
+    set lines {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 10e-9}]
+        if {$t < 2e-6} {
+            set current 0.0
+        } elseif {$shape eq "rise"} {
+            set current [expr {5e-3 * (1 - exp(-($t - 2e-6) / 0.4e-6))}]
+        } else {
+            set current [expr {5e-3 * (1 + 0.2 * exp(-($t - 2e-6) / 0.25e-6))}]
+        }
+        lappend lines [format "%.9e %.9e" $t $current]
+    }
+    return $lines
+}
+emit gain_rise.txt [gain_case rise]
+emit gain_overshoot.txt [gain_case overshoot]
+emit gain_off.txt [lmap line [gain_case rise] {list [lindex $line 0] 0.0}]
+
 # DETECTOR
 # Six levels of 150 ns from 100 ns, 2 dB apart, each step 1 ns late as the
 # test pin lags the source. A ramp of RAMP volts can sit in the last 10 ns of
