@@ -4,10 +4,11 @@ Design review
 The plan was reviewed by hand calculation before any design work, and the
 cases below were worked through it. A second round, on the drawn core, the
 model and the strong-input cures, added cases 12 to 16. The first cut itself
-showed cases 17 to 20, and the runs of the model showed cases 21 and 22.
-Each row names the test or run that covers it. Rows 1 to 11 and 17 to 19 are
-met on the schematic unless the last column says otherwise. Rows 12 to 16 and
-20 to 22 name the netlist that their figures come from.
+showed cases 17 to 20, and the runs of the model showed cases 21 and 22. A
+third round, on the low-gain mode and the drawing of every cell, added cases
+23 to 27. Each row names the test or run that covers it. Rows 1 to 11 and 17
+to 19 are met on the schematic unless the last column says otherwise. Rows 12
+to 16 and 20 to 27 name the netlist that their figures come from.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ met on the schematic unless the last column says otherwise. Rows 12 to 16 and
        about 3 dB of NF.
      - high
      - C5 of 0.18 pF brings the base reactance near 210 ohm. With the
-       wiring of Q1's row, L1 is 12.15 nH. At tt L1 makes 35% of the noise
-       that the macro adds and the base stopper 43%.
+       wiring of Q1's row and the off bypass on RFIN, L1 is 11.85 nH. At tt
+       L1 made 35% of the noise that the macro adds and the base stopper 43%
+       when L1 was 12.15 nH, before the bypass.
      - noise at every corner; ``make review-noise``
        (runs/noise_contributions.txt).
    * - 3
@@ -113,9 +115,11 @@ met on the schematic unless the last column says otherwise. Rows 12 to 16 and
        left out of the LVS netlist. The first estimate was 21 fF at the base.
        The first extraction gave 54 fF (30 fF to VSS, 24 fF to the emitter
        band) and 51 fF of CIN's bottom plate on L1A. The loads now equal the
-       extraction, CIN's bottom plate sits on RFIN and L1 is 12.15 nH. The
-       fixed wiring capacitance narrows the corner spread, and S11 is at most
-       -12.2 dB at every corner on the extracted core.
+       extraction and CIN's bottom plate sits on RFIN. The fixed wiring
+       capacitance narrows the corner spread. The drawn bypass adds about
+       35 fF on RFIN (CBI's bottom plate, through its 4 pF), so C1 grew to 0.18 pF (15 x 8 um) and L1 became
+       11.85 nH, and S11 is at most -12.3 dB at every corner on the
+       extracted core.
      - sparam at every corner on the extracted core; ``make sim-schematic``
        for the schematic with its loads; runs/s11_match.md.
    * - 13
@@ -165,8 +169,8 @@ met on the schematic unless the last column says otherwise. Rows 12 to 16 and
        0.6 to 2.0 dB. The cubic comes from two tones on Q1 with its input
        network, degeneration and bias.
      - model at every corner (gain_error_db, bare_gm_error_db), and at tt
-       iip3_dbm beside transistor_iip3_dbm from two tones on the whole
-       macro.
+       the model's iip3_dbm beside transistor_iip3_dbm, which the
+       compression bench reads from two tones on the whole macro.
    * - 17
      - The LDO's input pair carries no current below about 0.7 V, so EN
        rising with the rail discharged slams the pass gate.
@@ -192,12 +196,16 @@ met on the schematic unless the last column says otherwise. Rows 12 to 16 and
      - replica, with the rows replica_offset and replica_offset_mismatch
        (at most 3 mV).
    * - 20
-     - At ff_hot Q1 carries 7.1 mA, and the kit's rsil model warns that R3
-       (40 um wide) and the reference's RER pass its current-density limit.
+     - At ff_hot Q1 carries 7.1 mA, and the kit's rsil model prints jmax and
+       vmax warnings on R3 (40 um wide) and the reference's RER.
      - medium
-     - None yet. Both resistors must widen about twofold, which moves R3's
-       landing and the emitter return in the layout and the match with them.
-     - The warnings in every ff_hot run log. Listed in signoff/pending.
+     - None needed. The warnings come from solver iterates that did not
+       converge, since the kit's cards leave jmax and vmax at the model's
+       defaults of 100 A/um and 9.9e9 V. At DC R3 carries 0.18 mA/um against
+       the kit's 2 mA/um for rsil, and the highest ratio in the macro is 0.49
+       (RCB1, rppd) at ff_hot.
+     - current_density at ff_hot and ss_cold, schematic of every cell
+       (make review-current-density, runs/current_density.txt).
    * - 21
      - The noise decks gave the 50 ohm source ``temp=16.85``, which this
        ngspice takes as 27 C plus that value, so the source sat at 317 K at
@@ -218,4 +226,78 @@ met on the schematic unless the last column says otherwise. Rows 12 to 16 and
        row is judged on the safe side, and the tester's limits carry it as
        part of their guard band.
      - ``make review-step`` (runs/integration_step.txt).
+   * - 23
+     - A low-gain mode that only steers Q1's output current leaves Q1's
+       drive, and its compression near -24 dBm, unchanged.
+     - medium
+     - Low gain turns the core off and routes RFIN to RFOUT through a T of
+       sg13_hv switches. The candidates are compared in the table below.
+     - p1db_low on the transistors at tt, p1db_low_model at every corner.
+   * - 24
+     - The detector cell's own row, if written from 40 to 126 mV at RFOUT,
+       fails at every corner because the follower slope goes with the square
+       of the amplitude.
+     - high
+     - The locked cell row drives RFOUT from the level of the macro's
+       -32 dBm input at each corner's S21. The detector is not drawn yet, so
+       its cell configuration and bench do not exist.
+     - Pending (detector).
+   * - 25
+     - At the end of the -10 dBm burst Q1's mean current falls from 13.7 to
+       7.1 mA and VREG reaches 2.329 V at ff_hot.
+     - high
+     - Not cured yet. The same load release occurs when GAIN falls, so the
+       core's bias is steered off over 600 ns and L1 is clamped only after
+       it, which holds VREG at 2.29 V at most in gain_switch.
+     - Pending (ldo_load_release); gain_switch_vreg_high at every corner.
+   * - 26
+     - One tone cannot screen the gain step, because RFOUT in low gain falls
+       below the detector's range.
+     - medium
+     - The tester reads high gain at a tone 12 dB below the low-gain tone,
+       so RFOUT sits at the same level in both readings.
+     - tester in both gains at the three process corners, and a part whose
+       step is 2 dB short.
+   * - 27
+     - RF transients for the new rows would take CI past 30 minutes.
+     - low
+     - The switching bench is RF-free and starts from the operating point in
+       low gain, so it runs 14 us. The low-gain burst runs at ff_hot only.
+       The switching bench's steps grow to 10 ns, so the falling edge also
+       runs with 10 ps steps for 900 ns at tt and ff_hot (gain_fall), which
+       found a 3 GHz burst while MRD took its gate from gser.
+     - Per-bench times of the CI run in the README; gain_fall_vce.
 
+Low-gain candidates
+-------------------
+
+The switching candidates were compared on lna_core's schematic with every
+other cell schematic, using the sparam and noise decks, and one more deck
+for each change. Candidate C is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Candidate
+     - Circuit
+     - Figures
+   * - A
+     - The plan's bypass: 40 um series switches, 2 pF blocks, the core off
+       with L1, the off base and C5 left across RFIN, RD in the load.
+     - At tt S11 in low gain -6.5 dB and S21 -18.4 dB. The L1 branch is a
+       trap of about 33 - j34 ohm, and RD takes some 4.7 dB of the bypass
+       output, so NF in low gain would exceed 10 dB.
+   * - B
+     - The fallback: Q1 kept on, its current dumped to VREG, and a switched
+       attenuator ahead of the ladder.
+     - The attenuator's series switch alone (80 um, on) ahead of CIN takes
+       high-gain NF at ss, 85 C and 3.0 V from 3.77 to 5.28 dB, past the
+       4.5 dB row, before any shunt arm is added.
+   * - C
+     - A with the trap and the load removed: MBC grounds L1 in low gain, MRD
+       opens RD, the switches are 80 um and the blocks 4 pF. L1 is 11.8 nH
+       to re-centre high gain with the off bypass.
+     - S11 in low gain -14.7, -15.1 and -14.2 dB, gain step 23.4, 21.4 and
+       25.2 dB, NF in low gain 6.1, 4.8 and 7.4 dB at tt, ss_cold and
+       ff_hot. High-gain NF at ss, 85 C and 3.0 V is 3.77 dB.

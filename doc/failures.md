@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Input match only at one corner.** With R3 at 3 ohm and no base resistance, S11 was -20 dB at tt but -6 dB at ss_cold and -7 dB at ff_hot. The base network has a Q near 8, and the HBT and MIM corners move its resonance by about 4%. The fix is a 13 ohm rsil base stopper (RB) and R3 cut to 1 ohm, which lowers the Q and keeps S11 below -9.7 dB at every corner for about 0.6 dB of NF.
 - **Large base reactance.** Without C5 the base reactance was about 550 ohm and L1 had to be 35 nH, whose loss alone cost more than 3 dB of NF. C5 of 0.18 pF brings the reactance near 210 ohm and L1 to 14.5 nH.
 - **Helper loop ringing near 200 MHz.** Three of ten mismatch samples showed |S11| above one at 200 MHz, because the beta-helper loop (IREF node, helper, feed capacitor, reference unit) had little phase margin. A 5 pF capacitor on the IREF node sets its dominant pole.
-- **R3 over its current density.** The kit warned that R3 (20 um wide) carried more than jmax. It is now 40 um wide, and the reference unit's resistor keeps w/18.
+- **Model warnings taken for R3's current density.** The kit's rsil model printed jmax and vmax warnings on R3, then 20 um wide, and R3 was widened to 40 um with the reference unit's resistor kept at w/18. The warnings still came at ff_hot, because they come from solver iterates that did not converge, not from the operating point. The kit's cards set no jmax or vmax, so the model keeps its defaults of 100 A/um and 9.9e9 V, and a DC run of R3 alone at 20 mA prints nothing. Read at DC against the kit's limits (2 mA per um of drawn width for rsil, 1.2 for rppd, 0.6 for rhigh), R3 carries 0.18 mA/um at ff_hot and no resistor in the macro passes 0.49 of its limit (`runs/current_density.txt`, schematic of every cell).
 - **Q1 current unreadable in probes.** xschem's bus instances (Q1[17:0]) give names with brackets, which ngspice's @ syntax cannot take. Q1 is drawn as 18 named units.
 - **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. A 425 ohm over 8.3 kohm divider, 50 ohm load damping and a 10 kohm feed brought Q2 to 1.73 V, still over the limit. Q1's mean current rose from 7 to 18 mA, Q2 still saturated in every trough and the cascode base kicked up to 2.4 V as the stored charge left. The cure couples the output to the port (COUT 5 pF, RD 32 ohm), sets the cascode base at 0.80 of VREG on an rppd divider whose ratio holds over the corners, and raises the feed to 15 kohm after the helper's four units lower the IREF node. Q2 now peaks at 1.48 V on the extracted core (runs/breakdown_attempts.md).
 - **Feed alone cannot hold the current.** A 30 kohm feed, and even an ideal current source in a diagnostic copy, left Q1 at 1.70 to 1.80 V, because CIN holds Q1's base node and only the base current can pull it down during the ramp, and in deep class C Q1's collector floats up to about 0.3 V below the cascode base. The cure therefore lowers the cascode base as well.
@@ -59,3 +59,14 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Limit over the temperature corners.** The first limit, 23 mV at -27 dBm, was set over tt, ss_cold and ff_hot. At the crossings a good part at ss, 85 C and 3.0 V read 19.0 mV and a 14 dB part at ff, -40 C and 3.6 V read 21.0 mV, because the temperature moves the detector law against the gain. The test now runs at 27 C and 3.3 V, with its limit set over the process corners there.
 - **Window too narrow at -27 dBm.** At 27 C the slow good part and the highest 14 dB part lay 6.8 mV apart at 3.9 mV/dB, so the 4 mV guard band cost a full dB. At -22 dBm they lie 7.7 mV apart at 6.6 mV/dB, and the limit is 40 mV.
 
+## Low-gain mode
+- **Trap across RFIN.** With Q1 off, L1 resonated in band with the off base and C5, and the branch sat across RFIN as about 33 - j34 ohm. The plan's bypass then gave S11 of -6.5 dB and S21 of -18.4 dB at tt. MBC now grounds L1 in low gain, which takes the branch out of resonance.
+- **Load damping eating the bypass.** RD (32 ohm) stayed across L3 in low gain and took some 4.7 dB of the bypass output. MRD in series with RD opens it in low gain, and RD shrank to 22 ohm so that the pair still gives 32 ohm in high gain.
+- **Helper at 2 V in low gain.** With the bias steered off, feed falls to about 0.1 V while the helpers' collectors sat on VREG, so each helper held 2.0 V. A PMOS switch in the collectors left a floating node that made ngspice crawl in 7 ps steps at ff_hot and still showed 2.0 V on the rising edge. The helpers now take their collectors from a tap at 0.68 of VREG on the cascode base divider, 1.48 V, which holds them under 1.45 V in both modes.
+- **Q1 near 1.6 V with the core off.** With no current in the cascode, col1 floated up towards the cascode base and Q1 reached 1.60 V on the rising edge. RCL, 100 kohm from col1 to ground, keeps 10 uA in Q2, so col1 holds near 1.07 V.
+- **Rail out of its window on the GAIN edges.** MBC killed Q1's 7.4 mA in 15 ns when GAIN fell, and on the rising edge the mirror's drains, left at VREG while the switch was off, dumped their charge into IREF and Q1 overshot by 18%. VREG went from 2.079 to 2.331 V at ff_hot. The mirror current is now steered to ground by a weak NMOS on the same 600 ns ramp, and the clamp closes through its own 600 ns ramp with a fast release, so VREG stays within 2.118 to 2.287 V.
+- **Switching bench too slow.** A bench that ramped the supply before both edges took 3.5 minutes a corner. It now starts from the operating point in low gain and runs 14 us.
+- **Switching run slow on the drawn core.** With lna_core extracted, the gain_switch bench ran more than 17 minutes a corner, and for a while it left CI. The run was not crawling on a weak node: ngspice's step control chattered at about 11 GHz and 1 uV on the input network with the core off, which held every step near 4 ps and walked IREF 46 mV from its operating point in 40 ns of an RF-free run. An `.ac` run of the same netlist shows no resonance there, and the chatter stops when the truncation-error floor on charge (chgtol) is raised from ngspice's 1e-14 C to 3e-14 C; the run then holds its operating point and takes about 20 s a corner. At 1e-13 C the settling reads within 0.008 us of that at 3e-14 C (runs/step_control.txt). The schematic chattered too: at the default it was stopped after 15 minutes at tt, so its earlier 1 to 2 minutes and 0.94 us at tt came from an earlier state of the circuit. The option is set in gain_switch and in breakdown_low, whose low-gain run showed the same chatter and now takes about a third of its time.
+- **Model bench without an operating point at ss_cold and ff_hot.** The model's network run, which holds Q1's and Q2's nodes with sources, lost its operating point at ss_cold in one CI run and at ff_hot in the next (gmin and source stepping failed, then "timestep too small" on bias_ref's QA), and every model row went unmeasured. Its starting guesses were the typical corner's, 50 mV off the held nodes at the other corners. The run now starts from the whole macro's own operating point at that corner, written as an ASCII raw file, less the held nodes, and converges at all three (ngspice's wrnodev, tried first, lowercases its path, so it failed in a clone whose folder name has capitals).
+- **Oscillation burst when GAIN falls.** A run of the falling edge with steps of at most 10 ps, lna_core extracted, showed about 35 ns of oscillation at 3.05 GHz with Q2's VCE at 1.85 V. MRD takes its gate from gser, which rises within nanoseconds of GAIN, so the output tank loses its damping while the core still carries most of its bias and L1 is still free; that is the state in which the short-step test part oscillates for good. The gain_switch bench, whose steps grow to 10 ns, did not see it, and neither did the schematic. Moving MRD's gates to gclamp, which rises with MBC's clamp after the bias has gone, removed the burst, and lna_core is redrawn with gclamp on Metal4 to MRD's gate bar. The bench gain_fall now runs the falling edge with 10 ps steps in CI.
+- **Replica sample without an operating point.** After MRD's gate moved to gclamp, the replica bench's first mismatch sample at tt lost its operating point: from VREG's nodeset alone the first Newton steps drove an HBT's self-heating to NaN, and gmin stepping, source stepping and the transient start all failed. The bench now also sets the core's typical levels as nodesets, as the other whole-macro decks do, and the sample reads 0.01 mV, as before the change.
