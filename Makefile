@@ -45,7 +45,7 @@ build/lvs/%.spice: schematics/%.sch
 # DRAWN CORE
 layout: build/lna_core.gds build/lvs/lna_core.spice
 
-build/lna_core.gds: layout/lna_core.tcl
+build/lna_core.gds: layout/lna_core.tcl layout/draw.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
