@@ -1,4 +1,5 @@
 CELLS    := lna_core bias_ref ldo detector test_mux
+DRAWN    := lna_core
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/spelt.toml
@@ -42,10 +43,10 @@ build/lvs/%.spice: schematics/%.sch
 	  -o build/lvs -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# DRAWN CORE
-layout: build/lna_core.gds build/lvs/lna_core.spice
+# DRAWN CELLS
+layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
-build/lna_core.gds: layout/lna_core.tcl layout/draw.tcl
+build/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
@@ -54,8 +55,8 @@ layout-plot: build/lna_core.gds
 	$(PYTHON_EXE) doc/plots/layout.py build/lna_core.gds doc/layout.png
 
 # Our own measurement of LU.b and the wide-line spacing rules
-kit-rules: build/lna_core.gds
-	$(PYTHON_EXE) layout/kit_rules.py build/lna_core.gds
+kit-rules: $(DRAWN:%=build/%.gds)
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/kit_rules.py build/$$cell.gds || exit 1; done
 
 # MAIN FIGURES AT TT
 sim: netlist
