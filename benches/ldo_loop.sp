@@ -26,28 +26,28 @@ rtester atest 0 1meg
 ctester atest 0 20p
 
 * Current injection for the second half of the double injection
-iinject 0 xdut.xldo.fb dc 0 ac 0
+iinject 0 xdut.fb dc 0 ac 0
 
 .control
 op
 print v(xdut.vreg)
 
 * voltage injection
-alter v.xdut.xldo.vloop acmag=1
+alter v.xdut.vloop acmag=1
 alter iinject acmag=0
 ac dec 40 1e3 1e9
-let v1 = v(xdut.xldo.fb)
-let i1 = i(v.xdut.xldo.vloop)
+let v1 = v(xdut.fb)
+let i1 = i(v.xdut.vloop)
 set voltage_run = $curplot
 
 * current injection
-alter v.xdut.xldo.vloop acmag=0
+alter v.xdut.vloop acmag=0
 alter iinject acmag=1
 ac dec 40 1e3 1e9
 let v1 = {$voltage_run}.v1
 let i1 = {$voltage_run}.i1
-let v2 = v(xdut.xldo.fb)
-let i2 = i(v.xdut.xldo.vloop)
+let v2 = v(xdut.fb)
+let i2 = i(v.xdut.vloop)
 
 * Tian's return ratio
 let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))

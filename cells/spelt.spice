@@ -4,7 +4,10 @@
 .subckt spelt VDD VSS VREF EN TEST GAIN RFIN RFOUT ATEST
 
 * SUPPLY AND BIAS
-xldo VDD VSS VREF EN VREG ldo
+xldo VDD VSS VREF EN VREG FB FBD ldo
+* The LDO's loop probe stays in the top, so that its two ends are two nets of
+* the drawn LDO and its loop can be broken on the extracted netlist too.
+vloop FB FBD 0 ac 0
 xbias VREG VSS EN IREF IDET GAINB bias_ref
 
 * LNA CORE AND COILS

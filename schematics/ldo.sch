@@ -109,7 +109,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 820 430 0 0 {name=p51 lab=nf}
 C {lab_pin.sym} 820 370 0 0 {name=p52 lab=tail}
-C {lab_pin.sym} 780 400 0 0 {name=p53 lab=fb}
+C {lab_pin.sym} 780 400 0 0 {name=p53 lab=FB}
 C {lab_pin.sym} 820 400 0 0 {name=p54 lab=VDD}
 T {PMOS pair works from 0 V input} 840 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M1C l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -274,10 +274,10 @@ C {lab_pin.sym} 1200 1230 0 0 {name=p134 lab=d4}
 T {10k unit, 11/6 ratio} 1240 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=RD5 w=1u l=38u b=0 m=1 model=rppd spiceprefix=X body=VSS}
 C {lab_pin.sym} 1600 1170 0 0 {name=p135 lab=d4}
-C {lab_pin.sym} 1600 1230 0 0 {name=p136 lab=fbd}
+C {lab_pin.sym} 1600 1230 0 0 {name=p136 lab=FBD}
 T {10k unit, 11/6 ratio} 1640 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RD6 w=1u l=38u b=0 m=1 model=rppd spiceprefix=X body=VSS}
-C {lab_pin.sym} 2000 1170 0 0 {name=p137 lab=fbd}
+C {lab_pin.sym} 2000 1170 0 0 {name=p137 lab=FBD}
 C {lab_pin.sym} 2000 1230 0 0 {name=p138 lab=d6}
 T {10k unit, 11/6 ratio} 2040 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 1200 0 0 {name=RD7 w=1u l=38u b=0 m=1 model=rppd spiceprefix=X body=VSS}
@@ -300,10 +300,6 @@ C {sg13g2_pr/rppd.sym} 4000 1200 0 0 {name=RD11 w=1u l=38u b=0 m=1 model=rppd sp
 C {lab_pin.sym} 4000 1170 0 0 {name=p147 lab=d10}
 C {lab_pin.sym} 4000 1230 0 0 {name=p148 lab=VSS}
 T {10k unit, 11/6 ratio} 4040 1150 0 0 0.2 0.2 {}
-C {vsource.sym} 4400 1200 0 0 {name=Vloop value="0 ac 0" savecurrent=false}
-C {lab_pin.sym} 4400 1170 0 0 {name=p149 lab=fb}
-C {lab_pin.sym} 4400 1230 0 0 {name=p150 lab=fbd}
-T {loop-break probe} 4440 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RSS w=0.5u l=142u b=0 m=1 model=rppd spiceprefix=X body=VSS}
 C {lab_pin.sym} 0 1570 0 0 {name=p151 lab=VREF}
 C {lab_pin.sym} 0 1630 0 0 {name=p152 lab=ss}
@@ -433,3 +429,5 @@ C {iopin.sym} -400 100 0 0 {name=p901 lab=VSS}
 C {ipin.sym} -400 200 0 0 {name=p902 lab=VREF}
 C {ipin.sym} -400 300 0 0 {name=p903 lab=EN}
 C {opin.sym} -400 400 0 0 {name=p904 lab=VREG}
+C {ipin.sym} -400 500 0 0 {name=p905 lab=FB}
+C {opin.sym} -400 600 0 0 {name=p906 lab=FBD}

@@ -2,7 +2,7 @@ ldo operating point, rejection and loop margins
 .param iload=6.2m
 .option method=gear reltol=1e-4
 .csparam iload_level={iload}
-.save v(vdd) v(vreg) i(vsup) v(xldo.fb) i(v.xldo.vloop)
+.save v(vdd) v(vreg) i(vsup) v(fb) i(vloop)
 
 * SUPPLY, REFERENCE AND ENABLE
 Vsup vs 0 dc {vdd} ac 0 pwl(0 0 1u 0 11u {vdd})
@@ -12,14 +12,15 @@ Vref vr 0 {vref}
 Rref vr vref 1k
 Ren vdd en 10k
 
-xldo vdd 0 vref en vreg ldo
+xldo vdd 0 vref en vreg fb fbd ldo
+vloop fb fbd 0 ac 0
 
 * LOAD
 * The load profile is in volts for amperes. It fades out below 0.3 V so that the ramp never drives the rail negative.
 Vprofile profile 0 dc {iload} pwl(0 {iload} 40u {iload} 40.1u 3m 60u 3m 60.1u 9m)
 Bload vreg 0 i={v(profile)*(1-exp(-max(v(vreg),0)/0.1))}
 Cload vreg 0 20p
-Iinj 0 xldo.fb dc 0 ac 0
+Iinj 0 fb dc 0 ac 0
 
 .control
 * levels from a transient after the supply ramp
@@ -48,19 +49,19 @@ foreach load 3m 6.2m 9m
     alter vprofile dc = $load
     alter cload = $cap
     op
-    alter v.xldo.vloop acmag=1
+    alter vloop acmag=1
     alter iinj acmag=0
     ac dec 40 1k 1G
-    let v1 = v(xldo.fb)
-    let i1 = i(v.xldo.vloop)
+    let v1 = v(fb)
+    let i1 = i(vloop)
     set voltage_run = $curplot
-    alter v.xldo.vloop acmag=0
+    alter vloop acmag=0
     alter iinj acmag=1
     ac dec 40 1k 1G
     let v1 = {$voltage_run}.v1
     let i1 = {$voltage_run}.i1
-    let i2 = i(v.xldo.vloop)
-    let v2 = v(xldo.fb)
+    let i2 = i(vloop)
+    let v2 = v(fb)
     let loop = -1/(1-1/(2*(i1*v2 - v1*i2) + v1 + i2))
     let loop_db = db(loop)
     let loop_ph = 180/pi*cph(loop)

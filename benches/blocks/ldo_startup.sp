@@ -11,7 +11,8 @@ Lsup1 vs1a vdd1 10n
 Vref1 vr1 0 {vref}
 Rref1 vr1 vref1 1k
 Ren1 vdd1 en1 10k
-xsupply vdd1 0 vref1 en1 vreg1 ldo
+xsupply vdd1 0 vref1 en1 vreg1 fb1 fbd1 ldo
+vloop1 fb1 fbd1 0
 Bload1 vreg1 0 i={iload*(1-exp(-max(v(vreg1),0)/0.1))}
 Cload1 vreg1 0 20p
 
@@ -24,7 +25,8 @@ Vref2 vr2 0 {vref}
 Rref2 vr2 vref2 1k
 Ven2 ven2 0 pwl(0 0 1u 0 11u {vdd} 30u {vdd} 30.001u 0 40u 0 40.001u {vdd})
 Ren2 ven2 en2 1k
-xenable vdd2 0 vref2 en2 vreg2 ldo
+xenable vdd2 0 vref2 en2 vreg2 fb2 fbd2 ldo
+vloop2 fb2 fbd2 0
 Vprofile2 profile2 0 pwl(0 {iload} 30u {iload} 30.001u 0 40u 0 40.001u {iload})
 Bload2 vreg2 0 i={v(profile2)*(1-exp(-max(v(vreg2),0)/0.1))}
 Cload2 vreg2 0 20p

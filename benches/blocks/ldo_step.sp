@@ -9,7 +9,8 @@ Vref vr 0 {vref}
 Rref vr vref 1k
 Ren vdd en 10k
 
-xldo vdd 0 vref en vreg ldo
+xldo vdd 0 vref en vreg fb fbd ldo
+vloop fb fbd 0
 
 * LOAD
 * The load profile is in volts for amperes. It fades out below 0.3 V so that the ramp never drives the rail negative.

@@ -26,7 +26,7 @@ rtester atest 0 1meg
 ctester atest 0 20p
 
 * Current injection for the second half of the double injection
-iinject 0 xdut.xldo.fb dc 0 ac 0
+iinject 0 xdut.fb dc 0 ac 0
 
 .control
 * The feed capacitor's own value, read from the netlist
@@ -36,19 +36,19 @@ set feed_nominal = "$&feed_nominal"
 foreach scale 0.3333 1 3
   alter c.xdut.xcore.xcf.c1 capacitance = $feed_nominal*$scale
   op
-  alter v.xdut.xldo.vloop acmag=1
+  alter v.xdut.vloop acmag=1
   alter iinject acmag=0
   ac dec 40 1e3 1e9
-  let v1 = v(xdut.xldo.fb)
-  let i1 = i(v.xdut.xldo.vloop)
+  let v1 = v(xdut.fb)
+  let i1 = i(v.xdut.vloop)
   set voltage_run = $curplot
-  alter v.xdut.xldo.vloop acmag=0
+  alter v.xdut.vloop acmag=0
   alter iinject acmag=1
   ac dec 40 1e3 1e9
   let v1 = {$voltage_run}.v1
   let i1 = {$voltage_run}.i1
-  let v2 = v(xdut.xldo.fb)
-  let i2 = i(v.xdut.xldo.vloop)
+  let v2 = v(xdut.fb)
+  let i2 = i(v.xdut.vloop)
   let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
