@@ -88,14 +88,14 @@ C {lab_pin.sym} 4020 30 0 0 {name=p40 lab=VSS}
 C {lab_pin.sym} 3980 0 0 0 {name=p41 lab=ncas}
 C {lab_pin.sym} 4020 0 0 0 {name=p42 lab=VSS}
 T {weak diode for cascode gate} 4040 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M1T l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M1T l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=17.36u pd=17.36u}
+as=5.44p ad=5.44p ps=33.36u pd=33.36u}
 C {lab_pin.sym} 20 430 0 0 {name=p43 lab=tail}
 C {lab_pin.sym} 20 370 0 0 {name=p44 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=p45 lab=pb}
 C {lab_pin.sym} 20 400 0 0 {name=p46 lab=VDD}
-T {2x bias for tail} 40 350 0 0 0.2 0.2 {}
+T {4x bias for tail, for the first stage's slew on a load release} 40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=M1A l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=6.8p ps=41.36u pd=41.36u}
@@ -248,6 +248,22 @@ C {lab_pin.sym} 5220 770 0 0 {name=p120 lab=VDD}
 C {lab_pin.sym} 5180 800 0 0 {name=p121 lab=fu}
 C {lab_pin.sym} 5220 800 0 0 {name=p122 lab=VDD}
 T {7x into the pass gate} 5240 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 800 0 0 {name=MYO l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {lab_pin.sym} 5620 770 0 0 {name=p907 lab=out1}
+C {lab_pin.sym} 5620 830 0 0 {name=p908 lab=VSS}
+C {lab_pin.sym} 5580 800 0 0 {name=p909 lab=y}
+C {lab_pin.sym} 5620 800 0 0 {name=p910 lab=VSS}
+T {5x booster into out1, so M2 follows the pass gate on a load release} 5640 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 800 0 0 {name=MYP l=4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {lab_pin.sym} 6020 830 0 0 {name=p911 lab=out1}
+C {lab_pin.sym} 6020 770 0 0 {name=p912 lab=VDD}
+C {lab_pin.sym} 5980 800 0 0 {name=p913 lab=pb}
+C {lab_pin.sym} 6020 800 0 0 {name=p914 lab=VDD}
+T {5x MY0, returns MYO's idle current to out1} 6040 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 800 0 0 {name=MP l=0.45u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=102p ad=102p ps=620.4u pd=620.4u}
