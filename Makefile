@@ -1,9 +1,8 @@
 CELLS    := lna_core bias_ref ldo detector test_mux
-DRAWN    := lna_core
+DRAWN    := lna_core bias_ref test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/spelt.toml
-CORE     := signoff/lna_core.toml
 PYTHON_EXE ?= python3
 REVIEW   := benches/review/review.toml
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high tt_wcs_hbtb tt_bcs_hbtw
@@ -35,7 +34,7 @@ build/spelt.osdi: model/spelt.va
 
 # LVS NETLIST
 # Wire-load capacitors marked lvs_ignore stay out of the netlist that LVS compares.
-lvs-netlist: build/lvs/lna_core.spice
+lvs-netlist: $(DRAWN:%=build/lvs/%.spice)
 
 build/lvs/%.spice: schematics/%.sch
 	@mkdir -p build/lvs $(HOME)/.xschem
@@ -78,11 +77,15 @@ sim-schematic: netlist build/schematic.toml
 tests: model
 	tclsh tests/run.tcl
 
+# The macro, then each drawn cell's own configuration
 test: netlist layout model tests kit-rules
-	signoff run $(CONFIG); status=$$?; \
-	signoff run $(CORE); core=$$?; \
+	status=0; \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	[ $$status -eq 0 ] && [ $$core -eq 0 ]
+	[ $$status -eq 0 ]
 
 # PLOTS FOR THE DOCUMENTS, outside CI
 # One sign-off run of a bench at the three corners, two at a time; each corner's folder is $(call plot_run,BENCH,CORNER)
