@@ -6,7 +6,7 @@ The breakdown bench at ff_hot ends its -10 dBm burst at 600 ns, and VREG then pe
 A copy of the breakdown bench that writes VREG and Q1's current (review bench `breakdown_trace`, `signoff sim benches/review/review.toml breakdown_trace --corner ff_hot`, 10 ns means) shows that the release is larger than the plan assumed. Q1 does not fall back to its 7.1 mA. Its base feed holds it off for about 50 ns after the burst (0.35 mA from 620 to 640 ns), and only at 780 ns is it back at 7 mA. So the LDO sees a load step of about 13 mA, twice the 6.6 mA of the plan. In the first 20 ns the pass gate rose from 1.80 to 2.89 V on the booster (CB, MY, MYM, MFR, MFU) and the pass device switched off. The booster then let go, the Miller capacitor had pushed the first stage's output (out1) up, and the second stage's fixed sink pulled the pass gate back down, so VREG rose a second time to its peak at about 35 ns and stayed near 2.30 V until Q1 came back.
 
 ## RF-free stand-in
-The review bench `load_release` replaces the burst with a current on VREG shaped like that trace (6.5 mA more during the burst, 6.6 mA less for 50 ns after it) at ff_hot. It reads 2.337 V where the breakdown bench reads 2.326 V, so it is about 10 mA pessimistic, and it runs in 7 s. It means nothing at the other corners, where Q1 draws less than the stand-in takes away.
+The review bench `load_release` replaces the burst with a current on VREG shaped like that trace (6.5 mA more during the burst, 6.6 mA less for 50 ns after it) at ff_hot. It reads 2.337 V where the breakdown bench reads 2.326 V, so it is about 10 mV pessimistic, and it runs in 7 s. It means nothing at the other corners, where Q1 draws less than the stand-in takes away.
 
 ## Attempts (stand-in at ff_hot unless said)
 | Change | VREG after the burst | Why it was not kept |
