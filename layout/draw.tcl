@@ -219,10 +219,14 @@ proc pad {name port} {
     list [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
 }
 
-# MOS placed by its centre. Magic's generator puts the S/D strips 0.83 um
+# MOS placed by its centre. Magic's generator puts the S/D strips l + 0.38 um
 # apart, drains on the even ones from the left, the gate bars on M2 0.075 um
 # beyond the fingers' ends and the guard ring's M1 0.59 um beyond the outer
 # strips and 0.67 um beyond the fingers.
+proc mos_pitch {name} {
+    expr {[size $name l] + 0.38}
+}
+
 proc mos_finger {name} {
     expr {[size $name w] / double([size $name nf])}
 }
@@ -232,14 +236,14 @@ proc mos_strips {name parity} {
     set nf [size $name nf]
     set xs {}
     for {set k $parity} {$k <= $nf} {incr k 2} {
-        lappend xs [expr {$x + ($k - $nf / 2.0) * 0.83}]
+        lappend xs [expr {$x + ($k - $nf / 2.0) * [mos_pitch $name]}]
     }
     return $xs
 }
 
 proc mos_ring {name} {
     lassign $::origin($name) x y
-    set dx [expr {[size $name nf] / 2.0 * 0.83 + 0.59}]
+    set dx [expr {[size $name nf] / 2.0 * [mos_pitch $name] + 0.59}]
     set dy [expr {[mos_finger $name] / 2.0 + 0.67}]
     list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
@@ -266,7 +270,7 @@ proc mos_bus {name parity half x1 x2} {
 proc mos_gate {name side y_to} {
     lassign $::origin($name) x y
     set nf [size $name nf]
-    set dx [expr {$nf > 1 ? $nf / 2.0 * 0.83 : 0.415}]
+    set dx [expr {$nf > 1 ? $nf / 2.0 * [mos_pitch $name] : [mos_pitch $name] / 2.0}]
     set h [expr {[mos_finger $name] / 2.0}]
     set yb [expr {$side eq "top" ? $y + $h + 0.075 : $y - $h - 0.365}]
     rect m2 [expr {$x - $dx}] [expr {min($yb, $y_to)}] [expr {$x + $dx}] [expr {max($yb + 0.29, $y_to)}]
