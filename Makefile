@@ -50,8 +50,8 @@ build/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout-plot: build/lna_core.gds
-	$(PYTHON_EXE) doc/plots/layout.py build/lna_core.gds doc/layout.png
+layout-plot: $(DRAWN:%=build/%.gds)
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots/layout.py build/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # Our own measurement of LU.b and the wide-line spacing rules
 kit-rules: $(DRAWN:%=build/%.gds)

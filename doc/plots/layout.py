@@ -1,7 +1,8 @@
-# Plot of the drawn core in the kit's layer colours, written by make layout-plot.
+# Plot of a drawn cell in the kit's layer colours, written by make layout-plot.
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -16,4 +17,9 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 620)
+box = db.Layout()
+box.read(gds)
+bbox = box.top_cell().dbbox()
+width = 900
+height = max(240, min(900, round(width * bbox.height() / bbox.width())))
+view.save_image(png, width, height)

@@ -186,7 +186,7 @@ ATEST with TEST high (benches/detector.sp) minus ATEST with TEST low (benches/re
 
 Rejection from VDD to VREG from benches/psrr.sp at tt, ss_cold and ff_hot, lna_core extracted and the other cells schematic (run P).
 
-![lna_core as drawn](layout.png)
+![lna_core as drawn](layout_lna_core.png)
 
 lna_core as drawn by `layout/lna_core.tcl` in Magic, 319 x 212 um.
 
