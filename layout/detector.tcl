@@ -43,42 +43,57 @@ for {set j 0} {$j < 2 * $units} {incr j} {
 place DUMMY1 npn13G2 [col $last] 0
 
 # LINES ALONG THE ROW
-# VREG above the row; BD, BR, DET and REP below it, each on its own metal,
-# so that every unit drops straight onto its own line.
+# VREG above the row, DET and REP below it. BD and BR run on 0.4 um Metal5.
+# Wiring on BD loads the RF divider at the followers' bases and costs slope,
+# so BD crosses the units just under their bases, inside their substrate
+# rings and 6 um from DET, and ends at the last unit. BR runs past REP.
 lassign {4.6 6.4} vreg_y1 vreg_y2
-lassign {-5.6 -4.6} bd_y1 bd_y2
-lassign {-7.4 -6.4} br_y1 br_y2
+lassign {-2.2 -1.8} bd_y1 bd_y2
 lassign {-9.4 -8.4} det_y1 det_y2
 lassign {-11.4 -10.4} rep_y1 rep_y2
-set line_x1 [expr {[col 1] - 0.9}]
+lassign {-15.7 -15.3} br_y1 br_y2
+set line_x1 [expr {[col 1] - 1.5}]
 set line_x2 [expr {[col [expr {2 * $units}]] + 0.9}]
 set out_x2 [expr {[col $last] + 2.5}]
+set bd_x1 4.2
 rect m1 $line_x1 $vreg_y1 $line_x2 $vreg_y2
-rect m1 $line_x1 $bd_y1 $line_x2 $bd_y2
-rect m2 $line_x1 $br_y1 $line_x2 $br_y2
 rect m3 $line_x1 $det_y1 $out_x2 $det_y2
 rect m4 $line_x1 $rep_y1 $out_x2 $rep_y2
 
-# Unit terminals: collector up to VREG, base down on M1 (BD) or M1 then
-# M2 (BR), emitter pad up to M3 (DET) or M4 (REP) and down to its line.
+# Unit terminals: collector up to VREG, emitter pad up to M3 (DET) or M4
+# (REP) and a 0.3 um drop to its line, clear of the base bar on the left.
+# Every base leaves by the same 0.3 um M1 stub on the right and steps up to
+# its Metal5 line, D at BD and R at BR, so that detector and replica units
+# see the same metal.
+set first(D) {}
+set first(R) {}
 for {set j 0} {$j < 2 * $units} {incr j} {
     set x [col [expr {$j + 1}]]
+    set kind [lindex $kinds $j]
     rect m1 [expr {$x - 0.9}] 1.0 [expr {$x + 0.9}] $vreg_y2
     set pad [list [expr {$x - 0.925}] -0.785 [expr {$x + 0.925}] 0.77]
     via 2 {*}$pad
     rect m3 {*}$pad
-    if {[lindex $kinds $j] eq "D"} {
-        rect m1 [expr {$x - 0.9}] $bd_y1 [expr {$x + 0.9}] -1.0
-        rect m3 [expr {$x - 0.5}] $det_y1 [expr {$x + 0.5}] 0.0
+    if {$kind eq "D"} {
+        rect m3 [expr {$x - 1.5}] -0.3 $x 0.3
+        rect m3 [expr {$x - 1.5}] $det_y1 [expr {$x - 1.2}] 0.3
+        lassign [list $bd_y1 $bd_y2] y1 y2
     } else {
-        rect m1 [expr {$x - 0.9}] -3.9 [expr {$x + 0.9}] -1.0
-        rect m2 [expr {$x - 0.9}] $br_y1 [expr {$x + 0.9}] -3.1
-        via 1 [expr {$x - 0.9}] -3.9 [expr {$x + 0.9}] -3.1
         via 3 {*}$pad
         rect m4 {*}$pad
-        rect m4 [expr {$x - 0.5}] $rep_y1 [expr {$x + 0.5}] 0.0
+        rect m4 [expr {$x - 1.5}] -0.3 $x 0.3
+        rect m4 [expr {$x - 1.5}] $rep_y1 [expr {$x - 1.2}] 0.3
+        lassign [list $br_y1 $br_y2] y1 y2
     }
+    rect m1 [expr {$x + 0.5}] $y1 [expr {$x + 0.8}] -1.1
+    stack [expr {$x + 0.5}] $y1 [expr {$x + 0.9}] $y2 1 5
+    if {$first($kind) eq ""} {
+        set first($kind) [expr {$x + 0.5}]
+    }
+    set end($kind) [expr {$x + 0.9}]
 }
+rect m5 $bd_x1 $bd_y1 $end(D) $bd_y2
+rect m5 $first(R) $br_y1 $end(R) $br_y2
 
 # Dummies: every terminal on M1, out to the ring's sides
 foreach {x x_ring} [list 0 -3.6 [col $last] [expr {[col $last] + 3.6}]] {
@@ -97,12 +112,13 @@ foreach name {CCD CSD CSR CCR CHD CHR} {
     set plate($name) [mim $name]
 }
 
-# BD: CCD's bottom plate and CSD's top plate, from a stack between them
+# BD: the line drops onto CCD's bottom plate at its left end, left of the
+# emitter lines; CSD's top plate hangs from a stack beside CCD.
 lassign $plate(CCD) ccd_x1 ccd_y1 ccd_x2 ccd_y2
+rect m5 $bd_x1 [expr {$ccd_y2 + 0.4}] [expr {$bd_x1 + 0.4}] $bd_y2
 set bd_stack [list 20.2 [expr {$cap_top - 5.0}] 22.2 [expr {$cap_top - 2.0}]]
 lassign $bd_stack x1 y1 x2 y2
-stack {*}$bd_stack 1 6
-rect m1 $x1 $y1 $x2 $bd_y2
+stack {*}$bd_stack 5 6
 rect m5 [expr {$ccd_x2 + 0.3}] $y1 $x1 $y2
 rect m6 $x2 [expr {$y1 - 0.35}] [expr {[lindex $plate(CSD) 0] + 1.8}] [expr {$y2 + 0.35}]
 
@@ -111,12 +127,13 @@ set rfout [list -5.0 [expr {$ccd_y2 - 9.0}] [expr {$ccd_x1 + 1.0}] [expr {$ccd_y
 rect m6 {*}$rfout
 pin_label RFOUT m6 -5.0 [lindex $rfout 1] -2.0 [lindex $rfout 3]
 
-# BR: CSR's top plate and CCR's bottom plate, from a stack between them
+# BR: the line drops onto CCR's bottom plate; CSR's top plate hangs from a
+# stack beside CCR, as on the BD side.
 lassign $plate(CCR) ccr_x1 ccr_y1 ccr_x2 ccr_y2
+rect m5 [expr {$ccr_x1 + 1.0}] [expr {$ccr_y2 + 0.4}] [expr {$ccr_x1 + 1.4}] $br_y2
 set br_stack [list 100.6 [expr {$cap_top - 5.0}] 102.6 [expr {$cap_top - 2.0}]]
 lassign $br_stack x1 y1 x2 y2
-stack {*}$br_stack 2 6
-rect m2 $x1 $y1 $x2 $br_y2
+stack {*}$br_stack 5 6
 rect m5 $x2 $y1 [expr {$ccr_x1 - 0.3}] $y2
 rect m6 [expr {[lindex $plate(CSR) 2] - 1.8}] [expr {$y1 - 0.35}] $x1 [expr {$y2 + 0.35}]
 
@@ -130,16 +147,19 @@ foreach {name lo x_stack} {CHD 3 145.0 CHR 4 192.0} {
 }
 
 # BASE BIAS
-# RBD and RBR stand with their tops on BD and BR, RDROP's three bars to
-# their left; the bottoms of all three meet on VB.
+# RBD and RBR stand with their tops just below the lines, RDROP's three bars
+# to their left; the bottoms of all three meet on VB. RBD's strap steps up
+# to BD between two units' emitter drops, RBR's to BR right above it.
 res_top RBD 40.0 $cap_top
 res_top RBR 42.0 $cap_top
 lassign [pad RBD R1] x1 y1 x2 y2
-rect m1 39.5 [expr {$y1 - 0.1}] 40.5 $bd_y2
+set strap_x 37.9
+rect m1 $strap_x $y1 $x2 [expr {$y1 + 0.3}]
+rect m1 $strap_x $y1 [expr {$strap_x + 0.3}] $bd_y1
+stack $strap_x $bd_y1 [expr {$strap_x + 0.4}] $bd_y2 1 5
 lassign [pad RBR R1] x1 y1 x2 y2
-rect m1 41.6 [expr {$y1 - 0.1}] 42.4 [expr {$y2 + 1.3}]
-rect m2 41.6 [expr {$y1 - 0.25}] 42.4 $br_y2
-via 1 41.6 [expr {$y2 + 0.4}] 42.4 [expr {$y2 + 1.3}]
+rect m1 41.8 $y1 42.2 $br_y1
+stack 41.8 $br_y1 42.2 $br_y2 1 5
 
 set vb_y [lindex [term RBD R2] 1]
 lassign [port_of RDROP_0 R1] - top
@@ -157,14 +177,21 @@ foreach name {RBD RBR RDROP_0 RDROP_1 RDROP_2} {
     }
 }
 
-# VREG reaches RDROP's top on Metal5, across the lines and the row.
+# VREG reaches RDROP's top on TopMetal1, over the Metal5 lines and the
+# row. The riser keeps 1.9 um from CSD's plate, then jogs right so that it
+# crosses the row between two units' terminals.
 lassign [pad RDROP_0 R1] x1 y1 x2 y2
 set vreg_x1 [expr {$x1 - 0.27}]
-set vreg_x2 [expr {$x2 + 0.47}]
-rect m1 $vreg_x1 [expr {$y1 - 0.1}] $vreg_x2 [expr {$y2 + 1.9}]
-stack $vreg_x1 [expr {$y2 + 0.7}] $vreg_x2 [expr {$y2 + 1.9}] 1 5
-rect m5 $vreg_x1 [expr {$y2 + 0.7}] $vreg_x2 $vreg_y2
-stack $vreg_x1 $vreg_y1 $vreg_x2 $vreg_y2 1 5
+set vreg_x2 [expr {$vreg_x1 + 1.25}]
+rect m1 $vreg_x1 [expr {$y1 - 0.1}] $vreg_x2 [expr {$y2 + 2.0}]
+stack [expr {$vreg_x1 + 0.25}] [expr {$y2 + 1.0}] $vreg_x2 [expr {$y2 + 2.0}] 1 6
+set low_x1 [expr {$vreg_x1 - 0.1}]
+set high_x1 35.5
+set jog_y1 -14.0
+rect m6 $low_x1 [expr {$y2 + 0.65}] [expr {$low_x1 + 1.7}] [expr {$jog_y1 + 1.7}]
+rect m6 $low_x1 $jog_y1 [expr {$high_x1 + 1.7}] [expr {$jog_y1 + 1.7}]
+rect m6 $high_x1 $jog_y1 [expr {$high_x1 + 1.7}] [expr {$vreg_y2 + 0.35}]
+stack [expr {$high_x1 + 0.35}] $vreg_y1 [expr {$high_x1 + 1.35}] $vreg_y2 1 6
 
 # SINK ARRAY
 # Drain strips from the left: MBIAS's single finger, then pairs of fingers
