@@ -192,7 +192,7 @@ C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RZ w=0.5u l=57u b=0 m=1 model=rppd spi
 C {lab_pin.sym} 1600 770 0 0 {name=p93 lab=cz}
 C {lab_pin.sym} 1600 830 0 0 {name=p94 lab=out1}
 T {30k sets the mid-band gain} 1640 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CF w=115u l=115u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CF w=57.5u l=57.5u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=p95 lab=VREG}
 C {lab_pin.sym} 2000 830 0 0 {name=p96 lab=x}
 T {20 pF fast path from the rail into the cascode} 2040 750 0 0 0.2 0.2 {}
@@ -304,7 +304,7 @@ C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RSS w=0.5u l=142u b=0 m=1 model=rppd spi
 C {lab_pin.sym} 0 1570 0 0 {name=p151 lab=VREF}
 C {lab_pin.sym} 0 1630 0 0 {name=p152 lab=ss}
 T {75k, 1.5 us with CSS} 40 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CSS w=115u l=115u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CSS w=57.5u l=57.5u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 0 {name=p153 lab=ss}
 C {lab_pin.sym} 400 1630 0 0 {name=p154 lab=VSS}
 T {20 pF soft-start} 440 1550 0 0 0.2 0.2 {}
@@ -360,67 +360,67 @@ C {lab_pin.sym} 1620 1630 0 0 {name=p178 lab=VSS}
 C {lab_pin.sym} 1580 1600 0 0 {name=p179 lab=ENB}
 C {lab_pin.sym} 1620 1600 0 0 {name=p180 lab=VSS}
 T {discharge switch} 1640 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CD1 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CD1 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=p181 lab=VREG}
 C {lab_pin.sym} 0 2030 0 0 {name=p182 lab=VSS}
 T {12.4 pF decoupling unit} 40 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2000 0 0 {name=CD2 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2000 0 0 {name=CD2 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 1970 0 0 {name=p183 lab=VREG}
 C {lab_pin.sym} 400 2030 0 0 {name=p184 lab=VSS}
 T {12.4 pF decoupling unit} 440 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CD3 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CD3 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 1970 0 0 {name=p185 lab=VREG}
 C {lab_pin.sym} 800 2030 0 0 {name=p186 lab=VSS}
 T {12.4 pF decoupling unit} 840 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CD4 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CD4 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 1970 0 0 {name=p187 lab=VREG}
 C {lab_pin.sym} 1200 2030 0 0 {name=p188 lab=VSS}
 T {12.4 pF decoupling unit} 1240 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2000 0 0 {name=CD5 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2000 0 0 {name=CD5 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 1970 0 0 {name=p189 lab=VREG}
 C {lab_pin.sym} 1600 2030 0 0 {name=p190 lab=VSS}
 T {12.4 pF decoupling unit} 1640 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=CD6 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=CD6 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2000 1970 0 0 {name=p191 lab=VREG}
 C {lab_pin.sym} 2000 2030 0 0 {name=p192 lab=VSS}
 T {12.4 pF decoupling unit} 2040 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 2000 0 0 {name=CD7 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 2000 0 0 {name=CD7 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 1970 0 0 {name=p193 lab=VREG}
 C {lab_pin.sym} 2400 2030 0 0 {name=p194 lab=VSS}
 T {12.4 pF decoupling unit} 2440 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 2000 0 0 {name=CD8 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 2000 0 0 {name=CD8 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 1970 0 0 {name=p195 lab=VREG}
 C {lab_pin.sym} 2800 2030 0 0 {name=p196 lab=VSS}
 T {12.4 pF decoupling unit} 2840 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CD9 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CD9 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=p197 lab=VREG}
 C {lab_pin.sym} 0 2430 0 0 {name=p198 lab=VSS}
 T {12.4 pF decoupling unit} 40 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=CD10 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=CD10 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 2370 0 0 {name=p199 lab=VREG}
 C {lab_pin.sym} 400 2430 0 0 {name=p200 lab=VSS}
 T {12.4 pF decoupling unit} 440 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 2400 0 0 {name=CD11 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 2400 0 0 {name=CD11 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 2370 0 0 {name=p201 lab=VREG}
 C {lab_pin.sym} 800 2430 0 0 {name=p202 lab=VSS}
 T {12.4 pF decoupling unit} 840 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CD12 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CD12 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 2370 0 0 {name=p203 lab=VREG}
 C {lab_pin.sym} 1200 2430 0 0 {name=p204 lab=VSS}
 T {12.4 pF decoupling unit} 1240 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2400 0 0 {name=CD13 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2400 0 0 {name=CD13 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=p205 lab=VREG}
 C {lab_pin.sym} 1600 2430 0 0 {name=p206 lab=VSS}
 T {12.4 pF decoupling unit} 1640 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2400 0 0 {name=CD14 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 2400 0 0 {name=CD14 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2000 2370 0 0 {name=p207 lab=VREG}
 C {lab_pin.sym} 2000 2430 0 0 {name=p208 lab=VSS}
 T {12.4 pF decoupling unit} 2040 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 2400 0 0 {name=CD15 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 2400 0 0 {name=CD15 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 2370 0 0 {name=p209 lab=VREG}
 C {lab_pin.sym} 2400 2430 0 0 {name=p210 lab=VSS}
 T {12.4 pF decoupling unit} 2440 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 2400 0 0 {name=CD16 w=91u l=91u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 2400 0 0 {name=CD16 w=70u l=59.15u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 2370 0 0 {name=p211 lab=VREG}
 C {lab_pin.sym} 2800 2430 0 0 {name=p212 lab=VSS}
 T {12.4 pF decoupling unit} 2840 2350 0 0 0.2 0.2 {}
