@@ -14,7 +14,7 @@ set devices {
     MPU     {sg13_hv_pmos w 1   l 0.5  nf 1}
     MB4     {sg13_hv_pmos w 4   l 2    nf 1}
     MB5     {sg13_hv_nmos w 0.5 l 4    nf 1}
-    M1T     {sg13_hv_pmos w 8   l 2    nf 2}
+    M1T     {sg13_hv_pmos w 16  l 2    nf 2}
     M1A     {sg13_hv_pmos w 10  l 2    nf 1}
     M1B     {sg13_hv_pmos w 10  l 2    nf 1}
     M1X     {sg13_hv_pmos w 10  l 2    nf 1}
@@ -31,6 +31,8 @@ set devices {
     MY0     {sg13_hv_pmos w 0.5 l 4    nf 1}
     MY      {sg13_hv_nmos w 1   l 1    nf 1}
     MYM     {sg13_hv_nmos w 7   l 1    nf 1}
+    MYO     {sg13_hv_nmos w 5   l 1    nf 1}
+    MYP     {sg13_hv_pmos w 2.5 l 4    nf 1}
     MFR     {sg13_hv_pmos w 2   l 0.5  nf 1}
     MFU     {sg13_hv_pmos w 14  l 0.5  nf 1}
     MP      {sg13_hv_pmos w 300 l 0.45 nf 30}
@@ -177,12 +179,13 @@ proc ring_feet {names} {
 }
 
 # NMOS and PMOS groups. The fold mirrors interleave (E D C F), the input
-# pair is a dummy-ended ABBA quad of halves.
+# pair is a dummy-ended ABBA quad of halves. MYO sits beside MY and MYP beside
+# MY0, because the booster's idle current into out1 must cancel.
 set nmos {
     MINVN {ENB EN VSS}    MSB {rb EN nb}       MPD {nb ENB VSS}     MB1 {nb nb VSS}
     MB2 {pb nb VSS}       MB5 {ncas ncas VSS}  M2S {x nb VSS}       M2C {pg ncas x}
     M1E {out1 na VSS}     M1D {nf nf VSS}      M1C {na na VSS}      M1F {pm nf VSS}
-    MY {y y VSS}          MYM {fu y VSS}       MSS {ss ENB VSS}     MSP {ss por VSS}
+    MY {y y VSS}          MYO {out1 y VSS}     MYM {fu y VSS}       MSS {ss ENB VSS}     MSP {ss por VSS}
     MPOR {por pdiv VSS}   MDIS {dis ENB VSS}
 }
 set pmos {
@@ -191,7 +194,7 @@ set pmos {
     M1X_0 {VDD VDD VDD}   M1A_0 {na ss tail}   M1B_0 {nf FB tail}   M1B_1 {nf FB tail}
     M1A_1 {na ss tail}    M1X_1 {VDD VDD VDD}
     M1G {pm pm VDD}       M1H {out1 pm VDD}    M2 {pg out1 VDD}     MOFF {pg EN VDD}
-    MY0 {y pb VDD}        MFR {fu fu VDD}      MFU {pg fu VDD}      MPORL {por VSS VDD}
+    MY0 {y pb VDD}        MYP {out1 pb VDD}    MFR {fu fu VDD}      MFU {pg fu VDD}      MPORL {por VSS VDD}
 }
 set x0 2.0
 set x [row [expr {$x0 + 2.4}] $nmos]
