@@ -1,5 +1,5 @@
 CELLS    := lna_core bias_ref ldo detector test_mux
-DRAWN    := lna_core bias_ref test_mux detector
+DRAWN    := lna_core bias_ref test_mux detector ldo
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/spelt.toml
