@@ -246,10 +246,16 @@ to 16 and 20 to 27 name the netlist that their figures come from.
      - At the end of the -10 dBm burst Q1's mean current falls from 13.7 to
        7.1 mA and VREG reaches 2.329 V at ff_hot.
      - high
-     - Not cured yet. The same load release occurs when GAIN falls, so the
-       core's bias is steered off over 600 ns and L1 is clamped only after
-       it, which holds VREG at 2.29 V at most in gain_switch.
-     - Pending (ldo_load_release); gain_switch_vreg_high at every corner.
+     - The release is about 13 mA, not 6.6, because Q1's base feed holds
+       it off for 50 ns after the burst. A booster branch (MYO, with MYP
+       returning its idle current) pulls the first stage's output down while
+       VREG rises, and the tail current is doubled, so the amplifier follows
+       the pass gate. VREG after the burst is 2.287 V at ff_hot with lna_core
+       extracted and the LDO schematic (runs/ldo_load_release.md). The same
+       release occurs when GAIN falls, so the core's bias is steered off over
+       600 ns and L1 is clamped only after it.
+     - vreg_after_burst at ff_hot; supply_step rows and
+       gain_switch_vreg_high at every corner.
    * - 26
      - One tone cannot screen the gain step, because RFOUT in low gain falls
        below the detector's range.

@@ -138,6 +138,8 @@ foreach {name spec} $devices {
     }
     if {$type eq "cap_cmim"} {
         # MIM.g allows 5625 um2 per device, above Magic's own 30 um default.
+        # gencell_makecell does not check wmax and lmax, so the schematics
+        # keep every MIM within it.
         set params [list w $w l $l wmax 75 lmax 75]
     } else {
         # Bars are cut to 10 nm, because Magic's generator drew a bar asked

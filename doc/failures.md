@@ -22,6 +22,16 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Emitter metal over the bases.** An M2 emitter band across the row added base-to-emitter capacitance at Q1. The band's M2 now stays on the emitter pads, and M3 to M5 carry the current over the collectors.
 - **Stopper widened in the schematic only.** The 20 um rppd stopper overlapped R3's landing and C5 in the drawing, which Magic reported as 18 errors of our own. The script stops on any such error, so the wider device was placed anew.
 
+- **Strip pitch fixed at one channel length.** The drawing helpers placed a MOS device's source and drain strips 0.83 um apart, which holds only for l = 0.45 um. Magic's generator puts them l + 0.38 um apart, so the helpers now take the pitch from l.
+- **Small Metal2 pads on resistor ends.** Magic's 0.5 and 1 um rppd bring each end up to a Metal2 pad below the 0.144 um2 that M2.d allows. Every end gets a larger Metal2 pad.
+- **Vias over a resistor's contacts.** A via stack on a resistor's own end contact is an overlap between subcells, which Magic refuses. The stacks start beside the contact, or on Metal2, joined on Metal1.
+- **Wide straps beside gate bars.** Metal1 straps to a guard ring, and a body rail merged into the rings, made wide Metal1 beside the generator's gate contacts (M1.e), and a strap onto a gate bar gave M2.b against its contact row. Straps are under 0.3 um wide, rails run 0.5 um below the rings, and drains reach their net over other metal.
+- **A 0.3 um finger boxed in.** bias_ref's MS2 (w 0.3, l 50 um) with a guard ring and both gate contacts left no room for a Via1 on its drain. It is drawn without a ring, with a substrate tie beside it and a thick-oxide mask hint over the whole device.
+- **MIM devices over the kit's area.** The LDO's 91 um decoupling units and its 115 um CF and CSS passed Magic's generator, which does not apply its size limits in `gencell_makecell`, but fail the kit's MIM.g of 5625 um2 a device. The schematic now has the same areas as m=2 units of 70 x 59.15 um and m=4 units of 57.5 um, which LVS compares by w, l and m.
+- **Loop probe inside the cell.** The LDO's 0 V probe between the divider tap and the amplifier's input would not survive extraction. FB and FBD are ports of the cell, and the probe stands in the top.
+- **Base line loading the detector.** The detector's first drawing put 63 fF of wiring on the followers' base node, which cut the RF divider at the base from 0.83 to 0.76 and the cell's slope at tt from 3.79 to 3.31 mV/dB. The base lines now run on 0.4 um Metal5 inside the units' rings, away from the emitter lines, for 35 fF and 3.51 mV/dB.
+- **Dummy finger kept by LVS.** A dummy finger in the detector's shared sink array has its gate on IDET, so LVS keeps it. The array has 15 fingers, with MBIAS on the end finger.
+
 ## bias_ref
 - **Start-up hidden by the bench.** The first DC bench held IREF at 1.75 V from t=0 with VREG at 0, and the drain junctions started the cell. The loads now ramp with VREG.
 - **Start-up device cut off by body effect.** The first kick NMOS had its source on the cascode node and stayed off. Its source is now at VSS.
@@ -32,6 +42,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Overshoot at the supply ramp.** The soft start charged before VDD was up and the amplifier wound up in dropout, so VREG reached 2.55 V. A supply detector holds the soft-start capacitor low until VDD is about 2 V.
 - **Slow load-step recovery.** A 9 to 4 mA step lifted VREG to 2.5 V. CF of 20 pF into the cascode source, CC cut to 1 pF and a capacitively coupled pass-gate booster bring the peak to 2.28 V at tt.
 - **Booster latched off.** A booster gated from an internal node whose level moves with corner held the LDO off at ff_hot. It is now capacitively coupled with its own diode bias.
+- **Load release after a -10 dBm burst.** As a burst ends, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a 13 mA release, and VREG reached 2.33 V at ff_hot. The booster turned the pass device off, but the Miller capacitor had lifted the first stage's output and the second stage pulled the pass gate back. More decoupling or a stronger booster moved the peak by under 15 mV. A second booster branch (MYO, with MYP returning its idle current) now pulls the first stage's output down while VREG rises, and the tail current is doubled, which brings the peak to 2.287 V (runs/ldo_load_release.md).
 
 ## detector and test_mux
 - **Replica offset with mismatch.** Single-unit followers gave up to 9.7 mV between the TEST states in ten mismatch samples (4 dB of reading error at 2.5 mV/dB). Each follower is now 16 units, and the spread is 1.7 mV.
