@@ -14,7 +14,7 @@ log = build/signoff/review.sim.$(1)/spec/$(1)/$(2)/run.log
 
 export PDK := ihp-sg13g2
 
-.PHONY: sim-schematic netlist model layout layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step review-current-density clean
+.PHONY: sim-schematic netlist model layout extracted layout-plot lvs-netlist kit-rules sim test tests plots plots-model crossings review review-zin review-noise review-hbt-dc review-ldo-hot review-feed review-mux review-step review-current-density clean
 
 # LEAF NETLISTS
 netlist: $(CELLS:%=build/%.spice)
@@ -50,6 +50,17 @@ build/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# The extraction that the macro simulates: Magic's, with each MOS device's
+# fingers merged back into one instance, so that a long transient spends its
+# time on the schematic's device count. signoff checks it against the schematic
+# and Magic's capacitance.
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/%.gds build/lvs/%.spice layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@
+
 layout-plot: $(DRAWN:%=build/%.gds)
 	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots/layout.py build/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
@@ -78,7 +89,7 @@ tests: model
 	tclsh tests/run.tcl
 
 # The macro, then each drawn cell's own configuration
-test: netlist layout model tests kit-rules
+test: netlist layout model tests kit-rules extracted
 	status=0; \
 	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \

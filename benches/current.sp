@@ -1,6 +1,9 @@
 SPELT supply current in normal mode, after the supply ramp
 .include cells/spelt.spice
 .option method=gear
+* KLU: with every cell extracted its factoring took a third of the time of
+* the default solver on the macro bench, with the same steps.
+.option klu
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 

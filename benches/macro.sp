@@ -1,6 +1,9 @@
 SPELT whole macro, -40 dBm tone at 2.44 GHz, normal mode
 .include cells/spelt.spice
 .option method=gear
+* KLU: with every cell extracted its factoring took a third of the time of
+* the default solver on the macro bench, with the same steps.
+.option klu
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2

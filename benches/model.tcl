@@ -224,9 +224,9 @@ $body
 .end"
 }
 
-# Every run from here to the detector law starts at once, one ngspice process
-# (one thread) each, and is read under READINGS OF THE BLOCK RUNS or where its
-# figures are needed.
+# The runs from here to the detector law go four at a time, one ngspice
+# process (one thread) each, and are read under READINGS OF THE BLOCK RUNS or
+# where their figures are needed.
 foreach state {on off} mode {low high} {
     set bypass_ports($state) [list {vport_rfin rfin 0} {vport_rfout rfout 0} [list vport_gser xbypass.gser $level(gser_$mode)]]
     ngspice_start $dir bypass_$state [bypass_deck "SPELT model, bypass $state" $state "[port_sources $bypass_ports($state)]

@@ -1,6 +1,9 @@
 SPELT replica and detector levels at the test pin with no RF
 .include cells/spelt.spice
 .option method=gear warn=1
+* KLU: with every cell extracted its factoring took a third of the time of
+* the default solver on the macro bench, with the same steps.
+.option klu
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2

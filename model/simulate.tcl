@@ -25,9 +25,17 @@ proc ngspice_run {dir name deck} {
 
 # Start DECK as NAME.sp in DIR, one ngspice process (one thread), and go on;
 # ngspice_result waits for it and returns its log, checked as ngspice_run's.
+# At most four run at once, because signoff runs the bench's corners side by
+# side with the other benches; a fifth waits for the oldest to end.
+set ngspice_limit 4
+set ngspice_order {}
+
 proc ngspice_start {dir name deck} {
-    global ngspice_running
+    global ngspice_running ngspice_order ngspice_limit
     if {[info exists ngspice_running($name)]} { error "$name: started twice" }
+    while {[llength $ngspice_order] >= $ngspice_limit} {
+        ngspice_wait [lindex $ngspice_order 0]
+    }
     set path [file join $dir $name.sp]
     set handle [open $path w]
     puts $handle $deck
@@ -37,14 +45,23 @@ proc ngspice_start {dir name deck} {
     # A pipe whose output goes to files opens for writing only; its close
     # waits for ngspice and fails on a nonzero exit.
     set ngspice_running($name) [open "|ngspice -b $path > $log 2> $messages" w]
+    lappend ngspice_order $name
+}
+
+# Wait for NAME's process and keep its exit status for ngspice_result.
+proc ngspice_wait {name} {
+    global ngspice_running ngspice_order ngspice_ended
+    set status [catch {close $ngspice_running($name)} message]
+    set ngspice_ended($name) [list $status $message]
+    set ngspice_order [lsearch -all -inline -not -exact $ngspice_order $name]
 }
 
 proc ngspice_result {dir name} {
-    global ngspice_running
+    global ngspice_running ngspice_ended
     if {![info exists ngspice_running($name)]} { error "$name: never started" }
-    set channel $ngspice_running($name)
-    unset ngspice_running($name)
-    set status [catch {close $channel} message]
+    if {![info exists ngspice_ended($name)]} { ngspice_wait $name }
+    lassign $ngspice_ended($name) status message
+    unset ngspice_running($name) ngspice_ended($name)
     return [ngspice_check $dir $name $status $message]
 }
 

@@ -57,7 +57,7 @@ The runs whose nodes are held by sources (the networks, and the macro in low gai
 
 At tt the compression bench (`benches/compression.tcl`) runs the same two tones on the transistors and prints `transistor_iip3_dbm`, to set beside the model's `iip3_dbm`.
 
-In low gain the bench prints the model's S21 and S11 beside the transistors' (`transistor_s21_low_db`, from an `sp` run with GAIN low) and `blocks_s21_low_db`, the core and the closed bypass summed, with the model's difference from the transistors as `gain_error_low_db`. With the gate node kept as a port the low-gain split is exact too. A first cut that held the gates at DC in the bypass run read S21 0.08 dB high and S11 2 dB low in low gain, and one that left them floating read S21 0.5 dB high. The model's input 1 dB compression in low gain, `p1db_low_model_dbm`, comes from one tone a run from -20 to +20 dBm at every corner. At tt the compression bench sweeps the transistors (-20, 0, 6, 10, 12, 14 and 16 dBm, 120 ns each, read over the last 100 ns) for `p1db_low_dbm`, and two tones of -5 dBm give `iip3_low_dbm`. The sweep is written to `compression_low.txt` in its run folder. These runs left the model bench, where they took 11 of its 16 minutes at tt, so that the planted coil fault, which reruns the model bench, stays short. The bench starts its block runs at once, one single-thread ngspice process each (the ten bypass tones, the bypass, Q1 and Q2, the networks, the low-gain core, Q1's input block, the noise run and the detector law), and reads each where its figures are needed; at tt it took 1 min 37 s uncontended (`signoff sim` of the model bench at tt), where it took 5.6 minutes with the runs one after another.
+In low gain the bench prints the model's S21 and S11 beside the transistors' (`transistor_s21_low_db`, from an `sp` run with GAIN low) and `blocks_s21_low_db`, the core and the closed bypass summed, with the model's difference from the transistors as `gain_error_low_db`. With the gate node kept as a port the low-gain split is exact too. A first cut that held the gates at DC in the bypass run read S21 0.08 dB high and S11 2 dB low in low gain, and one that left them floating read S21 0.5 dB high. The model's input 1 dB compression in low gain, `p1db_low_model_dbm`, comes from one tone a run from -20 to +20 dBm at every corner. At tt the compression bench sweeps the transistors (-20, 0, 6, 10, 12, 14 and 16 dBm, 120 ns each, read over the last 100 ns) for `p1db_low_dbm`, and two tones of -5 dBm give `iip3_low_dbm`. The sweep is written to `compression_low.txt` in its run folder. These runs left the model bench, where they took 11 of its 16 minutes at tt, so that the planted coil fault, which reruns the model bench, stays short. The bench runs its block runs four at a time, one single-thread ngspice process each (the ten bypass tones, the bypass, Q1 and Q2, the networks, the low-gain core, Q1's input block, the noise run and the detector law), and reads each where its figures are needed; at tt, with every run started at once, it took 1 min 37 s uncontended (`signoff sim` of the model bench at tt), where it took 5.6 minutes with the runs one after another. Four at a time keeps the three corners, which signoff runs side by side, from crowding the longest benches of the spec check.
 
 ## Limits of the model
 
