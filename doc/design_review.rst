@@ -239,9 +239,14 @@ to 16 and 20 to 27 name the netlist that their figures come from.
        of the amplitude.
      - high
      - The locked cell row drives RFOUT from the level of the macro's
-       -32 dBm input at each corner's S21. The detector is not drawn yet, so
-       its cell configuration and bench do not exist.
-     - Pending (detector).
+       -32 dBm input at each corner's S21. The drawn detector's base lines
+       run on narrow Metal5 inside the units' rings, because the first
+       drawing put 63 fF on the base and took the cell's slope at tt from
+       3.79 to 3.31 mV/dB; with 35 fF it reads 3.51, 3.29 and 4.04 mV/dB at
+       tt, ss_cold and ff_hot (det_alone on the extracted cell).
+     - det_alone on the extracted cell, which signoff voids while the locked
+       row has no reason for the missing VDD (pending, tool); detector_slope
+       on the macro with every cell extracted.
    * - 25
      - At the end of the -10 dBm burst Q1's mean current falls from 13.7 to
        7.1 mA and VREG reaches 2.329 V at ff_hot.
@@ -272,7 +277,13 @@ to 16 and 20 to 27 name the netlist that their figures come from.
        The switching bench's steps grow to 10 ns, so the falling edge also
        runs with 10 ps steps for 900 ns at tt and ff_hot (gain_fall), which
        found a 3 GHz burst while MRD took its gate from gser.
-     - Per-bench times of the CI run in the README; gain_fall_vce.
+     - Per-bench times of the CI run in the README; gain_fall_vce. With
+       every cell drawn, Magic's extraction gives one device a MOS finger
+       (bias_ref 356 for the schematic's 30), and the macro bench took 261 s
+       at tt against about 50 s. The macro simulates Magic's extraction with
+       the fingers merged back into devices (layout/merge_fingers.py, which
+       signoff checks against the schematic), and the long transients run on
+       KLU, which brought the macro bench to 30 s.
 
 Low-gain candidates
 -------------------
