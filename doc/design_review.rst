@@ -282,8 +282,9 @@ to 16 and 20 to 27 name the netlist that their figures come from.
        (bias_ref 356 for the schematic's 30), and the macro bench took 261 s
        at tt against about 50 s. The macro simulates Magic's extraction with
        the fingers merged back into devices (layout/merge_fingers.py, which
-       signoff checks against the schematic), and the long transients run on
-       KLU, which brought the macro bench to 30 s.
+       signoff checks against the schematic), and the transient benches run
+       on KLU: the macro bench's analysis at tt then took 30 s, against 92 s
+       with the default solver on the merged netlist.
 
 Low-gain candidates
 -------------------
