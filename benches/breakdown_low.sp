@@ -5,6 +5,9 @@ SPELT HBT collector-emitter voltages during a -10 dBm burst in low gain
 * benches it took the same steps to the same values as the default solver in
 * about three quarters of the time (runs/step_control.txt).
 .option klu
+* With every cell extracted, KLU's operating point met singular matrices at
+* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
+.option rshunt=1e12
 * The truncation-error floor on charge at three times ngspice's 1e-14 C, as
 * in the gain switching bench: at the default, with the core off, the step
 * control chattered at about 11 GHz and 1 uV and took 4 ps steps, over three

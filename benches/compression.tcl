@@ -10,12 +10,14 @@ if {[catch {
 
 # Every run is a transient on KLU, ngspice's other sparse solver, which takes
 # the same steps as the default one in less time (runs/step_control.txt).
+# With every cell extracted its operating point met singular matrices, so
+# 1 Tohm from every node to ground (rshunt, a pA at most) lets it converge.
 
 # HIGH GAIN, TWO TONES OF -35 DBM
 # The model bench's level, so the model's IIP3 and this one compare
 set tone_dbm -35
 ngspice_run $dir transistors_twotone [macro_deck "SPELT transistors, two tones" $netlist \
-    ".option klu\n[twotone_bench [file join $dir transistors_twotone.txt] $tone_dbm]"]
+    ".option klu\n.option rshunt=1e12\n[twotone_bench [file join $dir transistors_twotone.txt] $tone_dbm]"]
 set iip3_dbm [lindex [twotone_intercept [file join $dir transistors_twotone.txt] $tone_dbm] 0]
 
 # LOW GAIN, ONE TONE A RUN
@@ -29,6 +31,7 @@ rsource src rfin 50
 rmixer rfout 0 50
 cmixer rfout 0 150f
 .option klu
+.option rshunt=1e12
 .control
 tran 10p 120n 0 10p
 [fundamental_measures {src rfout} 20e-9 120e-9]
@@ -47,7 +50,7 @@ close $handle
 # 12 dB under the 1 dB point
 set low_tone_dbm -5
 ngspice_run $dir twotone_low [macro_deck "SPELT transistors in low gain, two tones" $netlist \
-    ".option klu\n[twotone_bench [file join $dir twotone_low.txt] $low_tone_dbm]" 0 trap]
+    ".option klu\n.option rshunt=1e12\n[twotone_bench [file join $dir twotone_low.txt] $low_tone_dbm]" 0 trap]
 lassign [twotone_intercept [file join $dir twotone_low.txt] $low_tone_dbm] iip3_low_dbm low_product_dbc
 
 } message]} {

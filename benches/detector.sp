@@ -5,6 +5,9 @@ SPELT detector slope at the test pin, six tone levels in test mode
 * benches it took the same steps to the same values as the default solver in
 * about three quarters of the time (runs/step_control.txt).
 .option klu
+* With every cell extracted, KLU's operating point met singular matrices at
+* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
+.option rshunt=1e12
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2

@@ -10,6 +10,9 @@ SPELT falling GAIN edge with steps short enough for a 3 GHz oscillation, no RF
 * benches it took the same steps to the same values as the default solver in
 * about three quarters of the time (runs/step_control.txt).
 .option klu
+* With every cell extracted, KLU's operating point met singular matrices at
+* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
+.option rshunt=1e12
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 

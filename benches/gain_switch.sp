@@ -5,6 +5,9 @@ SPELT gain switching with the supply up, no RF
 * benches it took the same steps to the same values as the default solver in
 * about three quarters of the time (runs/step_control.txt).
 .option klu
+* With every cell extracted, KLU's operating point met singular matrices at
+* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
+.option rshunt=1e12
 * The truncation-error floor on charge at three times ngspice's 1e-14 C. At
 * the default, with lna_core extracted and GAIN low, a chatter of about 1 uV
 * at 11 GHz on the input network held every step near 4 ps, and IREF drifted

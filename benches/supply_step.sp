@@ -2,6 +2,9 @@ SPELT rail and bias through supply steps of the CPU and flash, no RF
 .include cells/spelt.spice
 .option method=gear
 .option klu
+* With every cell extracted, KLU's operating point met singular matrices at
+* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
+.option rshunt=1e12
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
