@@ -1,12 +1,6 @@
 SPELT replica and detector levels at the test pin with no RF
 .include cells/spelt.spice
 .option method=gear warn=1
-* KLU: with every cell extracted its factoring took a third of the time of
-* the default solver on the macro bench, with the same steps.
-.option klu
-* With every cell extracted, KLU's operating point met singular matrices at
-* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
-.option rshunt=1e12
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2

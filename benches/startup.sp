@@ -1,12 +1,6 @@
 SPELT start-up: supply ramp with EN high, then EN low and high again
 .include cells/spelt.spice
 .option method=gear
-* KLU: with every cell extracted its factoring took a third of the time of
-* the default solver on the macro bench, with the same steps.
-.option klu
-* With every cell extracted, KLU's operating point met singular matrices at
-* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
-.option rshunt=1e12
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 
