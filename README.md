@@ -1,6 +1,6 @@
 # SPELT
 
-SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. A cascode npn13G2 stage with an L-C ladder at the input device's base gives about 17.3 dB of gain across 2.402 to 2.480 GHz at the typical corner, and a bypass of about -6 dB takes strong inputs in low gain. A capless LDO makes the LNA's 2.2 V rail from the 3.3 V pin that the CPU and flash share, a PTAT reference with a beta-helper mirror sets the bias, and an HBT peak detector with a replica lets a production tester read the gain as a DC level on an analog test pin. Nothing is trimmed.
+SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. A cascode npn13G2 stage with an L-C ladder at the input device's base gives about 17.1 dB of gain across 2.402 to 2.480 GHz at the typical corner, and a bypass of about -6 dB takes strong inputs in low gain. A capless LDO makes the LNA's 2.2 V rail from the 3.3 V pin that the CPU and flash share, a PTAT reference with a beta-helper mirror sets the bias, and an HBT peak detector with a replica lets a production tester read the gain as a DC level on an analog test pin. Nothing is trimmed.
 
 The [datasheet](doc/datasheet.md) gives every row over the corners with its curves. The [production test procedure](doc/tester_procedure.md) sets the tester's reading and its limit, and the [model note](doc/model.md) describes the Verilog-A model of the macro (`model/spelt.va`) and how its parameters are derived.
 
@@ -20,54 +20,57 @@ The [datasheet](doc/datasheet.md) gives every row over the corners with its curv
 
 ## Results
 
-The figures below come from the CI run on a clean clone (`bash .ci/run` with an empty HOME) of the last commit that changed code, 257207e, which ended `SIGNOFF PASS` for both configurations. A second clean-clone run, of the commit that brought these documents, ended the same way and took 29 min 32 s on 8 cores with nothing else running, within the 30 minutes that CI may take by 28 s (see CI time below). In every bench lna_core is the drawn core as Magic extracts it (capacitance only), while bias_ref, the LDO, the detector and the test mux are their xschem schematics with estimated wire loads. signoff's own table calls each figure "met on the schematic" because those four cells stay schematic; each run's netlist begins "lna_core, extracted by Magic". The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt. Every row below holds GAIN high unless it names low gain.
+The figures below come from the CI run on a clean clone (`bash .ci/run` with an empty HOME) of commit 0572166, the last that changed code, which took 19 min 23 s on 8 cores with nothing else running (see CI time below). Its `signoff run` of `signoff/spelt.toml` ended `SIGNOFF OPEN`, with the one failed row, tester_reading at the slow process corner, on the pending list; the cells' own configurations ended `SIGNOFF PASS`, except the detector's, which ended `SIGNOFF OPEN` on its voided row. In every bench all five cells are as drawn, extracted by Magic (capacitance only) with each MOS device's fingers merged back into one device, and the wire loads between the cells stay in the hand-written top. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt. Every row below holds GAIN high unless it names low gain.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
-| S21 in band (sparam) | at least 14 dB | 17.3 | 15.9 | 18.6 | 16.9 |
-| S11 in band (sparam) | at most -8 dB | -18.5 | -12.6 | -12.4 | |
-| S11, stretch (sparam) | at most -12 dB | -18.5 | -12.6 | -12.4 | |
-| mu, 0.1 to 20 GHz (sparam) | at least 1 | 1.079 | 1.067 | 1.093 | |
-| NF in band (noise) | at most 4.5 dB | 2.99 | 2.57 | 3.22 | |
-| Rejection at 100 kHz (psrr) | at least 26 dB | 48.1 | 47.6 | 48.4 | |
-| Rejection at 10 MHz (psrr) | at least 12 dB | 22.3 | 24.3 | 20.0 | |
-| LDO phase margin (ldo_loop) | at least 45 deg | 55.1 | 54.3 | 55.8 | |
-| LDO gain margin (ldo_loop) | at least 10 dB | 15.8 | 16.6 | 15.2 | |
-| Supply current, high gain (current) | at most 9 mA at tt | 7.13 | | | 7.54 |
-| Rail after start-up (startup) | 2.09 to 2.31 V | 2.200 | 2.200 | 2.200 | |
-| Rail peak (startup) | at most 2.31 V | 2.200 | 2.229 | 2.200 | |
-| Q1 current after start-up (startup) | at least 3 mA | 5.39 | 3.81 | 7.12 | |
-| Settling after start-up (startup) | at most 10 us | 6.66 | 8.03 | 5.45 | |
-| Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.4 | 16.1 | 18.6 | |
-| Detector slope at ATEST (detector) | at least 2 mV/dB | 2.98 | 2.48 | 3.54 | |
+| S21 in band (sparam) | at least 14 dB | 17.1 | 15.7 | 18.4 | 16.7 |
+| S11 in band (sparam) | at most -8 dB | -18.7 | -12.7 | -12.3 | |
+| S11, stretch (sparam) | at most -12 dB | -18.7 | -12.7 | -12.3 | |
+| mu, 0.1 to 20 GHz (sparam) | at least 1 | 1.077 | 1.065 | 1.091 | |
+| NF in band (noise) | at most 4.5 dB | 3.00 | 2.58 | 3.23 | |
+| Rejection at 100 kHz (psrr) | at least 26 dB | 52.1 | 51.1 | 48.5 | |
+| Rejection at 10 MHz (psrr) | at least 12 dB | 23.4 | 22.4 | 24.1 | |
+| LDO phase margin (ldo_loop) | at least 45 deg | 92.0 | 86.4 | 95.2 | |
+| LDO gain margin (ldo_loop) | at least 10 dB | 13.0 | 13.5 | 12.3 | |
+| Supply current, high gain (current) | at most 9 mA at tt | 7.02 | | | 7.56 |
+| Rail after start-up (startup) | 2.09 to 2.31 V | 2.203 | 2.207 | 2.199 | |
+| Rail peak (startup) | at most 2.31 V | 2.203 | 2.207 | 2.199 | |
+| Q1 current after start-up (startup) | at least 3 mA | 5.25 | 3.71 | 6.94 | |
+| Settling after start-up (startup) | at most 10 us | 6.87 | 8.48 | 5.66 | |
+| Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.2 | 15.9 | 18.4 | |
+| Detector slope at ATEST (detector) | at least 2 mV/dB | 2.63 | 2.32 | 3.01 | |
 | Greatest HBT VCE at -10 dBm (breakdown) | at most 1.6 V | | | 1.47 | |
-| Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 1.8 |
-| S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.5 |
+| Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 1.3 |
+| S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.0 |
 | NF at ss, 3.0 V, 85 C (noise, project row) | at most 4.5 dB | | 3.91 | | |
-| S21 at ss, 3.0 V, 85 C (sparam, project row) | at least 14 dB | | 15.3 | | |
-| Model gain against transistors (model) | within 0.5 dB | 0.011 | 0.008 | 0.015 | |
-| IIP3 on the model, stretch (model) | at least -10 dBm | -13.1 | -12.9 | -12.3 | |
-| S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.4 | 16.1 | 18.6 | |
-| Production test reading at 27 C and 3.3 V (tester, project row) | at least 40 mV | 53.1 | 43.1 | 68.4 | |
-| Gain step, high minus low gain (sparam, project row) | at least 12 dB | 22.7 | 20.9 | 24.4 | |
-| S11 in band, low gain (sparam, project row) | at most -8 dB | -11.0 | -11.0 | -10.8 | |
-| mu, low gain (sparam, project row) | at least 1 | 1.045 | 1.041 | 1.049 | |
-| NF in band, low gain (noise, project row) | at most 10 dB | 5.69 | 4.40 | 6.74 | |
-| Input 1 dB compression, low gain, transistors (compression, project row) | at least -15 dBm, tt | +13.0 | | | |
-| The same on the model (model, project row) | at least -15 dBm | +13.1 | +12.5 | +13.7 | |
+| S21 at ss, 3.0 V, 85 C (sparam, project row) | at least 14 dB | | 15.2 | | |
+| Model gain against transistors (model) | within 0.5 dB | 0.009 | 0.006 | 0.013 | |
+| IIP3 on the model, stretch (model) | at least -10 dBm | -13.1 | -12.8 | -12.3 | |
+| S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.2 | 16.0 | 18.5 | |
+| Production test reading at 27 C and 3.3 V (tester, project row) | at least 40 mV | 49.5 | 39.3 | 64.9 | |
+| Gain step, high minus low gain (sparam, project row) | at least 12 dB | 22.7 | 20.8 | 24.4 | |
+| S11 in band, low gain (sparam, project row) | at most -8 dB | -11.1 | -11.2 | -11.0 | |
+| mu, low gain (sparam, project row) | at least 1 | 1.049 | 1.044 | 1.054 | |
+| NF in band, low gain (noise, project row) | at most 10 dB | 5.81 | 4.51 | 6.87 | |
+| Input 1 dB compression, low gain, transistors (compression, project row) | at least -15 dBm, tt | +13.8 | | | |
+| The same on the model (model, project row) | at least -15 dBm | +13.6 | +13.0 | +14.5 | |
 | Greatest HBT VCE at -10 dBm, low gain (breakdown_low, project row) | at most 1.6 V | | | 1.21 | |
-| Supply current, low gain (gain_switch, project row) | at most 9 mA at tt | 1.75 | | | |
-| Q1 current within 5% after GAIN rises (gain_switch, project row) | at most 2 us | 1.01 | 1.47 | 0.67 | |
-| VREG through both GAIN edges (gain_switch, project rows) | 2.09 to 2.31 V | 2.126 to 2.273 | 2.137 to 2.260 | 2.117 to 2.288 | |
-| Greatest HBT VCE through both GAIN edges (gain_switch, project row) | at most 1.6 V | 1.32 | 1.44 | 1.26 | |
+| Supply current, low gain (gain_switch, project row) | at most 9 mA at tt | 1.77 | | | |
+| Q1 current within 5% after GAIN rises (gain_switch, project row) | at most 2 us | 1.02 | 1.49 | 0.68 | |
+| VREG through both GAIN edges (gain_switch, project rows) | 2.09 to 2.31 V | 2.163 to 2.254 | 2.172 to 2.249 | 2.156 to 2.262 | |
+| Greatest HBT VCE through both GAIN edges (gain_switch, project row) | at most 1.6 V | 1.32 | 1.44 | 1.25 | |
 | Greatest HBT VCE after GAIN falls, 10 ps steps (gain_fall, project row) | at most 1.6 V | 1.30 | | 1.25 | |
-| Step screen, high-gain minus low-gain reading at 27 C and 3.3 V (tester_step, project row) | at least 0 mV | 8.11 | 5.65 | 11.26 | |
+| Step screen, high-gain minus low-gain reading at 27 C and 3.3 V (tester_step, project row) | at least 0 mV | 7.27 | 5.08 | 10.08 | |
+| VREG through the supply steps, no RF (supply_step, project rows) | 2.09 to 2.31 V | 2.177 to 2.243 | 2.185 to 2.237 | 2.172 to 2.245 | |
+| Q1 current through the supply steps (supply_step, project row) | at most 10% | 1.06 | 0.93 | 1.00 | |
+| VREG after a -10 dBm burst (breakdown, project row) | at most 2.31 V | | | 2.294 | |
 
-Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, Magic's DRC reports on kit cells and MIM plates, the four cells that are not drawn yet (bias_ref, the LDO, the detector and the test mux, each with its locked cell row), the LDO's load release after a -10 dBm burst (design review case 25), one tool row on signoff, and the short-step part of the production test, which fails the step screen by oscillating rather than by its step. The stretch row iip3 is missed at every corner, and signoff only notes a missed stretch row, so it stands in the list under its own key. Three attempts to raise it are recorded in `runs/iip3_attempts.md` (schematic runs); none held every row, and none is kept.
+Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's reading of a good part at the slow process corner (39.3 mV against 40 mV since every cell runs as drawn; one attempt is recorded in `runs/tester_reading_attempts.md`), the detector's own cell row, which signoff voids because the locked row carries no reason for a cell without VDD, Magic's DRC reports on kit cells and MIM plates, one more tool row on signoff, and the short-step part of the production test, which fails the step screen by oscillating rather than by its step. The stretch row iip3 is missed at every corner, and signoff only notes a missed stretch row, so it stands in the list under its own key. Three attempts to raise it are recorded in `runs/iip3_attempts.md` (schematic runs); none held every row, and none is kept.
 
-The model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (lna_core extracted, the other cells schematic); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 0.02 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point (the error was 1e-4 dB before lna_core was redrawn with MRD's gate on gclamp, and the change is not traced). At tt the model's IIP3 is -13.1 dBm and two tones on the whole macro give -11.9 dBm (compression bench). Its detector slope reads 3.15 mV/dB at tt against the detector bench's 2.98 (the [model note](doc/model.md) gives the comparison). The figure of merit of the reference paper's section 5.4, equation 34, is -12.4 at tt against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 53.1 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at every process corner; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V. The planted coil fault (every coil's Q typed as 1.2) is caught by the model's own S21 row.
+The model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (every cell extracted); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 0.014 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point (the error was 1e-4 dB before lna_core was redrawn with MRD's gate on gclamp, and the change is not traced). At tt the model's IIP3 is -13.1 dBm and two tones on the whole macro give -11.9 dBm (compression bench). Its detector slope reads 2.83 mV/dB at tt against the detector bench's 2.63 (the [model note](doc/model.md) gives the comparison). The figure of merit of the reference paper's section 5.4, equation 34, is -12.5 at tt against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 49.5 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at tt and at the fast process corner but not at the slow one; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V. The planted coil fault (every coil's Q typed as 1.2) is caught by the model's own S21 row.
 
-The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, VREG peaks at 2.33 V and Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`. The detector slope at ss_cold (2.48 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels.
+The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.294 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (2.32 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels.
 
 ![S21, S11 and the input impedance at the three corners](doc/sparam.png)
 
@@ -75,26 +78,26 @@ The plot is generated by `make plots` (benches/sparam.sp at each corner with lna
 
 ### CI time
 
-The second clean-clone run took 29 min 32 s (1772 s): about a minute to build, 1034 s for the spec check, 670 s for the planted faults and under a minute for lna_core's own configuration. The planted coil fault reruns the whole model bench at the three corners, and signoff ran two of those at a time, so the faults alone take about 12 minutes; the bench's ten one-tone runs on the bypass and its input-device runs take most of its 6 minutes a corner. That is the next cut. The spec check's runs, with the longest first:
+The clean-clone run took 19 min 23 s (1163 s): about 2.5 minutes to build, draw, extract and check the five cells and run the known-answer tests, 946 s for `signoff/spelt.toml` (787 s of spec check and 159 s of planted faults), then 31 s for `signoff/lna_core.toml`, 11 s for `bias_ref.toml`, 6 s for `test_mux.toml`, 6 s for `detector.toml` and 10 s for `ldo.toml`. The macro's spec check, with the longest runs first:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| breakdown | 1 | 828 | 828 |
-| compression | 1 | 493 | 493 |
-| model | 3 | 420 | 1180 |
-| detector | 3 | 405 | 1186 |
-| tester_step | 3 | 381 | 1048 |
-| tester | 3 | 324 | 852 |
-| gain_fall | 2 | 249 | 491 |
-| breakdown_low | 1 | 192 | 192 |
-| macro | 3 | 92 | 238 |
-| the other eight benches | 64 | 26 | 458 |
+| breakdown | 1 | 607 | 607 |
+| compression | 1 | 384 | 384 |
+| tester_step | 3 | 310 | 867 |
+| detector | 3 | 304 | 893 |
+| tester | 3 | 262 | 685 |
+| gain_fall | 2 | 188 | 361 |
+| breakdown_low | 1 | 150 | 150 |
+| model | 3 | 119 | 343 |
+| macro | 3 | 33 | 99 |
+| the other nine benches | 67 | 16 | 539 |
 
-The times are from the run folders' file times. The long transient benches run on KLU, and the low-gain benches at a chgtol of 3e-14 C (`runs/step_control.txt`).
+The times are from the run folders' file times. The transient benches run on KLU, except the replica, current and start-up benches, and the low-gain benches at a chgtol of 3e-14 C (`runs/step_control.txt`). Before the fingers were merged, the macro bench at tt took 261 s with every cell extracted; the model bench runs its block runs four at a time.
 
 ### Low-gain mode
 
-S21 in low gain at 2.44 GHz is -5.5 dB at tt, -5.0 dB at ss_cold and -5.9 dB at ff_hot (the transistors' S21 that the model bench reads). The low-gain IIP3 on the transistors at tt is +28.4 dBm (iip3_low_dbm of the compression bench, two tones of -5 dBm). The planted fault that drives the bypass's shunt switch with GAINB takes S11 in low gain to -6.4 dB at tt (schematic) and is caught by s11_low. With every crossing of `make crossings` (run before MRD's gate moved), S11 in low gain is at most -9.83 dB and the step at least 21.9 dB. The three candidates for the mode are compared in the design review.
+S21 in low gain at 2.44 GHz is -5.6 dB at tt, -5.1 dB at ss_cold and -6.0 dB at ff_hot (the transistors' S21 that the model bench reads). The low-gain IIP3 on the transistors at tt is +28.1 dBm (iip3_low_dbm of the compression bench, two tones of -5 dBm). The planted fault that drives the bypass's shunt switch with GAINB takes S11 in low gain to -6.4 dB at tt (schematic) and is caught by s11_low. With every crossing of `make crossings` (run before MRD's gate moved), S11 in low gain is at most -9.83 dB and the step at least 21.9 dB. The three candidates for the mode are compared in the design review.
 
 The gain switching bench runs ngspice with its truncation-error floor on charge (chgtol) at 3e-14 C, three times the default. At the default, with lna_core extracted and GAIN low, the step control chattered at 11 GHz and about 1 uV on the input network, which an `.ac` run shows is no resonance of the circuit; the steps stayed near 4 ps and the run took over 17 minutes a corner, where it now takes about 20 s (`runs/step_control.txt`). Those longer steps cannot resolve an oscillation near 3 GHz. A run of the falling edge at tt with steps of at most 10 ps found a burst of about 35 ns at 3.05 GHz, 1.2 V peak to peak at RFOUT, in which Q2's VCE reached 1.85 V, where the gain_switch bench read 1.32 V. MRD took its gate from gser and opened the load's damping as soon as GAIN fell, while the core's bias was still ramping down and L1 was not yet grounded; the schematic, with its wire resistances, did not ring. MRD's gates now take gclamp, which rises with MBC's clamp after the bias has gone, and lna_core is redrawn with it. The fine-step runs of both edges at the three corners then show no burst (`runs/step_control.txt`), and the bench gain_fall (the falling edge with 10 ps steps, at tt and ff_hot) keeps that in CI as the row gain_fall_vce.
 
@@ -102,7 +105,7 @@ The gain switching bench runs ngspice with its truncation-error floor on charge 
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench and the sparam and noise benches at six crossings of the specification's ranges, with lna_core extracted (`runs/crossings.txt`). Every row held there. The thinnest figures were S21 of 15.3 dB and NF of 4.02 dB at ss, 85 C and 3.0 V, and S11 of -11.8 dB at ff, -40 C and 3.6 V. `make review` wrote the design review records in `runs/`: every HBT's DC VCE is below 1.6 V at nine corners and crossings with no safe-operating warning (`runs/hbt_dc.txt`), and every kit resistor's DC current is at most 0.49 of the kit's limit for its type at ff_hot and 0.41 at ss_cold, with R3 at 0.18 mA/um against 2 (`runs/current_density.txt`, schematic of every cell). The jmax and vmax warnings of the kit's resistor model at ff_hot come from solver iterates that did not converge, and the DC run prints none.
+`make crossings` ran each block's shortest bench and the sparam and noise benches at six crossings of the specification's ranges, with lna_core extracted and the other cells still schematic, before they were drawn (`runs/crossings.txt`); it has not been run since. Every row held there. The thinnest figures were S21 of 15.3 dB and NF of 4.02 dB at ss, 85 C and 3.0 V, and S11 of -11.8 dB at ff, -40 C and 3.6 V. `make review` wrote the design review records in `runs/`: every HBT's DC VCE is below 1.6 V at nine corners and crossings with no safe-operating warning (`runs/hbt_dc.txt`), and every kit resistor's DC current is at most 0.49 of the kit's limit for its type at ff_hot and 0.41 at ss_cold, with R3 at 0.18 mA/um against 2 (`runs/current_density.txt`, schematic of every cell). The jmax and vmax warnings of the kit's resistor model at ff_hot come from solver iterates that did not converge, and the DC run prints none.
 
 ### Drawn core
 
@@ -123,6 +126,36 @@ The gain switching bench runs ngspice with its truncation-error floor on charge 
 | Space beside a wide line, least found (`make kit-rules`) | Metal1 0.300 um (0.22), Metal2 0.305 um (0.24) and 0.700 um (0.6 beside lines over 10 um), Metal5 0.600 um (0.6 beside lines over 10 um) |
 
 That `signoff run` of `signoff/lna_core.toml` ended `SIGNOFF PASS` in the CI run named under Results, after MRD's gate moved to gclamp. Magic's full DRC style also reports 192 errors, every one inside a kit cell or on a MIM plate, and the kit's KLayout deck reports none of them. Of these, 134 lie in the kit's npn13G2, six in the cell itself and four LU.d on each of its 32 instances however it is wired, and 58 come from Magic's TopMetal1 rules on the MIM plates. They stand in `signoff/pending` as a tool row. The wiring resistances are not in the extracted netlist, because extraction is capacitance only. The schematic carries them, and `runs/layout.txt` holds the full print.
+
+### The other drawn cells
+
+Each of the other four cells is drawn by its own Magic script under `layout/`, on the helpers of `layout/draw.tcl`, and has its own configuration, `signoff/CELL.toml`, with its one locked row on a bench of its own under `benches/cells/`. The figures are from the clean-clone CI run named under Results.
+
+| Cell | Size (um) | Matching as drawn | Row (bench) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| bias_ref | 381.5 x 168.1 | the 8:1 PTAT pair as a 5 x 5 array with QA in the middle of its eight units and a ring of 16 dummies; R1 as two equal rppd bars beside it; the PMOS mirror as four rows of five units with the reference in the middle column and dummies at the row ends | bias_iref, IREF 20 us after EN into lna_core's reference branch (bias) | 293 | 207 | 388 | 170 to 500 uA |
+| test_mux | 87.4 x 34.1 | the DET and REP gates as mirror images about the EN gate, the clamps beside their paths | mux_ron, 0.8 to 1.8 V into 1 Mohm and 20 pF (mux_alone) | 153 | 258 | 125 | at most 500 ohm |
+| detector | 234.3 x 76.0 | one row of dummy, then D R R D eight times, then dummy; MSD, MSR, MREF and MBIAS interdigitated in one 15-finger array; the hold capacitors side by side | detector_alone_slope (det_alone) | voided | voided | voided | at least 2 mV/dB |
+| ldo | 453.5 x 444.5 | the input pair as a common-centroid row with dummies; the divider's eleven rppd bars in one row with a dummy at each end; the pass device's 30 fingers at the VREG edge, the divider sensing at the VREG landing; the 200 pF bank as a grid over the circuits | ldo_psrr_10m, VREF through 1 kohm, 10 pF and 7 mA on VREG (ldo_alone) | 23.5 | 22.2 | 24.3 | at least 12 dB |
+
+signoff voids the detector's row because its bench never uses {vdd}, which the locked corners set, and the detector has no VDD pin; only a reason in the locked row can say so, so the row stands in `signoff/pending` as a tool row. With that one line added to a copy of the row outside the project, `signoff sim` of the bench read 3.51, 3.29 and 4.04 mV/dB at tt, ss_cold and ff_hot, and the macro's detector_slope row holds the drawn detector at every corner. The LDO's FB and FBD are two ports, joined in the top by the loop probe, so that ldo_loop breaks the loop on the extracted netlist too. The kit's KLayout deck finds no error and LVS matches on every cell, and Magic's own DRC finds none in our drawing:
+
+| Cell | Magic's full DRC: kit cells, MIM plates, ours | LU.b, farthest N+ from a tie (at most 20 um) | MOS fingers extracted, devices after the merge |
+|---|---|---|---|
+| lna_core | 134, 58, 0 | 14.3 um | 47, 6 |
+| bias_ref | 100, 4, 0 | 17.1 um | 356, 14 |
+| test_mux | 0, 0, 0 | 2.9 um | 83, 17 |
+| detector | 142, 11, 0 | 7.3 um | 15, 4 |
+| ldo | 0, 286, 0 | 2.7 um | 73, 36 |
+
+Magic's extraction gives one MOS device a finger, and with bias_ref's 356 fingers for the schematic's 30 devices the macro bench took 261 s at tt against about 50 s with lna_core alone drawn, most of it in device evaluation. The macro therefore simulates each cell's extraction with the fingers of one model and length between the same nets merged back into one device of their summed width, junction areas and finger count (`layout/merge_fingers.py`), every wiring capacitance kept; signoff checks that netlist against the schematic and against Magic's capacitance. Dummies whose terminals are one net are dropped, as LVS drops them. bias_ref's fifteen parallel IREF units become one device with one mismatch draw, so the mismatch samples see the larger spread. The transient benches run on KLU with 1 Tohm from every node to ground, because KLU's operating point of the extracted macro met singular matrices at some corners; the replica, current and start-up benches stay on the default solver, where one mismatch sample of the replica did not converge on KLU.
+
+![bias_ref as drawn](doc/layout_bias_ref.png)
+![the test mux as drawn](doc/layout_test_mux.png)
+![the detector as drawn](doc/layout_detector.png)
+![the LDO as drawn](doc/layout_ldo.png)
+
+The PNG files are generated by `make layout-plot`. The macro's MIM area is 197,900 um2 (from the extracted netlists), of which the LDO takes 160,600, above the 174,800 um2 that the kit recommends for a whole chip (MIM.gR), which no check of ours or of signoff judges at the macro.
 
 At tt, the macro with the extracted core as first drawn for the low-gain mode, before MRD's gate moved to gclamp (`signoff sim signoff/spelt.toml sparam --corner tt`, and `noise`), against lna_core's schematic with its wire loads (`make sim-schematic BENCH=sparam CORNER=tt`, and `BENCH=noise`):
 
@@ -167,7 +200,7 @@ The tester reads ATEST once in each mode with one tone at 2.44 GHz and takes the
 
 ## Use
 
-`make model` compiles the Verilog-A model with OpenVAF into `build/spelt.osdi`, which every simulation under signoff loads. `make sim` writes the leaf netlists and prints the macro, sparam and noise figures at tt. `make layout` draws lna_core into `build/lna_core.gds` with Magic, prints Magic's DRC count and the wiring resistances, and writes the LVS netlist. `make kit-rules` measures LU.b and the wide-line spacing rules on the drawn core with our own script. `make test` runs all of these, the known-answer tests of the Tcl measurements, the model and the kit-rule script, then `signoff run` on `signoff/spelt.toml` and on `signoff/lna_core.toml`, and prints `signoff/pending`.
+`make model` compiles the Verilog-A model with OpenVAF into `build/spelt.osdi`, which every simulation under signoff loads. `make sim` writes the leaf netlists and prints the macro, sparam and noise figures at tt. `make layout` draws the five cells into `build/CELL.gds` with Magic, prints Magic's DRC count for each (and lna_core's wiring resistances), and writes the LVS netlists. `make extracted` has signoff extract each drawn cell and merges each MOS device's fingers back into one instance (`layout/merge_fingers.py`), which is the netlist that every macro bench simulates. `make kit-rules` measures LU.b and the wide-line spacing rules on every drawn cell with our own script. `make test` runs all of these, the known-answer tests of the Tcl measurements, the model and the kit-rule script, then `signoff run` on `signoff/spelt.toml` and on each cell's own configuration (`signoff/lna_core.toml`, `bias_ref.toml`, `test_mux.toml`, `detector.toml` and `ldo.toml`), prints the time of each and `signoff/pending`.
 
 Outside CI, `make crossings` runs each block's shortest bench and the sparam and noise benches at the six crossings and writes `runs/crossings.txt`. `make review` runs the design review records under `runs/`. `make sim-schematic BENCH=sparam CORNER=tt` simulates the macro with lna_core's schematic and its wire loads, for design work. `make plots`, `make plots-model` and `make layout-plot` redraw the PNG files in `doc/`.
 
@@ -179,11 +212,11 @@ The build needs ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, n
 |---|---|
 | `schematics/` | the five xschem leaf cells |
 | `cells/` | the top level `spelt` and the coil models, hand-written SPICE |
-| `layout/` | the Magic script that draws lna_core, its KLayout PCell helper, and the kit-rule script |
-| `benches/` | the sign-off benches and the core's own bench; `benches/blocks/` holds block benches, `benches/review/` the review decks and `review.toml`, the configuration with the crossings |
+| `layout/` | one Magic script a drawn cell, the drawing helpers that they share (`draw.tcl`), the KLayout PCell helper, the finger merge of the extracted netlists and the kit-rule script |
+| `benches/` | the sign-off benches; `benches/cells/` and `core.sp` hold the drawn cells' own benches, `benches/blocks/` block benches, `benches/review/` the review decks and `review.toml`, the configuration with the crossings |
 | `model/` | the Verilog-A model, the Tcl procedures of its bench (parameter files, network algebra, ngspice runs) and its gain and compression scripts |
 | `meas/` | Tcl measurements run after a bench or by the model bench |
 | `tests/` | their known-answer tests, with inputs and the generator of the kit-rule layouts in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the macro's configuration and one for each drawn cell, the locked limits and the pending list |
 | `doc/` | the datasheet, the model note, the production test procedure, the design review table, the design failures and the plots with their generators |
 | `runs/` | records of runs made outside CI |

@@ -1,6 +1,6 @@
 # SPELT datasheet
 
-SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. It gives about 17.3 dB of gain and 3.0 dB of noise figure across 2.402 to 2.480 GHz at the typical corner from the 3.3 V pin that the CPU and flash share, switches to a bypass of about -6 dB for strong inputs, and needs no trim.
+SPELT is a 2.4 GHz low-noise amplifier macro for the Bluetooth LE receiver of a wireless microcontroller, in IHP SG13G2. It gives about 17.1 dB of gain and 3.0 dB of noise figure across 2.402 to 2.480 GHz at the typical corner from the 3.3 V pin that the CPU and flash share, switches to a bypass of about -6 dB for strong inputs, and needs no trim.
 
 The amplifier is a cascode of npn13G2 HBTs, Q1 of 18 unit emitters and Q2 of six. An L-C ladder at Q1's base places its left-half-plane zeros on the input poles, so the input impedance stays flat across the band and S11 holds at every corner rather than at one resonance (A Low-Noise SiGe:C HBT Amplifier with Novel Input Matching Technique for Bluetooth Applications, section 4.1). A capless LDO makes the LNA's own 2.2 V rail, a PTAT reference with a beta-helper mirror sets Q1's current, and an HBT peak detector with a replica follower lets a production tester read the gain as a DC level on one pin. The coils L1, L2 and L3 lie outside the drawn core.
 
@@ -55,35 +55,35 @@ The tester applies one tone at 2.44 GHz, reads ATEST with TEST low and with TEST
 
 The first three are design limits that benches check. Supply and temperature are covered by every bench at each corner, and the RF input by the breakdown row at ff_hot (run R below). Only 1.2 V has been simulated on VREF. Nothing outside these limits has been simulated: a supply above 3.6 V, an RF input above -10 dBm or away from 2.44 GHz, a pin driven beyond the rails, ESD and storage temperature.
 
-The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.47 V at ff_hot, the row's corner (run R). A run before the low-gain mode also read tt and ss_cold, 1.48 V and 1.52 V; those corners have not been run since. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
+The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.47 V at ff_hot, the row's corner (run R). When the burst ends, Q1's base feed holds Q1 off for about 50 ns, and VREG peaks at 2.294 V (row vreg_after_burst). A run before the low-gain mode also read tt and ss_cold, 1.48 V and 1.52 V; those corners have not been run since. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
 
 At ff_hot and ss_cold every kit resistor's DC current stays below the kit's limit for its type, which is 2 mA per um of drawn width for rsil, 1.2 mA/um for rppd and 0.6 mA/um for rhigh (the kit's PCell technology parameters). The highest ratio is 0.49 at ff_hot and 0.41 at ss_cold, both on RCB1 in the cascode base divider, and R3 carries 0.18 mA/um at ff_hot. These figures come from `make review-current-density` (`runs/current_density.txt`), a DC reading 40 us after the supply ramp on the schematic of every cell, with lna_core as its LVS netlist. tt was not run, no row judges them, and the currents under a strong RF input and in the metal wiring have not been checked. The jmax and vmax warnings that the kit's resistor model prints at ff_hot come from solver iterates that did not converge, not from the operating point. The kit's cards set neither limit, so the model keeps its defaults of 100 A/um and 9.9e9 V, and the DC run prints no such warning.
 
 ## Electrical characteristics
 
-Every figure below comes from ngspice with lna_core extracted by Magic (capacitance only) and bias_ref, ldo, detector and test_mux as their xschem schematics with estimated wire loads. None comes from the model except in the model's own rows. signoff's own tables call such a figure "met on the schematic", because four cells stay schematic.
+Every figure below comes from ngspice with all five cells as drawn, extracted by Magic (capacitance only) with each MOS device's fingers merged back into one device (`layout/merge_fingers.py`), and the wire loads between the cells in the hand-written top. None comes from the model except in the model's own rows.
 
 The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Typical is tt, and minimum and maximum are taken over the three corners. Where a bench prints a figure twice (the start-up bench reads the supply ramp and the EN start), the worse of the two is taken at each corner. Every figure in the tables comes from one run, R, and `runs/datasheet.txt` holds every value that it wrote.
 
 | Run | Command | Benches |
 |---|---|---|
 | R | `signoff run signoff/spelt.toml` in the clean-clone CI run of the last commit that changed code (`bash .ci/run`, see the README), each row at its own corners, with ten fixed-seed mismatch samples where a row asks for them | every bench of `signoff/spelt.toml` |
-| C | `signoff run signoff/lna_core.toml` in the same CI run | core |
-| P | `make plots` on the same circuit (commit d4c3788, before the benches were regrouped) | the curves |
+| C | `signoff run` of `signoff/lna_core.toml`, `bias_ref.toml`, `test_mux.toml`, `detector.toml` and `ldo.toml` in the same CI run | core and the cells' own benches |
+| P | `make plots` with lna_core extracted and the other cells schematic (commit d4c3788, before the low-gain mode and the other drawings) | the curves |
 
-Every row is met, except the stretch row iip3 on the model. No transistor row stands in `signoff/pending`.
+Every row is met, except the stretch row iip3 on the model and tester_reading at the slow process corner, which both stand in `signoff/pending`.
 
 ### RF in high gain, 50 ohm source, 50 ohm in parallel with 150 fF load
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| s21, least in band (sparam) | at least 14 | 15.9 (ss_cold) | 17.3 | 18.6 | dB | R |
-| s11, greatest in band (sparam) | at most -8 | -18.5 | -18.5 | -12.4 (ff_hot) | dB | R |
-| s11_stretch, greatest in band (sparam) | at most -12, stretch | -18.5 | -18.5 | -12.4 (ff_hot) | dB | R |
-| mu, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.067 (ss_cold) | 1.079 | 1.093 | | R |
-| nf, greatest in band (noise) | at most 4.5 | 2.57 | 2.99 | 3.22 (ff_hot) | dB | R |
-| function_tt, -40 dBm tone, transient (macro) | at least 14, tt only | | 17.4 | | dB | R |
-| function, -40 dBm tone, transient (macro) | at least 14 | 16.1 (ss_cold) | 17.4 | 18.6 | dB | R |
+| s21, least in band (sparam) | at least 14 | 15.7 (ss_cold) | 17.1 | 18.4 | dB | R |
+| s11, greatest in band (sparam) | at most -8 | -18.7 | -18.7 | -12.3 (ff_hot) | dB | R |
+| s11_stretch, greatest in band (sparam) | at most -12, stretch | -18.7 | -18.7 | -12.3 (ff_hot) | dB | R |
+| mu, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.065 (ss_cold) | 1.077 | 1.091 | | R |
+| nf, greatest in band (noise) | at most 4.5 | 2.58 | 3.00 | 3.23 (ff_hot) | dB | R |
+| function_tt, -40 dBm tone, transient (macro) | at least 14, tt only | | 17.2 | | dB | R |
+| function, -40 dBm tone, transient (macro) | at least 14 | 15.9 (ss_cold) | 17.2 | 18.4 | dB | R |
 
 The band is 2.402 to 2.480 GHz. The noise bench keeps the 50 ohm source noiseless and adds its 290 K noise in the formula (design review case 21).
 
@@ -91,19 +91,19 @@ The band is 2.402 to 2.480 GHz. The noise bench keeps the 50 ohm source noiseles
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| gain_step, high-gain minus low-gain S21, least in band (sparam) | at least 12 | 20.9 (ss_cold) | 22.7 | 24.4 | dB | R |
-| s11_low, greatest in band (sparam) | at most -8 | -11.0 | -11.0 | -10.8 (ff_hot) | dB | R |
-| mu_low, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.041 (ss_cold) | 1.045 | 1.049 | | R |
-| nf_low, greatest in band (noise) | at most 10 | 4.40 | 5.69 | 6.74 (ff_hot) | dB | R |
-| p1db_low, input 1 dB compression, transistors (compression) | at least -15, tt only | | +13.0 | | dBm | R |
-| p1db_low_model, the same on the model (model) | at least -15 | +12.5 (ss_cold) | +13.1 | +13.7 | dBm | R |
+| gain_step, high-gain minus low-gain S21, least in band (sparam) | at least 12 | 20.8 (ss_cold) | 22.7 | 24.4 | dB | R |
+| s11_low, greatest in band (sparam) | at most -8 | -11.2 | -11.1 | -11.0 (ff_hot) | dB | R |
+| mu_low, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.044 (ss_cold) | 1.049 | 1.054 | | R |
+| nf_low, greatest in band (noise) | at most 10 | 4.51 | 5.81 | 6.87 (ff_hot) | dB | R |
+| p1db_low, input 1 dB compression, transistors (compression) | at least -15, tt only | | +13.8 | | dBm | R |
+| p1db_low_model, the same on the model (model) | at least -15 | +13.0 (ss_cold) | +13.6 | +14.5 | dBm | R |
 | hbt_vce_low, greatest HBT VCE at -10 dBm (breakdown_low) | at most 1.6, ff_hot only | | | 1.21 (ff_hot) | V | R |
-| current_low, supply current (gain_switch) | at most 9, tt only | | 1.75 | | mA | R |
-| gain_switch, Q1's current within 5% after GAIN rises (gain_switch) | at most 2 | 0.67 | 1.01 | 1.47 (ss_cold) | us | R |
-| gain_switch_vreg_low, least VREG through both GAIN edges (gain_switch) | at least 2.09 | 2.117 (ff_hot) | 2.126 | 2.137 | V | R |
-| gain_switch_vreg_high, greatest VREG through both edges (gain_switch) | at most 2.31 | 2.260 | 2.273 | 2.288 (ff_hot) | V | R |
-| gain_switch_vce, greatest HBT VCE through both edges (gain_switch) | at most 1.6 | 1.26 | 1.32 | 1.44 (ss_cold) | V | R |
-| gain_fall_vce, greatest HBT VCE after GAIN falls, steps of at most 10 ps (gain_fall) | at most 1.6, tt and ff_hot | | 1.30 | 1.25 (ff_hot) | V | R |
+| current_low, supply current (gain_switch) | at most 9, tt only | | 1.77 | | mA | R |
+| gain_switch, Q1's current within 5% after GAIN rises (gain_switch) | at most 2 | 0.68 | 1.02 | 1.49 (ss_cold) | us | R |
+| gain_switch_vreg_low, least VREG through both GAIN edges (gain_switch) | at least 2.09 | 2.156 (ff_hot) | 2.163 | 2.172 | V | R |
+| gain_switch_vreg_high, greatest VREG through both edges (gain_switch) | at most 2.31 | 2.249 | 2.254 | 2.262 (ff_hot) | V | R |
+| gain_switch_vce, greatest HBT VCE through both edges (gain_switch) | at most 1.6 | 1.25 | 1.32 | 1.44 (ss_cold) | V | R |
+| gain_fall_vce, greatest HBT VCE after GAIN falls, steps of at most 10 ps (gain_fall) | at most 1.6, tt and ff_hot | 1.25 | 1.30 | 1.30 | V | R |
 
 S21 in low gain is -5.0 dB at ss_cold, -5.5 dB at tt and -5.9 dB at ff_hot at 2.44 GHz (the transistors' S21 that the model bench reads). Two tones of -5 dBm on the transistors in low gain give an IIP3 of +28.4 dBm at tt, with the products 67 dB under the tones (compression bench). The supply current in low gain is 1.45 mA at ss_cold and 2.13 mA at ff_hot. The gain switching bench runs with ngspice's truncation-error floor on charge at 3e-14 C, because at the default the step control chattered at 11 GHz with the core off (`runs/step_control.txt`). Its steps then grow to 10 ns and cannot resolve an oscillation near 3 GHz, so the bench gain_fall runs the falling edge with steps of at most 10 ps. With MRD's gate on gser, such a run at tt found a burst of about 35 ns at 3.05 GHz, 1.2 V peak to peak at RFOUT, with Q2's VCE at 1.85 V; with MRD's gate on gclamp, as drawn now, both edges are quiet at the three corners (`runs/step_control.txt`).
 
@@ -111,17 +111,20 @@ S21 in low gain is -5.0 dB at ss_cold, -5.5 dB at tt and -5.9 dB at ff_hot at 2.
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| psrr_100k, VDD to VREG (psrr) | at least 26 | 47.6 (ss_cold) | 48.1 | 48.4 | dB | R |
-| psrr_10m, VDD to VREG (psrr) | at least 12 | 20.0 (ff_hot) | 22.3 | 24.3 | dB | R |
-| current, high gain (current) | at most 9, tt only | | 7.13 | | mA | R |
-| ldo_phase_margin (ldo_loop) | at least 45 | 54.3 (ss_cold) | 55.1 | 55.8 | deg | R |
-| ldo_gain_margin (ldo_loop) | at least 10 | 15.2 (ff_hot) | 15.8 | 16.6 | dB | R |
-| startup_rail, 20 us after each start (startup) | 2.09 to 2.31 | 2.200 | 2.200 | 2.200 | V | R |
-| startup_peak (startup) | at most 2.31 | 2.200 | 2.200 | 2.229 (ss_cold) | V | R |
-| startup_bias, Q1 current after each start (startup) | at least 3 | 3.81 (ss_cold) | 5.39 | 7.12 | mA | R |
-| startup_time (startup) | at most 10 | 5.45 | 6.66 | 8.03 (ss_cold) | us | R |
+| psrr_100k, VDD to VREG (psrr) | at least 26 | 48.5 (ff_hot) | 52.1 | 52.1 | dB | R |
+| psrr_10m, VDD to VREG (psrr) | at least 12 | 22.4 (ss_cold) | 23.4 | 24.1 | dB | R |
+| current, high gain (current) | at most 9, tt only | | 7.02 | | mA | R |
+| ldo_phase_margin (ldo_loop) | at least 45 | 86.4 (ss_cold) | 92.0 | 95.2 | deg | R |
+| ldo_gain_margin (ldo_loop) | at least 10 | 12.3 (ff_hot) | 13.0 | 13.5 | dB | R |
+| startup_rail, 20 us after each start (startup) | 2.09 to 2.31 | 2.199 | 2.203 | 2.207 | V | R |
+| startup_peak (startup) | at most 2.31 | 2.199 | 2.203 | 2.207 (ss_cold) | V | R |
+| startup_bias, Q1 current after each start (startup) | at least 3 | 3.71 (ss_cold) | 5.25 | 6.94 | mA | R |
+| startup_time (startup) | at most 10 | 5.66 | 6.87 | 8.21 (ss_cold) | us | R |
+| supply_step_vreg_low, least VREG while VDD steps 3.3 to 3.0 V and 3.0 to 3.6 V in 5 ns, no RF (supply_step) | at least 2.09 | 2.172 (ff_hot) | 2.177 | 2.185 | V | R |
+| supply_step_vreg_high, greatest VREG through the same steps (supply_step) | at most 2.31 | 2.237 | 2.243 | 2.245 (ff_hot) | V | R |
+| supply_step_bias, Q1's current from its settled value through the steps (supply_step) | at most 10 | 0.93 | 1.06 | 1.06 | % | R |
 
-The specification binds the supply current at tt alone. The model bench's operating point in the same run reads 5.25 mA at ss_cold and 9.24 mA at ff_hot, where the PTAT bias with bcs resistors raises Q1's current to 7.1 mA. The current therefore exceeds 9 mA at 3.6 V and 85 C.
+The specification binds the supply current at tt alone. The model bench's operating point in the same run reads 5.17 mA at ss_cold and 9.09 mA at ff_hot, where the PTAT bias with bcs resistors raises Q1's current to about 6.9 mA. The current therefore exceeds 9 mA at 3.6 V and 85 C.
 
 No row judges the rejection between its two frequencies or above them. The bench reads its least value up to 100 MHz as 16.0 dB, near 56 MHz at ff_hot (18.2 dB at tt, 20.2 dB at ss_cold).
 
@@ -129,44 +132,49 @@ No row judges the rejection between its two frequencies or above them. The bench
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| detector_slope, least over 2 dB steps from -32 to -22 dBm (detector) | at least 2 | 2.48 (ss_cold) | 2.98 | 3.54 | mV/dB | R |
+| detector_slope, least over 2 dB steps from -32 to -22 dBm (detector) | at least 2 | 2.32 (ss_cold) | 2.63 | 3.01 | mV/dB | R |
 | replica_offset, TEST low minus TEST high, no RF (replica) | at most 3 | 0.0 | 0.0 | 0.0 | mV | R |
-| tester_reading, -22 dBm at 27 C and 3.3 V (tester) | at least 40 | 43.1 (ss) | 53.1 | 68.4 | mV | R |
-| tester_step, -34 dBm in high gain minus -22 dBm in low gain, 27 C and 3.3 V (tester_step) | at least 0 | 5.65 (ss) | 8.11 | 11.26 | mV | R |
+| tester_reading, -22 dBm at 27 C and 3.3 V (tester) | at least 40 | 39.3 (ss), missed | 49.5 | 64.9 | mV | R |
+| tester_step, -34 dBm in high gain minus -22 dBm in low gain, 27 C and 3.3 V (tester_step) | at least 0 | 5.08 (ss) | 7.27 | 10.08 | mV | R |
 
-The zero-signal level at ATEST is 1.173 V at ss_cold, 1.185 V at tt and 1.201 V at ff_hot. The reading rises from 12.3 to 51.9 mV across the detector's range at tt, from 10.6 to 42.4 mV at ss_cold and from 14.4 to 63.8 mV at ff_hot. The slope grows with level because the follower works in its square-law range, so the least slope is found on the lowest step. The two tester rows run at 27 C and 3.3 V with the corners' process, so their ss and ff columns are those processes at room temperature.
+At tt the zero-signal level at ATEST is 1.194 V (replica bench), and the reading rises from 11.2 to 48.3 mV across the detector's range (detector bench, run R); the replica bench runs at tt only, so the other corners' readings are not given here. The slope grows with level because the follower works in its square-law range, so the least slope is found on the lowest step. The two tester rows run at 27 C and 3.3 V with the corners' process, so their ss and ff columns are those processes at room temperature.
 
 ### Breakdown
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | hbt_vce, greatest HBT VCE at -10 dBm (breakdown) | at most 1.6, ff_hot only | | | 1.47 (ff_hot) | V | R |
+| vreg_after_burst, greatest VREG over 380 ns after the burst (breakdown) | at most 2.31, ff_hot only | | | 2.294 (ff_hot) | V | R |
 
 ### Mismatch, ten fixed-seed samples
 
 | Row (bench) | Limit | Worst sample | Unit | Run |
 |---|---|---|---|---|
-| s21_mismatch, tt (sparam) | at least 14 | 16.9 | dB | R |
-| current_mismatch, tt (current) | at most 9 | 7.54 | mA | R |
-| replica_offset_mismatch, tt (replica) | at most 3 | 1.80 | mV | R |
-| s11_fast_cold_mismatch, ff_hot at -40 C (sparam) | at most -8 | -11.5 | dB | R |
+| s21_mismatch, tt (sparam) | at least 14 | 16.7 | dB | R |
+| current_mismatch, tt (current) | at most 9 | 7.56 | mA | R |
+| replica_offset_mismatch, tt (replica) | at most 3 | 1.31 | mV | R |
+| s11_fast_cold_mismatch, ff_hot at -40 C (sparam) | at most -8 | -11.0 | dB | R |
 
 ### Crossings of the specification's ranges
 
 | Row (bench) | Limit | Figure | Unit | Run |
 |---|---|---|---|---|
 | nf_slow_hot, ss_cold at 85 C (noise) | at most 4.5 | 3.91 | dB | R |
-| s21_slow_hot, ss_cold at 85 C (sparam) | at least 14 | 15.3 | dB | R |
+| s21_slow_hot, ss_cold at 85 C (sparam) | at least 14 | 15.2 | dB | R |
 
 These two rows and s11_fast_cold_mismatch are the project's own. They sit where `make crossings` found the least gain, the most noise and the thinnest match (`runs/crossings.txt`).
 
-### Drawn core alone
+### Drawn cells alone
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | core_s21, lna_core extracted with its coils, bias_ref schematic (core) | at least 14 | 16.2 (ss_cold) | 17.5 | 18.7 | dB | C |
+| bias_iref, IREF 20 us after EN into lna_core's reference branch (bias) | 170 to 500 | 207 (ss_cold) | 293 | 388 (ff_hot) | uA | C |
+| mux_ron, selected input to ATEST, 0.8 to 1.8 V (mux_alone) | at most 500 | 125 | 153 | 258 (ss_cold) | ohm | C |
+| ldo_psrr_10m, VDD to VREG with 10 pF and 7 mA (ldo_alone) | at least 12 | 22.2 (ss_cold) | 23.5 | 24.3 | dB | C |
+| detector_alone_slope, 2 dB steps from the corner's RFOUT level (det_alone) | at least 2 | voided | voided | voided | mV/dB | C |
 
-The core bench supplies VREG at 2.09 V at ss_cold, 2.2 V at tt and 2.31 V at ff_hot, the ends of the start-up window.
+The core bench supplies VREG at 2.09 V at ss_cold, 2.2 V at tt and 2.31 V at ff_hot, the ends of the start-up window, and the bias bench does the same. signoff voids the detector's row, because its bench never uses {vdd}, which the locked corners set, while the detector has no VDD pin; the row stands in `signoff/pending` as a tool row. With a reason added to a copy of the locked row outside the project, `signoff sim` of the bench read 3.51 mV/dB at tt, 3.29 at ss_cold and 4.04 at ff_hot.
 
 ## Curves
 
@@ -190,28 +198,44 @@ Rejection from VDD to VREG from benches/psrr.sp at tt, ss_cold and ff_hot, lna_c
 
 lna_core as drawn by `layout/lna_core.tcl` in Magic, 319 x 212 um.
 
+![bias_ref as drawn](layout_bias_ref.png)
+
+bias_ref as drawn by `layout/bias_ref.tcl`, 381.5 x 168.1 um.
+
+![the test mux as drawn](layout_test_mux.png)
+
+The test mux as drawn by `layout/test_mux.tcl`, 87.4 x 34.1 um.
+
+![the detector as drawn](layout_detector.png)
+
+The detector as drawn by `layout/detector.tcl`, 234.3 x 76.0 um.
+
+![the LDO as drawn](layout_ldo.png)
+
+The LDO as drawn by `layout/ldo.tcl`, 453.5 x 444.5 um, its capacitor bank over the circuits.
+
 ## Model
 
 `model/spelt.va` is a Verilog-A model of the macro for OpenVAF, pin for pin with the top cell. Its equations and the block runs behind each parameter are in the [model note](model.md). The model bench derives the parameters at each corner from runs of Q1, Q2 and the networks on the same netlist, runs the model, and then runs the transistors (run R). The compression bench runs the transistors' large-signal runs at tt in the same run.
 
 | Figure (model bench) | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| model_gain, model minus transistors at 2.44 GHz | at most 0.5 | 0.011 | 0.008 | 0.015 | dB |
-| iip3, two tones on the model, stretch | at least -10 | -13.1 | -12.9 | -12.3 | dBm |
-| model_s21, S21 of the model at 2.44 GHz (project row) | at least 14 | 17.41 | 16.14 | 18.63 | dB |
-| S21 of the transistors at 2.44 GHz | | 17.40 | 16.14 | 18.61 | dB |
+| model_gain, model minus transistors at 2.44 GHz | at most 0.5 | 0.009 | 0.006 | 0.013 | dB |
+| iip3, two tones on the model, stretch | at least -10 | -13.1 | -12.8 | -12.3 | dBm |
+| model_s21, S21 of the model at 2.44 GHz (project row) | at least 14 | 17.24 | 15.97 | 18.45 | dB |
+| S21 of the transistors at 2.44 GHz | | 17.23 | 15.97 | 18.44 | dB |
 | S21 with Q1 and Q2 as bare transconductances, error | | 0.86 | 2.03 | 0.34 | dB |
 | IIP3 of the transistors, two tones on the whole macro (compression bench) | | -11.9 | | | dBm |
-| IIP3 of Q1 with its input network and bias alone | | -12.7 | -12.6 | -11.7 | dBm |
-| S11 of the model at 2.44 GHz | | -21.6 | -15.1 | -14.5 | dB |
-| NF of the model at 2.44 GHz | | 2.99 | 2.56 | 3.22 | dB |
-| Detector slope of the model at ATEST | | 3.15 | 2.43 | 4.03 | mV/dB |
-| Detector slope of the transistors (detector bench) | | 2.98 | 2.48 | 3.54 | mV/dB |
-| Supply current at the operating point | | 7.13 | 5.25 | 9.24 | mA |
-| p1db_low_model, low gain (project row) | at least -15 | +13.1 | +12.5 | +13.7 | dBm |
-| S21 in low gain, model and transistors | | -5.50, -5.49 | -4.99, -4.99 | -5.91, -5.91 | dB |
+| IIP3 of Q1 with its input network and bias alone | | -12.6 | -12.5 | -11.7 | dBm |
+| S11 of the model at 2.44 GHz | | -21.8 | -15.2 | -14.4 | dB |
+| NF of the model at 2.44 GHz | | 2.99 | 2.57 | 3.23 | dB |
+| Detector slope of the model at ATEST | | 2.83 | 2.19 | 3.61 | mV/dB |
+| Detector slope of the transistors (detector bench) | | 2.63 | 2.32 | 3.01 | mV/dB |
+| Supply current at the operating point | | 7.02 | 5.17 | 9.09 | mA |
+| p1db_low_model, low gain (project row) | at least -15 | +13.6 | +13.0 | +14.5 | dBm |
+| S21 in low gain, model and transistors | | -5.62, -5.62 | -5.11, -5.11 | -6.03, -6.03 | dB |
 
-The stretch row iip3 is missed at every corner, and it stands in `signoff/pending`. The model's gain agrees with the transistors to within 0.02 dB, because the devices' and the network's admittances are taken at one operating point and their sum is the small-signal circuit; before lna_core was redrawn with MRD's gate on gclamp it agreed to 1e-4 dB, and the change is not traced. The detector slope is where the model and the transistors differ most. Part of the difference is the detector bench's own integration, which reads the LNA's gain 0.24 dB low (design review case 22), and the rest was not traced.
+The stretch row iip3 is missed at every corner, and it stands in `signoff/pending`. The model's gain agrees with the transistors to within 0.014 dB, because the devices' and the network's admittances are taken at one operating point and their sum is the small-signal circuit; before lna_core was redrawn with MRD's gate on gclamp it agreed to 1e-4 dB, and the change is not traced. The detector slope is where the model and the transistors differ most. Part of the difference is the detector bench's own integration, which reads the LNA's gain 0.24 dB low (design review case 22), and the rest was not traced.
 
 ![Gain of the model in both modes and of the transistors in low gain against input power at 2.44 GHz](compression.png)
 
@@ -223,14 +247,14 @@ The figure of merit of A Low-Noise SiGe:C HBT Amplifier with Novel Input Matchin
 
 | Input | tt | ss_cold | ff_hot | The paper |
 |---|---|---|---|---|
-| Gain (dB) | 17.40 | 16.14 | 18.61 | 23 |
-| IIP3 (dBm) | -13.1 | -12.9 | -12.3 | +14.45 |
-| DC power (mW) | 23.5 | 15.8 | 33.3 | 40 |
-| NF (dB) | 2.99 | 2.56 | 3.22 | 2.2 |
-| FOM | -12.4 | -11.3 | -12.1 | 19.22 |
+| Gain (dB) | 17.23 | 15.97 | 18.44 | 23 |
+| IIP3 (dBm) | -13.1 | -12.8 | -12.3 | +14.45 |
+| DC power (mW) | 23.2 | 15.5 | 32.7 | 40 |
+| NF (dB) | 2.99 | 2.57 | 3.23 | 2.2 |
+| FOM | -12.5 | -11.4 | -12.2 | 19.22 |
 
-The worst corner is tt, at -12.4. The paper's figure comes from one corner with ideal passives in ADS, and its IIP3 of +14.45 dBm is about 28 dB above ours. Our DC power includes the LDO, the bias and the detector, and our IIP3 is that of a 7 mA input device held by a current feed, which the breakdown row at -10 dBm required.
+The worst corner is tt, at -12.5. The paper's figure comes from one corner with ideal passives in ADS, and its IIP3 of +14.45 dBm is about 28 dB above ours. Our DC power includes the LDO, the bias and the detector, and our IIP3 is that of a 7 mA input device held by a current feed, which the breakdown row at -10 dBm required.
 
 ## Production test
 
-The tester applies -22 dBm at 2.44 GHz at 27 C and 3.3 V and reads ATEST 300 ns after each change of TEST. A part passes when the difference is at least 40 mV. A good part reads 53.1 mV at tt, 43.1 mV at the slow process corner and 68.4 mV at the fast one (run R), and a part whose S21 is 14 dB read 31.0 to 35.4 mV in a review run before the low-gain mode. The low-gain mode is screened by two more readings, one in high gain at -34 dBm and one in low gain at -22 dBm, and a part passes when the second is no higher than the first. A good part's difference is 8.11 mV at tt, 5.65 mV at the slow process corner and 11.26 mV at the fast one (run R). The set-up, the derivation of the limit and what the test cannot screen are in the [production test procedure](tester_procedure.md).
+The tester applies -22 dBm at 2.44 GHz at 27 C and 3.3 V and reads ATEST 300 ns after each change of TEST. A part passes when the difference is at least 40 mV. A good part reads 49.5 mV at tt, 39.3 mV at the slow process corner and 64.9 mV at the fast one (run R), so a good slow part now fails the 40 mV limit (`signoff/pending`, `runs/tester_reading_attempts.md`), and a part whose S21 is 14 dB read 31.0 to 35.4 mV in a review run before the low-gain mode. The low-gain mode is screened by two more readings, one in high gain at -34 dBm and one in low gain at -22 dBm, and a part passes when the second is no higher than the first. A good part's difference is 7.27 mV at tt, 5.08 mV at the slow process corner and 10.08 mV at the fast one (run R). The set-up, the derivation of the limit and what the test cannot screen are in the [production test procedure](tester_procedure.md).

@@ -32,7 +32,7 @@ Only the forward term passes through the limiter. `vbyp` is set so that the limi
 
 ## Parameters
 
-The command bench `model` (`benches/model.tcl`) derives every parameter at the corner that signoff simulates, on the same netlist (lna_core extracted, the other cells schematic), and writes them to `spelt.params` in its run folder.
+The command bench `model` (`benches/model.tcl`) derives every parameter at the corner that signoff simulates, on the same netlist (every cell extracted, its MOS fingers merged), and writes them to `spelt.params` in its run folder.
 
 | Parameters | Block run |
 |---|---|

@@ -57,6 +57,8 @@ The process corners at the test's conditions are tt, test_slow (ss MOS, wcs resi
 
 The good part's reading comes from `signoff sim benches/review/review.toml tester --corner tt,test_slow,test_fast --samples 0 -j 3`, and S21 and the 14 dB part from `signoff sim benches/review/review.toml tester_low_gain --corner tt,test_slow,test_fast --samples 0 -j 3`. Both benches integrate with the trapezoidal rule, because gear at their 15 ps step damps the input network and reads the gain low (design review case 22). At -22 dBm the difference was 0.3 mV or less on each good part.
 
+These runs were made while lna_core was the only drawn cell. With every cell drawn and extracted, the sign-off run of commit 0572166 reads a good part at 49.5 mV at tt, 39.3 mV at the slow process corner and 64.9 mV at the fast one, so a good slow part now reads below the limit (`signoff/pending`, `runs/tester_reading_attempts.md`). The 14 dB part and the limit have not been run again with the drawn cells.
+
 The guard band is 4 mV:
 
 - 3 mV for the replica offset under mismatch. This is the limit of the row replica_offset_mismatch. The worst of its ten samples at tt is 1.5 mV, and the offset is 0.0 mV at each corner without mismatch (replica bench, sign-off run).
