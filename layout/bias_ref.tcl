@@ -41,32 +41,11 @@ cellname create bias_ref
 load bias_ref
 
 # MOS GEOMETRY
-# Magic's generator puts the strips l + 0.38 um apart, the gate bars on M2
-# 0.075 um beyond the fingers' ends and the ring's M1 0.59 um beyond the
-# outer strips and 0.67 um beyond the fingers.
-proc pitch_of {name} {
-    expr {[size $name l] + 0.38}
-}
 proc half_span {name} {
-    expr {[size $name nf] / 2.0 * [pitch_of $name]}
+    expr {[size $name nf] / 2.0 * [mos_pitch $name]}
 }
 proc half_finger {name} {
     expr {[mos_finger $name] / 2.0}
-}
-proc ring_of {name} {
-    lassign $::origin($name) x y
-    set dx [expr {[half_span $name] + 0.59}]
-    set dy [expr {[half_finger $name] + 0.67}]
-    list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-proc strips_of {name parity} {
-    lassign $::origin($name) x y
-    set nf [size $name nf]
-    set xs {}
-    for {set k $parity} {$k <= $nf} {incr k 2} {
-        lappend xs [expr {$x + ($k - $nf / 2.0) * [pitch_of $name]}]
-    }
-    return $xs
 }
 # Half bus from y_in to y_out off the centre, on M2 from x1 to x2, with Via1
 # on the strips of one parity.
@@ -79,7 +58,7 @@ proc bus {name parity half x1 x2 {y_in 0.3} {y_out 0.3}} {
         lassign [list [expr {$y - $h + $y_out}] [expr {$y - $y_in}]] y1 y2
     }
     rect m2 $x1 $y1 $x2 $y2
-    foreach xs [strips_of $name $parity] {
+    foreach xs [mos_strips $name $parity] {
         rect via1 [expr {$xs - 0.1}] [expr {$y1 + 0.1}] [expr {$xs + 0.1}] [expr {$y2 - 0.1}]
     }
     list $y1 $y2
@@ -98,7 +77,7 @@ proc gate_bar {name side} {
 # an M1 tie to the device's own ring.
 proc strip_at {name strip} {
     lassign $::origin($name) x
-    expr {$x + ($strip ? 0.5 : -0.5) * [pitch_of $name]}
+    expr {$x + ($strip ? 0.5 : -0.5) * [mos_pitch $name]}
 }
 proc strip_exit {name strip {dy 0.0}} {
     lassign $::origin($name) x y
@@ -107,7 +86,7 @@ proc strip_exit {name strip {dy 0.0}} {
     rect via1 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}]
     # M2 keeps 0.21 um from the gate bars, which a 0.5 um finger brings close.
     set hw [expr {min(0.3, [half_finger $name] - 0.135)}]
-    lassign [ring_of $name] x1 - x2
+    lassign [mos_ring $name] x1 - x2
     if {$strip} {
         rect m2 [expr {$xs - 0.15}] [expr {$y - $hw}] [expr {$x2 + 0.9}] [expr {$y + $hw}]
         return [list [expr {$x2 + 0.3}] [expr {$x2 + 0.9}]]
@@ -120,7 +99,7 @@ proc strip_tie {name strip} {
     set y2 [expr {min(0.2, [half_finger $name] - 0.1)}]
     set y1 [expr {-$y2}]
     set xs [strip_at $name $strip]
-    lassign [ring_of $name] rx1 - rx2
+    lassign [mos_ring $name] rx1 - rx2
     set ring [expr {$strip ? $rx2 - 0.08 : $rx1 + 0.08}]
     rect m1 $xs [expr {$y + $y1}] $ring [expr {$y + $y2}]
 }
@@ -128,7 +107,7 @@ proc strip_tie {name strip} {
 # Narrow straps from a ring to a rail. They stay under 0.3 um wide, because
 # a wide M1 would need 0.22 um from the gate bars inside the ring (M1.e).
 proc straps {name side y_to} {
-    lassign [ring_of $name] x1 y1 x2 y2
+    lassign [mos_ring $name] x1 y1 x2 y2
     set y [expr {$side eq "top" ? $y2 - 0.08 : $y1 + 0.08}]
     foreach x [list [expr {$x1 + 0.13}] [expr {($x1 + $x2) / 2.0}] [expr {$x2 - 0.13}]] {
         rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $y_to
@@ -288,9 +267,9 @@ foreach {name strip} {MS3 1 ME1 1 ME2 1 MGD 1 MGS 1} {
 # Multi-finger devices: the upper half's net leaves to the left, the lower
 # half's to the right, each on M2 up the device's side.
 foreach {name upper lower} {MS1 run VREG MG IREF iref_mirror MNA casc base MNB gatep collb} {
-    lassign [ring_of $name] x1 y1 x2 y2
-    lassign [strips_of $name 0] first
-    set last [lindex [strips_of $name 0] end]
+    lassign [mos_ring $name] x1 y1 x2 y2
+    lassign [mos_strips $name 0] first
+    set last [lindex [mos_strips $name 0] end]
     lassign [bus $name 0 top [expr {$x1 - 0.9}] [expr {$last + 0.2}]] b1 b2
     tap_at main $upper [expr {$x1 - 0.9}] [expr {$x1 - 0.3}] m2 $b1
     lassign [bus $name 1 bottom [expr {$first - 0.2}] [expr {$x2 + 0.9}]] b1 b2
