@@ -47,22 +47,6 @@ proc half_span {name} {
 proc half_finger {name} {
     expr {[mos_finger $name] / 2.0}
 }
-# Half bus from y_in to y_out off the centre, on M2 from x1 to x2, with Via1
-# on the strips of one parity.
-proc bus {name parity half x1 x2 {y_in 0.3} {y_out 0.3}} {
-    lassign $::origin($name) x y
-    set h [half_finger $name]
-    if {$half eq "top"} {
-        lassign [list [expr {$y + $y_in}] [expr {$y + $h - $y_out}]] y1 y2
-    } else {
-        lassign [list [expr {$y - $h + $y_out}] [expr {$y - $y_in}]] y1 y2
-    }
-    rect m2 $x1 $y1 $x2 $y2
-    foreach xs [mos_strips $name $parity] {
-        rect via1 [expr {$xs - 0.1}] [expr {$y1 + 0.1}] [expr {$xs + 0.1}] [expr {$y2 - 0.1}]
-    }
-    list $y1 $y2
-}
 proc gate_bar {name side} {
     lassign $::origin($name) x y
     set h [half_finger $name]
@@ -270,9 +254,9 @@ foreach {name upper lower} {MS1 run VREG MG IREF iref_mirror MNA casc base MNB g
     lassign [mos_ring $name] x1 y1 x2 y2
     lassign [mos_strips $name 0] first
     set last [lindex [mos_strips $name 0] end]
-    lassign [bus $name 0 top [expr {$x1 - 0.9}] [expr {$last + 0.2}]] b1 b2
+    lassign [mos_bus $name 0 top [expr {$x1 - 0.9}] [expr {$last + 0.2}]] b1 b2
     tap_at main $upper [expr {$x1 - 0.9}] [expr {$x1 - 0.3}] m2 $b1
-    lassign [bus $name 1 bottom [expr {$first - 0.2}] [expr {$x2 + 0.9}]] b1 b2
+    lassign [mos_bus $name 1 bottom [expr {$first - 0.2}] [expr {$x2 + 0.9}]] b1 b2
     if {$lower eq "VREG"} {
         set ms1_vreg [list [expr {$x2 + 0.3}] [expr {$x2 + 0.9}] $b1]
     } else {
@@ -461,10 +445,10 @@ for {set r 0} {$r < 4} {incr r} {
         device $name $x $y
     }
     foreach name [concat $left [lindex $rows $r] $right] {
-        bus $name 0 top [expr {$array_x1 - 3.0}] [expr {$array_x2 + 3.0}] 0.4 0.5
+        mos_bus $name 0 top [expr {$array_x1 - 3.0}] [expr {$array_x2 + 3.0}] 0.4 0.5
     }
     foreach name [list $left $right] {
-        bus $name 1 top [expr {$array_x1 - 3.0}] [expr {$array_x2 + 3.0}] 0.4 0.5
+        mos_bus $name 1 top [expr {$array_x1 - 3.0}] [expr {$array_x2 + 3.0}] 0.4 0.5
         lassign $origin($name) x
         lassign [gate_bar $name top] g1 g2
         rect m2 [expr {$x - [half_span $name]}] [expr {$y + 9.0}] [expr {$x + [half_span $name]}] $g2
@@ -474,7 +458,7 @@ for {set r 0} {$r < 4} {incr r} {
     rect m2 {*}$gate_line
     via 2 [expr {$gatep_x - 0.5}] [lindex $gate_line 1] [expr {$gatep_x + 0.5}] [lindex $gate_line 3]
     foreach name [lindex $rows $r] x $x_units {
-        lassign [bus $name 1 bottom [expr {$x - 35.2}] [expr {$x + 35.2}] 0.4 0.5] b1 b2
+        lassign [mos_bus $name 1 bottom [expr {$x - 35.2}] [expr {$x + 35.2}] 0.4 0.5] b1 b2
         rect m3 [expr {$x - 0.5}] $b1 [expr {$x + 0.5}] [expr {$b1 + 2.0}]
         via 2 [expr {$x - 0.5}] $b1 [expr {$x + 0.5}] [expr {$b1 + 2.0}]
         if {$r > 0} {

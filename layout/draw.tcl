@@ -251,12 +251,15 @@ proc mos_ring {name} {
 }
 
 # M2 bus over one half of the fingers from x1 to x2, with Via1 on the strips
-# of one parity (0 drains, 1 sources).
-proc mos_bus {name parity half x1 x2} {
+# of one parity (0 drains, 1 sources), INNER and OUTER um in from the centre
+# line and the fingers' end; returns the bus's y1 and y2.
+proc mos_bus {name parity half x1 x2 {inner ""} {outer ""}} {
     lassign $::origin($name) x y
     set h [expr {[mos_finger $name] / 2.0}]
     # A bus over 10 um wide keeps 0.6 um from other M2 (M2.f).
-    lassign [expr {$h > 10.0 ? {0.35 0.65} : {0.3 0.3}}] inner outer
+    lassign [expr {$h > 10.0 ? {0.35 0.65} : {0.3 0.3}}] inner_rule outer_rule
+    if {$inner eq ""} { set inner $inner_rule }
+    if {$outer eq ""} { set outer $outer_rule }
     if {$half eq "top"} {
         lassign [list [expr {$y + $inner}] [expr {$y + $h - $outer}]] y1 y2
     } else {
@@ -266,6 +269,7 @@ proc mos_bus {name parity half x1 x2} {
     foreach xs [mos_strips $name $parity] {
         rect via1 [expr {$xs - 0.1}] [expr {$y1 + 0.1}] [expr {$xs + 0.1}] [expr {$y2 - 0.1}]
     }
+    list $y1 $y2
 }
 
 # Gate bar on M2, top or bottom, carried on to y_to.
