@@ -51,6 +51,12 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Mux too slow hot.** The first gates gave 526 ohm at ss and 85 C. They were doubled in width to 264 ohm.
 
 ## Benches and measurements
+- **Extraction one device a finger.** Magic's extraction gives one MOS device for every finger, so with every cell drawn bias_ref had 356 devices for its schematic's 30, and the macro bench took 261 s at tt against about 50 s, most of it in device evaluation. `layout/merge_fingers.py` merges the fingers of one model and length between the same nets back into one device, which the macro simulates and signoff checks against the schematic.
+- **KLU's operating point on the extracted macro.** With every cell extracted, the tester, step-screen, falling-edge and two-tone runs stopped at their operating point on singular matrices at some corners, and one mismatch sample of the replica bench did not converge. The KLU benches take 1 Tohm from every node to ground, and the replica, current and start-up benches went back to the default solver.
+- **A planted fault that no longer bit.** The PTAT resistor fault was typed in bias_ref's schematic only, and once the macro simulated the drawn cell it changed nothing that the start-up row saw. The fault is now typed in the schematic and drawn in the layout, as a designer would carry it through.
+- **Supply-step start at -40 C.** The supply-step bench's operating point at 3.3 V did not converge at ss_cold. The run starts at the corner's own supply and moves to 3.3 V over a microsecond before the steps.
+- **Load release larger than planned.** An RF-free stand-in that took 6.6 mA off VREG read 2.26 V, where the breakdown bench read 2.33 V. A trace of the burst showed Q1 held off for 50 ns after it, a 13 mA release, and the stand-in now follows that trace.
+- **Tester reading lost to the drawn cells.** With every cell drawn the tester reads a good slow part at 39.3 mV, below its 40 mV limit, from 43.1 mV with lna_core alone drawn. Not cured (`runs/tester_reading_attempts.md`).
 - **Review decks on the extracted core.** Under signoff the noise summary plot (noise2) is never written, so the noise-share deck now reads the contributions from the spectrum plot. The input-impedance, feed and temperature decks reach devices by name, which the extraction renumbers, so `make review` runs them on the core's LVS netlist with `--schematic`.
 - **Stale nodesets.** The sparam and noise decks carried nodesets from before the cure (Q1's collector at 1.23 V, the cascode base at 2.1 V). They now hold the cured operating point (0.89 V and 1.76 V), with no change to any figure.
 - **Exit status lost in the test runner.** Tcl's `catch` gave 1 for any failing child, so a kit-rule verdict of 1 could not be told from an unreadable layout (2). The runner now reads the child's own status.
