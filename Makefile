@@ -78,8 +78,9 @@ sim: netlist
 # make sim-schematic BENCH=sparam CORNER=ss_cold
 BENCH  ?= sparam
 CORNER ?= tt
-build/schematic.toml: signoff/spelt.toml
-	sed 's|build/lvs/lna_core.spice|build/lna_core.spice|' $< > $@
+build/schematic.toml: signoff/spelt.toml signoff/spelt.cells.toml
+	sed 's|build/lvs/lna_core.spice|build/lna_core.spice|' signoff/spelt.cells.toml > build/schematic.cells.toml
+	sed 's|signoff/spelt.cells.toml|build/schematic.cells.toml|' $< > $@
 
 sim-schematic: netlist build/schematic.toml
 	signoff sim build/schematic.toml $(BENCH) --corner $(CORNER) --samples 0 --schematic
@@ -88,10 +89,10 @@ sim-schematic: netlist build/schematic.toml
 tests: model
 	tclsh tests/run.tcl
 
-# The macro, then each drawn cell's own configuration
+# The macro, its bias loop, then each drawn cell's own configuration
 test: netlist layout model tests kit-rules extracted
 	status=0; \
-	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	for config in $(CONFIG) signoff/helper_loop.toml $(DRAWN:%=signoff/%.toml); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done; \

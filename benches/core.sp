@@ -3,7 +3,7 @@ lna_core alone: S-parameters with its coils, biased by bias_ref on the same rail
 .include build/bias_ref.spice
 .option method=gear
 
-xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b en 0 lna_core
+xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b en 0 iref lna_core
 xcoils l1a l1b l2a l2b vreg l3b lna_coils
 .nodeset v(vreg)=2.2
 

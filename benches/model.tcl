@@ -316,7 +316,7 @@ proc input_block {name title source control} {
 vreg vreg 0 $level(vreg)
 ven en 0 {vdd}
 videt idet 0 $level(idet)
-xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b en 0 lna_core
+xcore vreg 0 iref rfin rfout l1a l1b l2a l2b l3b en 0 iref lna_core
 xcoils l1a l1b l2a l2b vreg l3b lna_coils
 xbias vreg 0 en iref idet 0 bias_ref
 vhold xcore.col1 0 dc $level(col1)

@@ -11,7 +11,10 @@ vloop FB FBD 0 ac 0
 xbias VREG VSS EN IREF IDET GAINB bias_ref
 
 * LNA CORE AND COILS
-xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B GAIN GAINB lna_core
+xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B GAIN GAINB IRC lna_core
+* The helper loop's probe, between IREF and the reference cascode's
+* collector, stays in the top for the same reason as the LDO's.
+vhelper IREF IRC 0 ac 0
 xcoils L1A L1B L2A L2B VREG L3B lna_coils
 
 * DETECTOR AND TEST MUX

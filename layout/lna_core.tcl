@@ -151,27 +151,26 @@ for {set i 0} {$i < $q2_units} {incr i} {
     via 1 [expr {$x - 0.9}] [expr {$y2 + 4.6}] [expr {$x + 0.9}] [expr {$y2 + 7.0}]
 }
 
-# Mirror column: QR collector to QRC emitter, QRC base on L2A, QRC collector to QH base (IREF)
+# Mirror column: QR collector to QRC emitter, QRC base on L2A. QRC's
+# collector leaves on M1 as IRC, which the top joins to IREF through the
+# helper loop's probe.
 rect m1 [expr {$xr - 0.9}] 1.0 [expr {$xr + 0.9}] 8.4
 via 1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
 rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
 net_label ref_col m2 [expr {$xr - 0.5}] 11.0 [expr {$xr + 0.5}] 12.0
 rect m1 [expr {$xr - 0.9}] 10.8 [expr {$xr + 0.9}] [expr {$y2 - 1.0}]
-rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.0}] [expr {$xr + 0.9}] [expr {$y3 - 1.0}]
-rect m1 -0.5 15.6 $xr 16.6
-stack -0.5 15.1 2.2 17.1 1 6
-rect m6 -0.85 14.75 2.55 29.0
-pin_label IREF m6 -0.85 14.75 2.55 17.45
+rect m1 [expr {$xr - 0.9}] [expr {$y2 + 1.0}] [expr {$xr + 0.9}] 16.2
+rect m1 -3.0 15.2 [expr {$xr + 0.9}] 16.2
+pin_label IRC m1 -3.0 15.2 -1.0 16.2
+stack -0.5 17.1 2.2 19.1 1 6
+rect m6 -0.85 16.75 2.55 29.0
+pin_label IREF m6 -0.85 16.75 2.55 19.45
 
-# QH bases on IREF below the row, collectors to the helper_col line on M3
+# QH bases on IREF above IRC, collectors to the helper_col line on M3
 # (RCB2 and RCB3 at the right), emitters to the feed bus
-if {$qh_units > 1} {
-    rect m1 $xr 15.6 [expr {$qh_last + 0.9}] 16.6
-}
+rect m1 -0.5 17.6 [expr {$qh_last + 0.9}] 18.6
 foreach x $qh_x {
-    if {$x != $xr} {
-        rect m1 [expr {$x - 0.9}] 15.6 [expr {$x + 0.9}] [expr {$y3 - 1.0}]
-    }
+    rect m1 [expr {$x - 0.9}] 17.6 [expr {$x + 0.9}] [expr {$y3 - 1.0}]
     rect m1 [expr {$x - 0.9}] [expr {$y3 + 1.0}] [expr {$x + 0.9}] [expr {$y3 + 4.0}]
     stack [expr {$x - 1.0}] [expr {$y3 + 2.0}] [expr {$x + 1.0}] [expr {$y3 + 4.0}] 1 3
 }

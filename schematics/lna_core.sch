@@ -214,11 +214,11 @@ C {lab_pin.sym} 1200 1230 0 0 {name=n42 lab=VSS}
 T {2 x 5 pF local RF return for L3 and the divider} 1220 1140 0 0 0.2 0.2 {}
 T {BETA-HELPER MIRROR} -100 1450 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 1600 0 0 {name=QRC model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1570 0 0 {name=n43 lab=IREF}
+C {lab_pin.sym} 20 1570 0 0 {name=n43 lab=IRC}
 C {lab_pin.sym} -20 1600 0 0 {name=n44 lab=L2A}
 C {lab_pin.sym} 20 1630 0 0 {name=n45 lab=ref_col}
 C {lab_pin.sym} 20 1600 0 0 {name=n46 lab=VSS}
-T {reference cascode, gives QR the VCE of Q1} 40 1530 0 0 0.2 0.2 {}
+T {reference cascode, gives QR the VCE of Q1; its collector leaves as IRC for the helper loop's probe} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 1600 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 1570 0 0 {name=n47 lab=ref_col}
 C {lab_pin.sym} 280 1600 0 0 {name=n48 lab=ref_base}
@@ -263,6 +263,7 @@ C {lab_pin.sym} 1500 1630 0 0 {name=n60 lab=VSS}
 T {5 pF dominant pole of the helper loop} 1520 1540 0 0 0.2 0.2 {}
 C {ipin.sym} 1800 400 0 0 {name=p11 lab=GAIN}
 C {ipin.sym} 1800 440 0 0 {name=p12 lab=BYP}
+C {iopin.sym} 1800 480 0 0 {name=p13 lab=IRC}
 T {LOW-GAIN BYPASS} -100 1850 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CBI model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=cbi_0 lab=RFIN}
