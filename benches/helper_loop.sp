@@ -25,29 +25,33 @@ cmixer rfout 0 150f
 rtester atest 0 1meg
 ctester atest 0 20p
 
-* Current injection for the second half of the double injection
+* PROBE
+* In place of the top's rhelper, which the analysis opens, and with current
+* injection for the second half of the double injection
+vhelper xdut.iref xdut.irc 0 ac 0
 iinject 0 xdut.iref dc 0 ac 0
 
 .control
+alter r.xdut.rhelper = 1e15
 op
 print v(xdut.iref) v(xdut.xcore.feed)
 
 * voltage injection
-alter v.xdut.vhelper acmag=1
+alter vhelper acmag=1
 alter iinject acmag=0
 ac dec 100 1e3 10e9
 let v1 = v(xdut.iref)
-let i1 = i(v.xdut.vhelper)
+let i1 = i(vhelper)
 set voltage_run = $curplot
 
 * current injection
-alter v.xdut.vhelper acmag=0
+alter vhelper acmag=0
 alter iinject acmag=1
 ac dec 100 1e3 10e9
 let v1 = {$voltage_run}.v1
 let i1 = {$voltage_run}.i1
 let v2 = v(xdut.iref)
-let i2 = i(v.xdut.vhelper)
+let i2 = i(vhelper)
 
 * Tian's return ratio
 let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))

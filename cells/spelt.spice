@@ -12,9 +12,11 @@ xbias VREG VSS EN IREF IDET GAINB bias_ref
 
 * LNA CORE AND COILS
 xcore VREG VSS IREF RFIN RFOUT L1A L1B L2A L2B L3B GAIN GAINB IRC lna_core
-* The helper loop's probe, between IREF and the reference cascode's
-* collector, stays in the top for the same reason as the LDO's.
-vhelper IREF IRC 0 ac 0
+* The reference cascode's collector (IRC) meets IREF here, so that the helper
+* loop can be broken on the extracted core too. A 0 V source there cost KLU
+* the operating point of the extracted macro at tt, so the join is a
+* resistor, which the loop bench opens and bridges with its probe.
+rhelper IREF IRC 1m
 xcoils L1A L1B L2A L2B VREG L3B lna_coils
 
 * DETECTOR AND TEST MUX

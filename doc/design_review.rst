@@ -8,7 +8,7 @@ showed cases 17 to 20, and the runs of the model showed cases 21 and 22. A
 third round, on the low-gain mode and the drawing of every cell, added cases
 23 to 27. Each row names the test or run that covers it. Rows 1 to 11 and 17
 to 19 are met on the schematic unless the last column says otherwise. Rows 12
-to 16 and 20 to 27 name the netlist that their figures come from.
+to 16 and 20 to 28 name the netlist that their figures come from.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +285,12 @@ to 16 and 20 to 27 name the netlist that their figures come from.
        signoff checks against the schematic), and the transient benches run
        on KLU: the macro bench's analysis at tt then took 30 s, against 92 s
        with the default solver on the merged netlist.
+   * - 28
+     - The beta-helper loop oscillates at 54 MHz at ff, 3.0 V and -40 C,
+       because RBR's spread capacitance lags it near crossover.
+     - high
+     - CFF, 0.15 pF across RBR.
+     - helper_loop configuration, extracted.
 
 Low-gain candidates
 -------------------

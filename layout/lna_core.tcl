@@ -16,6 +16,7 @@ set devices {
     CREG0   {cap_cmim w 57.7  l 57.7}
     CREG1   {cap_cmim w 57.7  l 57.7}
     CREF    {cap_cmim w 57.7  l 57.7}
+    CFF     {cap_cmim w 10    l 10}
     CBI     {cap_cmim w 52    l 52}
     CBO     {cap_cmim w 52    l 52}
     CGC     {cap_cmim w 52    l 52}
@@ -152,8 +153,8 @@ for {set i 0} {$i < $q2_units} {incr i} {
 }
 
 # Mirror column: QR collector to QRC emitter, QRC base on L2A. QRC's
-# collector leaves on M1 as IRC, which the top joins to IREF through the
-# helper loop's probe.
+# collector leaves on M1 as IRC, which the top joins to IREF, so that the
+# helper loop can be broken there.
 rect m1 [expr {$xr - 0.9}] 1.0 [expr {$xr + 0.9}] 8.4
 via 1 [expr {$xr - 0.9}] 7.6 [expr {$xr + 0.9}] 8.4
 rect m2 [expr {$xr - 0.925}] 7.6 [expr {$xr + 0.925}] $y2
@@ -352,6 +353,16 @@ lassign [term $last [expr {$segments % 2 ? "R2" : "R1"}]] x_feed y_feed
 set x_rise [expr {$segments % 2 ? $x_feed - 0.8 : $x_feed}]
 rect m2 [expr {$x_rise - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_feed + 0.25}] [expr {$y_feed + 0.1}]
 rect m2 [expr {$x_rise - 0.25}] [expr {$y_feed - 0.1}] [expr {$x_rise + 0.25}] [lindex $feed_bus 3]
+
+# CFF right of RBR's bars: top plate up to the ref_base line, bottom plate
+# along the top of the bars to the feed rise
+cap_at CFF -11.0 -23.0
+lassign [mim CFF] cff_x1 - - cff_y2
+stack -6.0 -10.3 -3.6 -7.5 1 6
+rect m6 -6.35 [expr {$cff_y2 - 1.0}] -3.25 -7.5
+stack [expr {$x_rise - 1.2}] -5.0 [expr {$x_rise + 1.2}] -2.6 2 5
+rect m5 [expr {$x_rise - 1.2}] -5.0 -14.5 -2.6
+rect m5 -14.5 -20.0 [expr {$cff_x1 - 0.5}] -2.6
 
 # FEED NETWORK
 # RF, RBLEED and CF hang from the feed bus at the left edge.

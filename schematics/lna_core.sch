@@ -218,7 +218,7 @@ C {lab_pin.sym} 20 1570 0 0 {name=n43 lab=IRC}
 C {lab_pin.sym} -20 1600 0 0 {name=n44 lab=L2A}
 C {lab_pin.sym} 20 1630 0 0 {name=n45 lab=ref_col}
 C {lab_pin.sym} 20 1600 0 0 {name=n46 lab=VSS}
-T {reference cascode, gives QR the VCE of Q1; its collector leaves as IRC for the helper loop's probe} 40 1530 0 0 0.2 0.2 {}
+T {reference cascode, gives QR the VCE of Q1; its collector leaves as IRC, where the helper loop is broken} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 1600 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 1570 0 0 {name=n47 lab=ref_col}
 C {lab_pin.sym} 280 1600 0 0 {name=n48 lab=ref_base}
@@ -261,6 +261,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CREF model=cap_cmim w=57.7e-6 l=5
 C {lab_pin.sym} 1500 1570 0 0 {name=n59 lab=IREF}
 C {lab_pin.sym} 1500 1630 0 0 {name=n60 lab=VSS}
 T {5 pF dominant pole of the helper loop} 1520 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1600 0 0 {name=CFF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 1570 0 0 {name=n80 lab=ref_base}
+C {lab_pin.sym} 2700 1630 0 0 {name=n81 lab=feed}
+T {0.15 pF across RBR, so QR's base follows the feed at the helper loop's crossover and RBR's spread capacitance leaves the loop; more slows the settling after GAIN rises} 2720 1540 0 0 0.2 0.2 {}
 C {ipin.sym} 1800 400 0 0 {name=p11 lab=GAIN}
 C {ipin.sym} 1800 440 0 0 {name=p12 lab=BYP}
 C {iopin.sym} 1800 480 0 0 {name=p13 lab=IRC}

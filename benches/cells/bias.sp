@@ -15,13 +15,14 @@ xbias vreg 0 en iref idet gainb bias_ref
 
 * MIRROR REFERENCE BRANCH
 * As in lna_core: cascode QRC on the divider's L2A, reference unit QR with
-* its emitter resistor RER and base resistor RBR, helper QH (4 units) from
-* IREF to the feed, the bleeder on the feed and CREF on IREF.
+* its emitter resistor RER and base resistor RBR with CFF across it, helper
+* QH (4 units) from IREF to the feed, the bleeder on the feed and CREF on IREF.
 viref_meter iref iref_load 0
 xqrc iref_load l2a ref_col 0 npn13G2 Nx=1
 xqr ref_col ref_base ref_emit 0 npn13G2 Nx=1
 xrer ref_emit 0 0 rsil w=2.222e-6 l=4.43e-6 m=1 b=0
 xrbr feed ref_base 0 rppd w=0.5e-6 l=521e-6 m=1 b=0
+xcff ref_base feed cap_cmim w=10e-6 l=10e-6 m=1
 xqh1 helper_col iref_load feed 0 npn13G2 Nx=1
 xqh2 helper_col iref_load feed 0 npn13G2 Nx=1
 xqh3 helper_col iref_load feed 0 npn13G2 Nx=1

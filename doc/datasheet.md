@@ -69,6 +69,7 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -4
 |---|---|---|
 | R | `signoff run signoff/spelt.toml` in the clean-clone CI run of the last commit that changed code (`bash .ci/run`, see the README), each row at its own corners, with ten fixed-seed mismatch samples where a row asks for them | every bench of `signoff/spelt.toml` |
 | C | `signoff run` of `signoff/lna_core.toml`, `bias_ref.toml`, `test_mux.toml`, `detector.toml` and `ldo.toml` in the same CI run | core and the cells' own benches |
+| L | `signoff run signoff/helper_loop.toml` in the same CI run | helper_loop, helper_powerup |
 | P | `make plots` with lna_core extracted and the other cells schematic (commit d4c3788, before the low-gain mode and the other drawings) | the curves |
 
 Every row is met, except the stretch row iip3 on the model and tester_reading at the slow process corner, which both stand in `signoff/pending`.
@@ -127,6 +128,22 @@ S21 in low gain is -5.0 dB at ss_cold, -5.5 dB at tt and -5.9 dB at ff_hot at 2.
 The specification binds the supply current at tt alone. The model bench's operating point in the same run reads 5.17 mA at ss_cold and 9.09 mA at ff_hot, where the PTAT bias with bcs resistors raises Q1's current to about 6.9 mA. The current therefore exceeds 9 mA at 3.6 V and 85 C.
 
 No row judges the rejection between its two frequencies or above them. The bench reads its least value up to 100 MHz as 16.0 dB, near 56 MHz at ff_hot (18.2 dB at tt, 20.2 dB at ss_cold).
+
+### Bias loop
+
+The beta-helper loop is read by double injection at a probe between IREF and the reference cascode's collector, on the whole macro. CREF (5 pF) on IREF is its one dominant pole, and CFF (0.15 pF) across RBR keeps RBR's spread capacitance and QR's base capacitance out of the loop at its crossover. These rows are the project's own.
+
+| Row (bench) | Limit | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| helper_phase_margin (helper_loop) | at least 50 | 84.7 (ss_cold) | 86.1 | 86.4 | deg | L |
+| helper_gain_margin (helper_loop) | at least 12 | 57.6 (ff_hot) | 60.5 | 62.9 | dB | L |
+| helper_phase_margin_crossings, each process at 3.0 and 3.6 V and at -40 and 85 C (helper_loop) | at least 50 | 83.5 (tt, -40 C) | | 95.5 | deg | L |
+| helper_gain_margin_crossings, the same (helper_loop) | at least 12 | 56.6 (ff, -40 C) | | 62.9 | dB | L |
+| helper_phase_margin_mismatch, ten samples at ff, 3.0 V, -40 C (helper_loop) | at least 50 | 83.1 | | 85.2 | deg | L |
+| helper_gain_margin_mismatch, the same (helper_loop) | at least 12 | 56.1 | | 57.3 | dB | L |
+| helper_powerup_swing, Q1's current peak to peak 10 to 11 us after a 10 ns power-up, ff, 3.0 V, -40 C (helper_powerup) | at most 10 | | | 0.075 | uA | L |
+
+The loop's phase stays above -180 deg up to 10 GHz in every run, so each gain margin is the loop gain at 10 GHz, a bound. The crossover lies between 99 and 167 MHz. Supply voltage moves the margins by under 0.01 deg.
 
 ### Detector and test pin
 

@@ -6,6 +6,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Input match only at one corner.** With R3 at 3 ohm and no base resistance, S11 was -20 dB at tt but -6 dB at ss_cold and -7 dB at ff_hot. The base network has a Q near 8, and the HBT and MIM corners move its resonance by about 4%. The fix is a 13 ohm rsil base stopper (RB) and R3 cut to 1 ohm, which lowers the Q and keeps S11 below -9.7 dB at every corner for about 0.6 dB of NF.
 - **Large base reactance.** Without C5 the base reactance was about 550 ohm and L1 had to be 35 nH, whose loss alone cost more than 3 dB of NF. C5 of 0.18 pF brings the reactance near 210 ohm and L1 to 14.5 nH.
 - **Helper loop ringing near 200 MHz.** Three of ten mismatch samples showed |S11| above one at 200 MHz, because the beta-helper loop (IREF node, helper, feed capacitor, reference unit) had little phase margin. A 5 pF capacitor on the IREF node sets its dominant pole.
+- **Helper loop unstable at fast process and -40 C.** With every cell extracted, the beta-helper loop had 0.2 deg of phase margin at ff, 3.0 V and -40 C (37 deg at tt), and a power-up with no kick ended in a 54 MHz limit cycle of 1 mA peak to peak in Q1's current. CREF had been sized at tt, no transient bench kicked the loop (each starts from the operating point), and the crossings had no fast process at 3.0 V and -40 C. RBR, 270 kohm in ten rppd bars, is an RC line of some 50 fF that with QR's base capacitance lags the loop by tens of degrees near its 50 MHz crossover. Four times CREF left 37 deg. A capacitor across RBR lets QR's base follow the feed at the crossover, so CREF is the one dominant pole. At 0.5 pF it slowed the settling after GAIN rises by 0.17 us at ss_cold, through the slow pole-zero pair that it makes with RBR, so CFF is 0.15 pF, and the loop keeps at least 83 deg at every corner, crossing and mismatch sample (`runs/helper_loop.md`, configuration helper_loop).
 - **Model warnings taken for R3's current density.** The kit's rsil model printed jmax and vmax warnings on R3, then 20 um wide, and R3 was widened to 40 um with the reference unit's resistor kept at w/18. The warnings still came at ff_hot, because they come from solver iterates that did not converge, not from the operating point. The kit's cards set no jmax or vmax, so the model keeps its defaults of 100 A/um and 9.9e9 V, and a DC run of R3 alone at 20 mA prints nothing. Read at DC against the kit's limits (2 mA per um of drawn width for rsil, 1.2 for rppd, 0.6 for rhigh), R3 carries 0.18 mA/um at ff_hot and no resistor in the macro passes 0.49 of its limit (`runs/current_density.txt`, schematic of every cell).
 - **Q1 current unreadable in probes.** xschem's bus instances (Q1[17:0]) give names with brackets, which ngspice's @ syntax cannot take. Q1 is drawn as 18 named units.
 - **Collapse under a strong tone.** At -10 dBm the collector swing drove Q2 into saturation, its base current pulled the cascode base down through the 1 kohm divider, and Q2 reached 2.6 V. A 425 ohm over 8.3 kohm divider, 50 ohm load damping and a 10 kohm feed brought Q2 to 1.73 V, still over the limit. Q1's mean current rose from 7 to 18 mA, Q2 still saturated in every trough and the cascode base kicked up to 2.4 V as the stored charge left. The cure couples the output to the port (COUT 5 pF, RD 32 ohm), sets the cascode base at 0.80 of VREG on an rppd divider whose ratio holds over the corners, and raises the feed to 15 kohm after the helper's four units lower the IREF node. Q2 now peaks at 1.48 V on the extracted core (runs/breakdown_attempts.md).
@@ -55,6 +56,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **KLU's operating point on the extracted macro.** With every cell extracted, the tester, step-screen, falling-edge and two-tone runs stopped at their operating point on singular matrices at some corners, and one mismatch sample of the replica bench did not converge. The KLU benches take 1 Tohm from every node to ground, and the replica, current and start-up benches went back to the default solver.
 - **A planted fault that no longer bit.** The PTAT resistor fault was typed in bias_ref's schematic only, and once the macro simulated the drawn cell it changed nothing that the start-up row saw. The fault is now typed in the schematic and drawn in the layout, as a designer would carry it through.
 - **Supply-step start at -40 C.** The supply-step bench's operating point at 3.3 V did not converge at ss_cold. The run starts at the corner's own supply and moves to 3.3 V over a microsecond before the steps.
+- **Operating point lost to the loop probe.** With the helper loop's probe as a 0 V source in the top between IREF and IRC, KLU's operating point of the extracted macro failed at tt in the gain switching, falling-edge and low-gain compression runs, and once the switching run had a nodeset on VREG, its step collapsed at ff_hot 380 ns after GAIN rose from an operating point within 1 mV of one that ran through. A resistor of 1 mohm in its place ran every case through, so the top joins IRC to IREF with it, and the loop bench opens that resistor and bridges it with its own probe.
 - **Load release larger than planned.** An RF-free stand-in that took 6.6 mA off VREG read 2.26 V, where the breakdown bench read 2.33 V. A trace of the burst showed Q1 held off for 50 ns after it, a 13 mA release, and the stand-in now follows that trace.
 - **Tester reading lost to the drawn cells.** With every cell drawn the tester reads a good slow part at 39.3 mV, below its 40 mV limit, from 43.1 mV with lna_core alone drawn. Not cured (`runs/tester_reading_attempts.md`).
 - **Review decks on the extracted core.** Under signoff the noise summary plot (noise2) is never written, so the noise-share deck now reads the contributions from the spectrum plot. The input-impedance, feed and temperature decks reach devices by name, which the extraction renumbers, so `make review` runs them on the core's LVS netlist with `--schematic`.
