@@ -20,7 +20,7 @@ The [datasheet](doc/datasheet.md) gives every row over the corners with its curv
 
 ## Results
 
-The figures below come from the CI run on a clean clone (`bash .ci/run` with an empty HOME) of commit 0572166, the last that changed code, which took 19 min 23 s on 8 cores with nothing else running (see CI time below). Its `signoff run` of `signoff/spelt.toml` ended `SIGNOFF OPEN`, with the one failed row, tester_reading at the slow process corner, on the pending list; the cells' own configurations ended `SIGNOFF PASS`, except the detector's, which ended `SIGNOFF OPEN` on its voided row. In every bench all five cells are as drawn, extracted by Magic (capacitance only) with each MOS device's fingers merged back into one device, and the wire loads between the cells stay in the hand-written top. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt. Every row below holds GAIN high unless it names low gain.
+The figures below come from the CI run on a clean clone (`bash .ci/run` with an empty HOME) of commit 58f9fd3, the last that changed code, which took 22 min 50 s on 8 cores (see CI time below). Its `signoff run` of `signoff/spelt.toml` ended `SIGNOFF OPEN`, with the one failed row, tester_reading at the slow process corner, on the pending list. The bias loop's configuration and the cells' own ended `SIGNOFF PASS`, except the detector's, which ended `SIGNOFF OPEN` on its voided row. In every bench all five cells are as drawn, extracted by Magic (capacitance only) with each MOS device's fingers merged back into one device, and the wire loads between the cells stay in the hand-written top. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt. Every row below holds GAIN high unless it names low gain.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The figures below come from the CI run on a clean clone (`bash .ci/run` with an 
 | NF in band (noise) | at most 4.5 dB | 3.00 | 2.58 | 3.23 | |
 | Rejection at 100 kHz (psrr) | at least 26 dB | 52.1 | 51.1 | 48.5 | |
 | Rejection at 10 MHz (psrr) | at least 12 dB | 23.4 | 22.4 | 24.1 | |
-| LDO phase margin (ldo_loop) | at least 45 deg | 92.0 | 86.4 | 95.2 | |
-| LDO gain margin (ldo_loop) | at least 10 dB | 13.0 | 13.5 | 12.3 | |
+| LDO phase margin (ldo_loop) | at least 45 deg | 92.2 | 86.6 | 95.3 | |
+| LDO gain margin (ldo_loop) | at least 10 dB | 12.8 | 13.2 | 11.6 | |
 | Supply current, high gain (current) | at most 9 mA at tt | 7.02 | | | 7.56 |
 | Rail after start-up (startup) | 2.09 to 2.31 V | 2.203 | 2.207 | 2.199 | |
 | Rail peak (startup) | at most 2.31 V | 2.203 | 2.207 | 2.199 | |
@@ -41,8 +41,8 @@ The figures below come from the CI run on a clean clone (`bash .ci/run` with an 
 | Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.2 | 15.9 | 18.4 | |
 | Detector slope at ATEST (detector) | at least 2 mV/dB | 2.63 | 2.32 | 3.01 | |
 | Greatest HBT VCE at -10 dBm (breakdown) | at most 1.6 V | | | 1.47 | |
-| Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 1.3 |
-| S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.0 |
+| Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 2.1 |
+| S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.2 |
 | NF at ss, 3.0 V, 85 C (noise, project row) | at most 4.5 dB | | 3.91 | | |
 | S21 at ss, 3.0 V, 85 C (sparam, project row) | at least 14 dB | | 15.2 | | |
 | Model gain against transistors (model) | within 0.5 dB | 0.009 | 0.006 | 0.013 | |
@@ -57,20 +57,20 @@ The figures below come from the CI run on a clean clone (`bash .ci/run` with an 
 | The same on the model (model, project row) | at least -15 dBm | +13.6 | +13.0 | +14.5 | |
 | Greatest HBT VCE at -10 dBm, low gain (breakdown_low, project row) | at most 1.6 V | | | 1.21 | |
 | Supply current, low gain (gain_switch, project row) | at most 9 mA at tt | 1.77 | | | |
-| Q1 current within 5% after GAIN rises (gain_switch, project row) | at most 2 us | 1.02 | 1.49 | 0.68 | |
-| VREG through both GAIN edges (gain_switch, project rows) | 2.09 to 2.31 V | 2.163 to 2.254 | 2.172 to 2.249 | 2.156 to 2.262 | |
+| Q1 current within 5% after GAIN rises (gain_switch, project row) | at most 2 us | 1.06 | 1.52 | 0.71 | |
+| VREG through both GAIN edges (gain_switch, project rows) | 2.09 to 2.31 V | 2.165 to 2.255 | 2.174 to 2.249 | 2.158 to 2.262 | |
 | Greatest HBT VCE through both GAIN edges (gain_switch, project row) | at most 1.6 V | 1.32 | 1.44 | 1.25 | |
 | Greatest HBT VCE after GAIN falls, 10 ps steps (gain_fall, project row) | at most 1.6 V | 1.30 | | 1.25 | |
 | Step screen, high-gain minus low-gain reading at 27 C and 3.3 V (tester_step, project row) | at least 0 mV | 7.27 | 5.08 | 10.08 | |
-| VREG through the supply steps, no RF (supply_step, project rows) | 2.09 to 2.31 V | 2.177 to 2.243 | 2.185 to 2.237 | 2.172 to 2.245 | |
-| Q1 current through the supply steps (supply_step, project row) | at most 10% | 1.06 | 0.93 | 1.00 | |
-| VREG after a -10 dBm burst (breakdown, project row) | at most 2.31 V | | | 2.294 | |
+| VREG through the supply steps, no RF (supply_step, project rows) | 2.09 to 2.31 V | 2.177 to 2.244 | 2.185 to 2.237 | 2.171 to 2.246 | |
+| Q1 current through the supply steps (supply_step, project row) | at most 10% | 0.66 | 0.59 | 0.66 | |
+| VREG after a -10 dBm burst (breakdown, project row) | at most 2.31 V | | | 2.295 | |
 
 Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's reading of a good part at the slow process corner (39.3 mV against 40 mV since every cell runs as drawn; one attempt is recorded in `runs/tester_reading_attempts.md`), the detector's own cell row, which signoff voids because the locked row carries no reason for a cell without VDD, Magic's DRC reports on kit cells and MIM plates, one more tool row on signoff, and the short-step part of the production test, which fails the step screen by oscillating rather than by its step. The stretch row iip3 is missed at every corner, and signoff only notes a missed stretch row, so it stands in the list under its own key. Three attempts to raise it are recorded in `runs/iip3_attempts.md` (schematic runs); none held every row, and none is kept.
 
 The model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (every cell extracted); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 0.014 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point (the error was 1e-4 dB before lna_core was redrawn with MRD's gate on gclamp, and the change is not traced). At tt the model's IIP3 is -13.1 dBm and two tones on the whole macro give -11.9 dBm (compression bench). Its detector slope reads 2.83 mV/dB at tt against the detector bench's 2.63 (the [model note](doc/model.md) gives the comparison). The figure of merit of the reference paper's section 5.4, equation 34, is -12.5 at tt against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 49.5 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at tt and at the fast process corner but not at the slow one; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V. The planted coil fault (every coil's Q typed as 1.2) is caught by the model's own S21 row.
 
-The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.294 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (2.32 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels.
+The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.295 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (2.32 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels.
 
 ![S21, S11 and the input impedance at the three corners](doc/sparam.png)
 
@@ -78,20 +78,22 @@ The plot is generated by `make plots` (benches/sparam.sp at each corner with lna
 
 ### CI time
 
-The clean-clone run took 19 min 23 s (1163 s): about 2.5 minutes to build, draw, extract and check the five cells and run the known-answer tests, 946 s for `signoff/spelt.toml` (787 s of spec check and 159 s of planted faults), then 31 s for `signoff/lna_core.toml`, 11 s for `bias_ref.toml`, 6 s for `test_mux.toml`, 6 s for `detector.toml` and 10 s for `ldo.toml`. A second clean-clone run, of commit 9c385e2, whose only change to code after 0572166 is that bias_ref's script uses the shared MOS helpers (its GDS is unchanged, XOR empty), ended the same way in 16 min 17 s (977 s), with 675 s of spec check and 159 s of faults; the figures above are those of the first run. The macro's spec check in the first run, with the longest runs first:
+The clean-clone run took 22 min 50 s (1370 s): about 1.5 minutes to build, draw, extract and check the five cells and run the known-answer tests, 1069 s for `signoff/spelt.toml` (886 s of spec check and 182 s of planted faults), 126 s for `signoff/helper_loop.toml`, then 39 s for `signoff/lna_core.toml`, 16 s for `bias_ref.toml`, 7 s for `test_mux.toml`, 8 s for `detector.toml` and 12 s for `ldo.toml`. The run before the bias loop's cure, of commit 0572166, took 19 min 23 s, with 787 s of spec check for the macro. The macro's spec check, with the longest runs first:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| breakdown | 1 | 607 | 607 |
-| compression | 1 | 384 | 384 |
-| tester_step | 3 | 310 | 867 |
-| detector | 3 | 304 | 893 |
-| tester | 3 | 262 | 685 |
-| gain_fall | 2 | 188 | 361 |
-| breakdown_low | 1 | 150 | 150 |
-| model | 3 | 119 | 343 |
-| macro | 3 | 33 | 99 |
-| the other nine benches | 67 | 16 | 539 |
+| breakdown | 1 | 688 | 688 |
+| compression | 1 | 457 | 457 |
+| detector | 3 | 367 | 1019 |
+| tester_step | 3 | 321 | 955 |
+| tester | 3 | 301 | 768 |
+| gain_fall | 2 | 241 | 444 |
+| breakdown_low | 1 | 166 | 166 |
+| model | 3 | 125 | 364 |
+| macro | 3 | 43 | 117 |
+| the other nine benches | 67 | 25 | 640 |
+
+The bias loop's configuration ran 25 loop-gain runs of at most 25 s each and the power-up in 83 s.
 
 The times are from the run folders' file times. The transient benches run on KLU, except the replica, current and start-up benches, and the low-gain benches at a chgtol of 3e-14 C (`runs/step_control.txt`). Before the fingers were merged, the macro bench at tt took 261 s with every cell extracted; the model bench runs its block runs four at a time.
 

@@ -55,7 +55,7 @@ The tester applies one tone at 2.44 GHz, reads ATEST with TEST low and with TEST
 
 The first three are design limits that benches check. Supply and temperature are covered by every bench at each corner, and the RF input by the breakdown row at ff_hot (run R below). Only 1.2 V has been simulated on VREF. Nothing outside these limits has been simulated: a supply above 3.6 V, an RF input above -10 dBm or away from 2.44 GHz, a pin driven beyond the rails, ESD and storage temperature.
 
-The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.47 V at ff_hot, the row's corner (run R). When the burst ends, Q1's base feed holds Q1 off for about 50 ns, and VREG peaks at 2.294 V (row vreg_after_burst). A run before the low-gain mode also read tt and ss_cold, 1.48 V and 1.52 V; those corners have not been run since. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
+The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.47 V at ff_hot, the row's corner (run R). When the burst ends, Q1's base feed holds Q1 off for about 50 ns, and VREG peaks at 2.295 V (row vreg_after_burst). A run before the low-gain mode also read tt and ss_cold, 1.48 V and 1.52 V; those corners have not been run since. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
 
 At ff_hot and ss_cold every kit resistor's DC current stays below the kit's limit for its type, which is 2 mA per um of drawn width for rsil, 1.2 mA/um for rppd and 0.6 mA/um for rhigh (the kit's PCell technology parameters). The highest ratio is 0.49 at ff_hot and 0.41 at ss_cold, both on RCB1 in the cascode base divider, and R3 carries 0.18 mA/um at ff_hot. These figures come from `make review-current-density` (`runs/current_density.txt`), a DC reading 40 us after the supply ramp on the schematic of every cell, with lna_core as its LVS netlist. tt was not run, no row judges them, and the currents under a strong RF input and in the metal wiring have not been checked. The jmax and vmax warnings that the kit's resistor model prints at ff_hot come from solver iterates that did not converge, not from the operating point. The kit's cards set neither limit, so the model keeps its defaults of 100 A/um and 9.9e9 V, and the DC run prints no such warning.
 
@@ -100,13 +100,13 @@ The band is 2.402 to 2.480 GHz. The noise bench keeps the 50 ohm source noiseles
 | p1db_low_model, the same on the model (model) | at least -15 | +13.0 (ss_cold) | +13.6 | +14.5 | dBm | R |
 | hbt_vce_low, greatest HBT VCE at -10 dBm (breakdown_low) | at most 1.6, ff_hot only | | | 1.21 (ff_hot) | V | R |
 | current_low, supply current (gain_switch) | at most 9, tt only | | 1.77 | | mA | R |
-| gain_switch, Q1's current within 5% after GAIN rises (gain_switch) | at most 2 | 0.68 | 1.02 | 1.49 (ss_cold) | us | R |
-| gain_switch_vreg_low, least VREG through both GAIN edges (gain_switch) | at least 2.09 | 2.156 (ff_hot) | 2.163 | 2.172 | V | R |
-| gain_switch_vreg_high, greatest VREG through both edges (gain_switch) | at most 2.31 | 2.249 | 2.254 | 2.262 (ff_hot) | V | R |
+| gain_switch, Q1's current within 5% after GAIN rises (gain_switch) | at most 2 | 0.71 | 1.06 | 1.52 (ss_cold) | us | R |
+| gain_switch_vreg_low, least VREG through both GAIN edges (gain_switch) | at least 2.09 | 2.158 (ff_hot) | 2.165 | 2.174 | V | R |
+| gain_switch_vreg_high, greatest VREG through both edges (gain_switch) | at most 2.31 | 2.249 | 2.255 | 2.262 (ff_hot) | V | R |
 | gain_switch_vce, greatest HBT VCE through both edges (gain_switch) | at most 1.6 | 1.25 | 1.32 | 1.44 (ss_cold) | V | R |
 | gain_fall_vce, greatest HBT VCE after GAIN falls, steps of at most 10 ps (gain_fall) | at most 1.6, tt and ff_hot | 1.25 | 1.30 | 1.30 | V | R |
 
-S21 in low gain is -5.0 dB at ss_cold, -5.5 dB at tt and -5.9 dB at ff_hot at 2.44 GHz (the transistors' S21 that the model bench reads). Two tones of -5 dBm on the transistors in low gain give an IIP3 of +28.4 dBm at tt, with the products 67 dB under the tones (compression bench). The supply current in low gain is 1.45 mA at ss_cold and 2.13 mA at ff_hot. The gain switching bench runs with ngspice's truncation-error floor on charge at 3e-14 C, because at the default the step control chattered at 11 GHz with the core off (`runs/step_control.txt`). Its steps then grow to 10 ns and cannot resolve an oscillation near 3 GHz, so the bench gain_fall runs the falling edge with steps of at most 10 ps. With MRD's gate on gser, such a run at tt found a burst of about 35 ns at 3.05 GHz, 1.2 V peak to peak at RFOUT, with Q2's VCE at 1.85 V; with MRD's gate on gclamp, as drawn now, both edges are quiet at the three corners (`runs/step_control.txt`).
+S21 in low gain is -5.1 dB at ss_cold, -5.6 dB at tt and -6.0 dB at ff_hot at 2.44 GHz (the transistors' S21 that the model bench reads). Two tones of -5 dBm on the transistors in low gain give an IIP3 of +28.1 dBm at tt, with the products 66 dB under the tones (compression bench). The supply current in low gain is 1.46 mA at ss_cold and 2.17 mA at ff_hot. The gain switching bench runs with ngspice's truncation-error floor on charge at 3e-14 C, because at the default the step control chattered at 11 GHz with the core off (`runs/step_control.txt`). Its steps then grow to 10 ns and cannot resolve an oscillation near 3 GHz, so the bench gain_fall runs the falling edge with steps of at most 10 ps. With MRD's gate on gser, such a run at tt found a burst of about 35 ns at 3.05 GHz, 1.2 V peak to peak at RFOUT, with Q2's VCE at 1.85 V; with MRD's gate on gclamp, as drawn now, both edges are quiet at the three corners (`runs/step_control.txt`).
 
 ### Supply and LDO
 
@@ -115,15 +115,15 @@ S21 in low gain is -5.0 dB at ss_cold, -5.5 dB at tt and -5.9 dB at ff_hot at 2.
 | psrr_100k, VDD to VREG (psrr) | at least 26 | 48.5 (ff_hot) | 52.1 | 52.1 | dB | R |
 | psrr_10m, VDD to VREG (psrr) | at least 12 | 22.4 (ss_cold) | 23.4 | 24.1 | dB | R |
 | current, high gain (current) | at most 9, tt only | | 7.02 | | mA | R |
-| ldo_phase_margin (ldo_loop) | at least 45 | 86.4 (ss_cold) | 92.0 | 95.2 | deg | R |
-| ldo_gain_margin (ldo_loop) | at least 10 | 12.3 (ff_hot) | 13.0 | 13.5 | dB | R |
+| ldo_phase_margin (ldo_loop) | at least 45 | 86.6 (ss_cold) | 92.2 | 95.3 | deg | R |
+| ldo_gain_margin (ldo_loop) | at least 10 | 11.6 (ff_hot) | 12.8 | 13.2 | dB | R |
 | startup_rail, 20 us after each start (startup) | 2.09 to 2.31 | 2.199 | 2.203 | 2.207 | V | R |
 | startup_peak (startup) | at most 2.31 | 2.199 | 2.203 | 2.207 (ss_cold) | V | R |
 | startup_bias, Q1 current after each start (startup) | at least 3 | 3.71 (ss_cold) | 5.25 | 6.94 | mA | R |
 | startup_time (startup) | at most 10 | 5.66 | 6.87 | 8.21 (ss_cold) | us | R |
-| supply_step_vreg_low, least VREG while VDD steps 3.3 to 3.0 V and 3.0 to 3.6 V in 5 ns, no RF (supply_step) | at least 2.09 | 2.172 (ff_hot) | 2.177 | 2.185 | V | R |
-| supply_step_vreg_high, greatest VREG through the same steps (supply_step) | at most 2.31 | 2.237 | 2.243 | 2.245 (ff_hot) | V | R |
-| supply_step_bias, Q1's current from its settled value through the steps (supply_step) | at most 10 | 0.93 | 1.06 | 1.06 | % | R |
+| supply_step_vreg_low, least VREG while VDD steps 3.3 to 3.0 V and 3.0 to 3.6 V in 5 ns, no RF (supply_step) | at least 2.09 | 2.171 (ff_hot) | 2.177 | 2.185 | V | R |
+| supply_step_vreg_high, greatest VREG through the same steps (supply_step) | at most 2.31 | 2.237 | 2.244 | 2.246 (ff_hot) | V | R |
+| supply_step_bias, Q1's current from its settled value through the steps (supply_step) | at most 10 | 0.59 | 0.66 | 0.66 | % | R |
 
 The specification binds the supply current at tt alone. The model bench's operating point in the same run reads 5.17 mA at ss_cold and 9.09 mA at ff_hot, where the PTAT bias with bcs resistors raises Q1's current to about 6.9 mA. The current therefore exceeds 9 mA at 3.6 V and 85 C.
 
@@ -161,7 +161,7 @@ At tt the zero-signal level at ATEST is 1.194 V (replica bench), and the reading
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | hbt_vce, greatest HBT VCE at -10 dBm (breakdown) | at most 1.6, ff_hot only | | | 1.47 (ff_hot) | V | R |
-| vreg_after_burst, greatest VREG over 380 ns after the burst (breakdown) | at most 2.31, ff_hot only | | | 2.294 (ff_hot) | V | R |
+| vreg_after_burst, greatest VREG over 380 ns after the burst (breakdown) | at most 2.31, ff_hot only | | | 2.295 (ff_hot) | V | R |
 
 ### Mismatch, ten fixed-seed samples
 
@@ -169,8 +169,8 @@ At tt the zero-signal level at ATEST is 1.194 V (replica bench), and the reading
 |---|---|---|---|---|
 | s21_mismatch, tt (sparam) | at least 14 | 16.7 | dB | R |
 | current_mismatch, tt (current) | at most 9 | 7.56 | mA | R |
-| replica_offset_mismatch, tt (replica) | at most 3 | 1.31 | mV | R |
-| s11_fast_cold_mismatch, ff_hot at -40 C (sparam) | at most -8 | -11.0 | dB | R |
+| replica_offset_mismatch, tt (replica) | at most 3 | 2.15 | mV | R |
+| s11_fast_cold_mismatch, ff_hot at -40 C (sparam) | at most -8 | -11.2 | dB | R |
 
 ### Crossings of the specification's ranges
 

@@ -51,7 +51,7 @@ The command bench `model` (`benches/model.tcl`) derives every parameter at the c
 | `g11 c11 ... g22 c22` | the closed bypass stamped onto the low-gain matrix, gser eliminated, less the two shunt forms, at 2.44 GHz |
 | `vbyp` | one tone on the closed bypass alone, gser fed through RGS as in the macro, from -20 to +20 dBm, read over the last 100 cycles of 120 ns each (steps of 10 ps; at +20 dBm the reading is within 0.03% of steps of 5 ps and 200 ns) |
 
-The gain is never taken from the S21 it is compared with. The transistors' S21 at 2.44 GHz comes from a separate `sp` run of the whole macro, after the model has run. The networks are taken without Q1, Q2 and the bypass, and the open bypass is stamped back on RFIN, RFOUT and gser. RGS belongs to the bypass alone, and gser is a port of both, where the networks keep its wire capacitance. While MRD took its gate from gser, RGS stood in both. Because the devices' admittances, the bypass's and the network's are taken at one operating point, their sum reproduces the small-signal circuit. `gain_error_db` was of order 1e-5 dB; since lna_core was redrawn with MRD's gate on gclamp it reads 0.008 to 0.015 dB over the corners, and the cause of that change is not traced. The row therefore checks the chain of block runs (the operating point, the units found by their nets, the bypass found by its nets, the split of the networks). The bench also prints `bare_gm_error_db`, the error of the same networks with Q1 and Q2 as bare transconductances, which is the model that finding 16 of the design review warns about.
+The gain is never taken from the S21 it is compared with. The transistors' S21 at 2.44 GHz comes from a separate `sp` run of the whole macro, after the model has run. The networks are taken without Q1, Q2 and the bypass, and the open bypass is stamped back on RFIN, RFOUT and gser. RGS belongs to the bypass alone, and gser is a port of both, where the networks keep its wire capacitance. While MRD took its gate from gser, RGS stood in both. Because the devices' admittances, the bypass's and the network's are taken at one operating point, their sum reproduces the small-signal circuit. `gain_error_db` was of order 1e-5 dB; since lna_core was redrawn with MRD's gate on gclamp it reads 0.006 to 0.013 dB over the corners (run R of the datasheet), and the cause of that change is not traced. The row therefore checks the chain of block runs (the operating point, the units found by their nets, the bypass found by its nets, the split of the networks). The bench also prints `bare_gm_error_db`, the error of the same networks with Q1 and Q2 as bare transconductances, which is the model that finding 16 of the design review warns about.
 
 The runs whose nodes are held by sources (the networks, and the macro in low gain without the bypass) start their operating point from the whole macro's at the same corner, which the bench's first operating point writes as an ASCII raw file, less the held nodes; from the typical corner's starting guesses they failed at ss_cold and at ff_hot. The model's own decks run at the project's reltol of 1e-4, as every bench does; at ngspice's default the model's detector slope read 3.24 mV/dB at tt, and at 1e-4 it reads 3.17.
 

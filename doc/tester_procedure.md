@@ -57,11 +57,11 @@ The process corners at the test's conditions are tt, test_slow (ss MOS, wcs resi
 
 The good part's reading comes from `signoff sim benches/review/review.toml tester --corner tt,test_slow,test_fast --samples 0 -j 3`, and S21 and the 14 dB part from `signoff sim benches/review/review.toml tester_low_gain --corner tt,test_slow,test_fast --samples 0 -j 3`. Both benches integrate with the trapezoidal rule, because gear at their 15 ps step damps the input network and reads the gain low (design review case 22). At -22 dBm the difference was 0.3 mV or less on each good part.
 
-These runs were made while lna_core was the only drawn cell. With every cell drawn and extracted, the sign-off run of commit 0572166 reads a good part at 49.5 mV at tt, 39.3 mV at the slow process corner and 64.9 mV at the fast one, so a good slow part now reads below the limit (`signoff/pending`, `runs/tester_reading_attempts.md`). The 14 dB part and the limit have not been run again with the drawn cells.
+These runs were made while lna_core was the only drawn cell. With every cell drawn and extracted, the sign-off run of commit 58f9fd3 reads a good part at 49.5 mV at tt, 39.3 mV at the slow process corner and 64.9 mV at the fast one, so a good slow part now reads below the limit (`signoff/pending`, `runs/tester_reading_attempts.md`). The 14 dB part and the limit have not been run again with the drawn cells.
 
 The guard band is 4 mV:
 
-- 3 mV for the replica offset under mismatch. This is the limit of the row replica_offset_mismatch. The worst of its ten samples at tt is 1.5 mV, and the offset is 0.0 mV at each corner without mismatch (replica bench, sign-off run).
+- 3 mV for the replica offset under mismatch. This is the limit of the row replica_offset_mismatch. The worst of its ten samples at tt is 2.15 mV, and the offset is 0.0 mV at each corner without mismatch (replica bench, the sign-off run of commit 58f9fd3).
 - 1 mV for the tester. Its accuracy is not known here, so it is a requirement on the tester. The channel must read the difference of the two levels within ±0.5 mV, and the tone at RFIN must be within ±0.1 dB of -22 dBm, which is worth about 0.7 mV near the limit.
 
 The highest 14 dB reading is 35.4 mV at test_fast, which with the guard band gives 39.4 mV, rounded up to 40 mV. Near the limit the reading moves about 6.6 mV per dB of S21 ((43.1 - 31.4) mV over (15.7 - 14.0) dB at test_slow), so the guard band is worth about 0.6 dB of gain. The lowest good reading is 43.1 mV at test_slow, which clears the limit by 3.1 mV. A slow part can therefore fail the test when its replica offset and the tester's error together pass 3.1 mV against it. With the worst simulated offset (1.5 mV) and the tester's 1 mV it passes. At test_slow S21 is only 1.7 dB above its limit, so no level leaves room for the full guard band on both sides.

@@ -102,3 +102,29 @@ and 0.1 ohm to CREF. At ff, 3.0 V and -40 C, with ten times these (25, 100,
 the phase margin went from 84.2 to 83.8 deg and the gain margin bound from
 56.6 to 58.1 dB. The rows ask for 50 deg and 12 dB, five degrees and two
 decibels above the usual 45 deg and 10 dB.
+
+## Other rows
+
+The clean-clone CI run of 58f9fd3 against that of 0572166 (the last before
+the cure), every cell extracted in both:
+
+| Row | Before | After |
+|---|---|---|
+| gain_switch, tt, ss_cold, ff_hot (us) | 1.02, 1.49, 0.68 | 1.06, 1.52, 0.71 |
+| supply_step_bias, tt, ss_cold, ff_hot (%) | 1.06, 0.93, 1.00 | 0.66, 0.59, 0.66 |
+| ldo_gain_margin, tt, ss_cold, ff_hot (dB) | 13.0, 13.5, 12.3 | 12.8, 13.2, 11.6 |
+| ldo_phase_margin, tt, ss_cold, ff_hot (deg) | 92.0, 86.4, 95.2 | 92.2, 86.6, 95.3 |
+| vreg_after_burst, ff_hot (V) | 2.2943 | 2.2949 |
+
+The faster helper loop holds Q1's current closer through the supply steps.
+At ff_hot, ldo_loop on the redrawn core reads a gain margin of 12.04 dB with
+CFF taken out of the extracted netlist and 11.58 dB with it, so CFF costs the
+LDO about 0.5 dB there, and the rest of the change from 12.3 dB came with the
+redrawn core. Every S21, NF, S11, mu, detector and breakdown figure, and
+every figure of the model bench, is within 0.2% of the earlier run's at the
+three corners; the transistors' two-tone IIP3 at tt went from -11.94 to
+-11.87 dBm, and psrr_10m fell by 0.03 dB. The ten mismatch
+samples of every mismatch row differ sample by sample from the earlier run's
+(the worst replica offset went from 1.31 to 2.15 mV, the worst S11 at ff and
+-40 C from -11.00 to -11.19 dB), which fits the draws shifting with the one
+more device in the extracted core; no run has separated the two.
