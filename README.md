@@ -235,4 +235,4 @@ The build needs ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, n
 | `tests/` | their known-answer tests, with inputs and the generator of the kit-rule layouts in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the macro's configuration, its netlists (`spelt.cells.toml`), the bias loop's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | `doc/` | the datasheet, the model note, the production test procedure, the design review table, the design failures and the plots with their generators |
-| `runs/` | records of runs made outside CI |
+| `runs/` | records of runs made outside CI, and the record of run R of the datasheet with `datasheet.tcl`, which writes it from a clean clone's CI run |
