@@ -89,10 +89,10 @@ sim-schematic: netlist build/schematic.toml
 tests: model
 	tclsh tests/run.tcl
 
-# The macro, its bias loop, then each drawn cell's own configuration
+# The macro, its bias loop, its detector at the slow hot corner, then each drawn cell's own configuration
 test: netlist layout model tests kit-rules extracted
 	status=0; \
-	for config in $(CONFIG) signoff/helper_loop.toml $(DRAWN:%=signoff/%.toml); do \
+	for config in $(CONFIG) signoff/helper_loop.toml signoff/detector_hot.toml $(DRAWN:%=signoff/%.toml); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done; \

@@ -11,6 +11,10 @@ SPELT detector slope at the test pin, six tone levels in test mode
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
+* The bias nodes too: without them the operating point at ss, 3.6 V and 85 C
+* fails every gmin and source step.
+.nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
 
 * SUPPLY AND CONTROL
 vsup sup 0 {vdd}
