@@ -11,10 +11,11 @@ SPELT detector slope at the test pin, six tone levels in test mode
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
-* The bias nodes too: without them the operating point at ss, 3.6 V and 85 C
-* fails every gmin and source step.
+* The bias and detector nodes too: without them the operating point at ss
+* and 85 C fails every gmin and source step.
 .nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
 .nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
+.nodeset v(xdut.det)=1.19 v(xdut.rep)=1.19 v(xdut.xdet.bd)=2.0 v(xdut.xdet.br)=2.0 v(xdut.xdet.vb)=2.02
 
 * SUPPLY AND CONTROL
 vsup sup 0 {vdd}

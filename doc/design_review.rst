@@ -291,6 +291,12 @@ to 16 and 20 to 28 name the netlist that their figures come from.
      - high
      - CFF, 0.15 pF across RBR.
      - helper_loop configuration, extracted.
+   * - 29
+     - The detector slope falls to 1.8 mV/dB at ss and 85 C: least gain,
+       greatest thermal voltage, and 0.71 of RFOUT at the base.
+     - high
+     - CSD removed, CCD 0.75 pF: 0.87 of RFOUT.
+     - detector_hot configuration, extracted.
 
 Low-gain candidates
 -------------------

@@ -5,10 +5,8 @@ set status [catch {
 # one array of 4 um fingers, MIRROR here, whose drain strips are split among
 # them. A dummy finger would stay in LVS, since its gate is on IDET.
 set devices {
-    CCD     {cap_cmim w 18.2 l 18.2}
-    CSD     {cap_cmim w 8.1  l 8.1}
-    CCR     {cap_cmim w 18.2 l 18.2}
-    CSR     {cap_cmim w 8.1  l 8.1}
+    CCD     {cap_cmim w 22.4 l 22.4}
+    CCR     {cap_cmim w 22.4 l 22.4}
     CHD     {cap_cmim w 44.7 l 44.7}
     CHR     {cap_cmim w 44.7 l 44.7}
     RBD     {rppd w 0.5 l 38.65 segments 1}
@@ -105,37 +103,27 @@ foreach {x x_ring} [list 0 -3.6 [col $last] [expr {[col $last] + 3.6}]] {
 # Every MIM hangs from one top edge. The base network sits at the left,
 # the sink array in the middle and the hold caps at the right.
 set cap_top -17.0
-foreach {name x} {CCD 0.0 CSD 24.2 CSR 90.5 CCR 104.6 CHD 125.0 CHR 171.7} {
+foreach {name x} {CCD 0.0 CCR 100.4 CHD 125.0 CHR 171.7} {
     cap_at $name $x [expr {$cap_top - [size $name l]}]
 }
-foreach name {CCD CSD CSR CCR CHD CHR} {
+foreach name {CCD CCR CHD CHR} {
     set plate($name) [mim $name]
 }
 
 # BD: the line drops onto CCD's bottom plate at its left end, left of the
-# emitter lines; CSD's top plate hangs from a stack beside CCD.
+# emitter lines.
 lassign $plate(CCD) ccd_x1 ccd_y1 ccd_x2 ccd_y2
 rect m5 $bd_x1 [expr {$ccd_y2 + 0.4}] [expr {$bd_x1 + 0.4}] $bd_y2
-set bd_stack [list 20.2 [expr {$cap_top - 5.0}] 22.2 [expr {$cap_top - 2.0}]]
-lassign $bd_stack x1 y1 x2 y2
-stack {*}$bd_stack 5 6
-rect m5 [expr {$ccd_x2 + 0.3}] $y1 $x1 $y2
-rect m6 $x2 [expr {$y1 - 0.35}] [expr {[lindex $plate(CSD) 0] + 1.8}] [expr {$y2 + 0.35}]
 
 # RFOUT: CCD's top plate, out to the left on TopMetal1
 set rfout [list -5.0 [expr {$ccd_y2 - 9.0}] [expr {$ccd_x1 + 1.0}] [expr {$ccd_y2 - 5.0}]]
 rect m6 {*}$rfout
 pin_label RFOUT m6 -5.0 [lindex $rfout 1] -2.0 [lindex $rfout 3]
 
-# BR: the line drops onto CCR's bottom plate; CSR's top plate hangs from a
-# stack beside CCR, as on the BD side.
+# BR: the line drops onto CCR's bottom plate at its left end, as on the BD
+# side.
 lassign $plate(CCR) ccr_x1 ccr_y1 ccr_x2 ccr_y2
 rect m5 [expr {$ccr_x1 + 1.0}] [expr {$ccr_y2 + 0.4}] [expr {$ccr_x1 + 1.4}] $br_y2
-set br_stack [list 100.6 [expr {$cap_top - 5.0}] 102.6 [expr {$cap_top - 2.0}]]
-lassign $br_stack x1 y1 x2 y2
-stack {*}$br_stack 5 6
-rect m5 $x2 $y1 [expr {$ccr_x1 - 0.3}] $y2
-rect m6 [expr {[lindex $plate(CSR) 2] - 1.8}] [expr {$y1 - 0.35}] $x1 [expr {$y2 + 0.35}]
 
 # DET and REP: the hold caps' top plates, from stacks above them
 foreach {name lo x_stack} {CHD 3 145.0 CHR 4 192.0} {
@@ -178,8 +166,8 @@ foreach name {RBD RBR RDROP_0 RDROP_1 RDROP_2} {
 }
 
 # VREG reaches RDROP's top on TopMetal1, over the Metal5 lines and the
-# row. The riser keeps 1.9 um from CSD's plate, then jogs right so that it
-# crosses the row between two units' terminals.
+# row. The riser jogs right so that it crosses the row between two units'
+# terminals.
 lassign [pad RDROP_0 R1] x1 y1 x2 y2
 set vreg_x1 [expr {$x1 - 0.27}]
 set vreg_x2 [expr {$vreg_x1 + 1.25}]
@@ -285,12 +273,8 @@ foreach side $sides {
 set ring_in [expr {$ring_y1 + 3.0}]
 pin_label VSS m1 [expr {$ring_x1 + 10.0}] $ring_y1 [expr {$ring_x1 + 13.0}] $ring_in
 
-# VSS plates: CSD's and CSR's bottoms down to the ring on Metal5, CCR's top
-# on TopMetal1; CHD's and CHR's bottom plates reach the ring themselves.
-foreach name {CSD CSR} {
-    lassign $plate($name) x1 y1 x2 y2
-    rect m5 [expr {$x1 + 0.3}] [expr {$ring_in - 0.5}] [expr {$x2 - 0.3}] $y1
-}
+# VSS plates: CCR's top down to the ring on TopMetal1; CHD's and CHR's
+# bottom plates reach the ring themselves.
 lassign $plate(CCR) x1 y1 x2 y2
 set x1 [expr {$x1 + 4.0}]
 set x2 [expr {$x2 - 4.0}]

@@ -16,22 +16,14 @@ C {lab_pin.sym} 280 0 0 0 {name=p6 lab=BR}
 C {lab_pin.sym} 320 30 0 0 {name=p7 lab=REP}
 C {lab_pin.sym} 320 0 0 0 {name=p8 lab=VSS}
 T {replica, 16 units as QD} 350 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CCD w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CCD w=22.4u l=22.4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=p9 lab=RFOUT}
 C {lab_pin.sym} 0 -270 0 0 {name=p10 lab=BD}
-T {top plate on RFOUT keeps the bottom plate parasitic off the LNA output} 50 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CSD w=8.1u l=8.1u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 300 -330 0 0 {name=p11 lab=BD}
-C {lab_pin.sym} 300 -270 0 0 {name=p12 lab=VSS}
-T {0.82 divider, reverse VBE under 0.9 V at 1 V overdrive} 350 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CCR w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+T {0.75 pF over the base's own 0.11 pF passes 0.87 of RFOUT to the base; top plate on RFOUT keeps the bottom plate parasitic off the LNA output} 50 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CCR w=22.4u l=22.4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=p13 lab=VSS}
 C {lab_pin.sym} 600 -270 0 0 {name=p14 lab=BR}
-T {same base load as the detector} 650 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=CSR w=8.1u l=8.1u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 0 {name=p15 lab=BR}
-C {lab_pin.sym} 900 -270 0 0 {name=p16 lab=VSS}
-T {same as CSD} 950 -360 0 0 0.2 0.2 {}
+T {same as CCD, so that VB ripple reaches both bases alike} 650 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RBD w=0.5u l=38.65u b=0 m=1 model=rppd spiceprefix=X body=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=p17 lab=VB}
 C {lab_pin.sym} 600 30 0 0 {name=p18 lab=BD}

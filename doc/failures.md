@@ -50,10 +50,12 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Followers over 1.6 V on a fast rail.** A 20 ns VREG ramp took both followers past 1.6 V because their bases lag the rail through about 50 kohm. The LDO's soft start ramps VREG over microseconds, so the followers stay below 1.3 V.
 - **Followers reverse-biased while EN is low.** At ff_hot with EN low and the tester's 1 Mohm pulling ATEST to 3.6 V, the off EN gate leaked enough to lift DET and REP to 3.56 V, with the followers' bases at 0 V, far past BVEBO. Three small hv NMOS clamps, driven by the inverted EN, now hold DET, REP and the node between the gates at VSS while EN is low.
 - **Mux too slow hot.** The first gates gave 526 ohm at ss and 85 C. They were doubled in width to 264 ohm.
+- **Slope short at the slow process and 85 C.** The detector read 1.80 mV/dB at 3.0 V and 1.79 at 3.6 V on its lowest step at ss and 85 C, where the LNA gives its least gain and the square-law follower's level falls with the thermal voltage. The base got only 0.71 of RFOUT, because CCD (0.5 pF) drove CSD (0.1 pF) and the base's own 0.11 pF, and the detector bench ran at the three corners only. CSD and CSR are gone and CCD and CCR are 0.75 pF, which passes 0.87 of RFOUT, and the slope there reads 2.57 and 2.55 mV/dB (`runs/detector_slow_hot.md`). The base's reverse bias at -10 dBm and ff_hot rose from 0.02 to 0.20 V.
 
 ## Benches and measurements
 - **Extraction one device a finger.** Magic's extraction gives one MOS device for every finger, so with every cell drawn bias_ref had 356 devices for its schematic's 30, and the macro bench took 261 s at tt against about 50 s, most of it in device evaluation. `layout/merge_fingers.py` merges the fingers of one model and length between the same nets back into one device, which the macro simulates and signoff checks against the schematic.
 - **KLU's operating point on the extracted macro.** With every cell extracted, the tester, step-screen, falling-edge and two-tone runs stopped at their operating point on singular matrices at some corners, and one mismatch sample of the replica bench did not converge. The KLU benches take 1 Tohm from every node to ground, and the replica, current and start-up benches went back to the default solver.
+- **Detector bench without an operating point at ss and 85 C.** Under KLU the detector bench's operating point failed every gmin and source step at ss, 85 C and 3.6 V, and after the detector's divider changed, at 3.0 V too. The bench now sets the core's bias nodes and the detector's own nodes as nodesets, and converges at both supplies.
 - **A planted fault that no longer bit.** The PTAT resistor fault was typed in bias_ref's schematic only, and once the macro simulated the drawn cell it changed nothing that the start-up row saw. The fault is now typed in the schematic and drawn in the layout, as a designer would carry it through.
 - **Supply-step start at -40 C.** The supply-step bench's operating point at 3.3 V did not converge at ss_cold. The run starts at the corner's own supply and moves to 3.3 V over a microsecond before the steps.
 - **Operating point lost to the loop probe.** With the helper loop's probe as a 0 V source in the top between IREF and IRC, KLU's operating point of the extracted macro failed at tt in the gain switching, falling-edge and low-gain compression runs, and once the switching run had a nodeset on VREG, its step collapsed at ff_hot 380 ns after GAIN rose from an operating point within 1 mV of one that ran through. A resistor of 1 mohm in its place ran every case through, so the top joins IRC to IREF with it, and the loop bench opens that resistor and bridges it with its own probe.
