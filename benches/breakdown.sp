@@ -11,6 +11,10 @@ SPELT HBT collector-emitter voltages during and after a -10 dBm burst
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
+* The bias and detector nodes too, as in the other whole-macro decks.
+.nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
+.nodeset v(xdut.det)=1.19 v(xdut.rep)=1.19 v(xdut.xdet.bd)=2.0 v(xdut.xdet.br)=2.0 v(xdut.xdet.vb)=2.02
 
 * SUPPLY AND CONTROL
 vsup sup 0 {vdd}

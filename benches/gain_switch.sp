@@ -18,6 +18,11 @@ SPELT gain switching with the supply up, no RF
 .option chgtol=3e-14
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
+* With no nodeset the operating point in low gain at ff_hot failed every gmin
+* and source step under KLU; VREG and the detector's nodes, which low gain
+* leaves biased, let it converge.
+.nodeset v(xdut.vreg)=2.2
+.nodeset v(xdut.det)=1.19 v(xdut.rep)=1.19 v(xdut.xdet.bd)=2.0 v(xdut.xdet.br)=2.0 v(xdut.xdet.vb)=2.02
 
 * SUPPLY AND CONTROL
 * The supply is up and the part settled in low gain at the operating point.

@@ -361,7 +361,8 @@ ngspice_start $dir noise [macro_deck "SPELT model, noise figure at 2.44 GHz" $ne
 # DETECTOR LAW (read below)
 # The detector, the mux, the tester's load and their bias on the rail of the
 # operating point. RFOUT is driven by an ideal tone of six amplitudes, 60 ns
-# each, and then none, so that the level falls at the sink's slew.
+# each, and then none for 150 ns, so that the level falls at the sink's slew
+# from the highest level to 0.4 of it (60 ns did not reach it at ss_cold).
 set amplitudes {0 0.05 0.09 0.14 0.20 0.27}
 set envelope "0 0"
 set measures {}
@@ -373,7 +374,7 @@ for {set k 0} {$k < [llength $amplitudes]} {incr k} {
     lappend measures "meas tran held$k avg heldv from=[expr {$start + 45e-9}] to=[expr {$start + 60e-9}]"
 }
 set stop [expr {[llength $amplitudes]*60e-9}]
-append envelope " [expr {$stop + 1e-9}] 0 [expr {$stop + 60e-9}] 0"
+append envelope " [expr {$stop + 1e-9}] 0 [expr {$stop + 150e-9}] 0"
 ngspice_start $dir detector_law "SPELT model, detector law
 .include $header
 .include $netlist
@@ -400,7 +401,7 @@ print rep_level
 ac lin 1 100e3 100e3
 let rtest = mag(v(atest))
 print rtest
-tran 20p [expr {$stop + 60e-9}] 0 20p
+tran 20p [expr {$stop + 150e-9}] 0 20p
 let heldv = v(atest) - v(rep)
 [join $measures \n]
 let upper = held0 + 0.8*(held5 - held0)

@@ -1,13 +1,16 @@
 SPELT rail and bias through supply steps of the CPU and flash, no RF
 .include cells/spelt.spice
 .option method=gear
-.option klu
-* With every cell extracted, KLU's operating point met singular matrices at
-* some corners; 1 Tohm from every node to ground (a pA at most) lets it converge.
-.option rshunt=1e12
+* ngspice's default solver: under KLU the operating point failed every gmin
+* and source step at some corners once the detector's base divider changed,
+* however the nodesets were set.
 
 xdut vdd 0 vref en test gain rfin rfout atest spelt
 .nodeset v(xdut.vreg)=2.2
+* The bias and detector nodes too, as in the other whole-macro decks.
+.nodeset v(xdut.iref)=1.66 v(xdut.xcore.feed)=0.93 v(xdut.xcore.base1)=0.83
+.nodeset v(xdut.xcore.col1)=0.89 v(xdut.l2a)=1.76
+.nodeset v(xdut.det)=1.19 v(xdut.rep)=1.19 v(xdut.xdet.bd)=2.0 v(xdut.xdet.br)=2.0 v(xdut.xdet.vb)=2.02
 
 * SUPPLY AND CONTROL
 * VDD falls from 3.3 to 3.0 V at 3 us and rises to 3.6 V at 8 us, each in

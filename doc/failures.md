@@ -55,7 +55,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 ## Benches and measurements
 - **Extraction one device a finger.** Magic's extraction gives one MOS device for every finger, so with every cell drawn bias_ref had 356 devices for its schematic's 30, and the macro bench took 261 s at tt against about 50 s, most of it in device evaluation. `layout/merge_fingers.py` merges the fingers of one model and length between the same nets back into one device, which the macro simulates and signoff checks against the schematic.
 - **KLU's operating point on the extracted macro.** With every cell extracted, the tester, step-screen, falling-edge and two-tone runs stopped at their operating point on singular matrices at some corners, and one mismatch sample of the replica bench did not converge. The KLU benches take 1 Tohm from every node to ground, and the replica, current and start-up benches went back to the default solver.
-- **Detector bench without an operating point at ss and 85 C.** Under KLU the detector bench's operating point failed every gmin and source step at ss, 85 C and 3.6 V, and after the detector's divider changed, at 3.0 V too. The bench now sets the core's bias nodes and the detector's own nodes as nodesets, and converges at both supplies.
+- **Operating points lost when the detector's divider changed.** Under KLU the detector bench's operating point failed every gmin and source step at ss, 85 C and 3.6 V, and once CSD was removed and CCD enlarged, the macro bench (tt, then ss_cold), the supply-step bench (tt, then ss_cold), the gain switching bench (ff_hot) and the detector bench (ss, 85 C, 3.0 V) lost theirs too, and the breakdown run stopped on a timestep too small at 300 ns at ff_hot; the circuit's DC is unchanged, and each failure moved with the nodesets and the netlist's order. The whole-macro decks now set the core's bias nodes and the detector's own nodes as nodesets, the gain switching bench VREG and the detector's nodes, and the macro and supply-step benches, short runs, went back to ngspice's default solver, which converged where KLU did not.
 - **A planted fault that no longer bit.** The PTAT resistor fault was typed in bias_ref's schematic only, and once the macro simulated the drawn cell it changed nothing that the start-up row saw. The fault is now typed in the schematic and drawn in the layout, as a designer would carry it through.
 - **Supply-step start at -40 C.** The supply-step bench's operating point at 3.3 V did not converge at ss_cold. The run starts at the corner's own supply and moves to 3.3 V over a microsecond before the steps.
 - **Operating point lost to the loop probe.** With the helper loop's probe as a 0 V source in the top between IREF and IRC, KLU's operating point of the extracted macro failed at tt in the gain switching, falling-edge and low-gain compression runs, and once the switching run had a nodeset on VREG, its step collapsed at ff_hot 380 ns after GAIN rose from an operating point within 1 mV of one that ran through. A resistor of 1 mohm in its place ran every case through, so the top joins IRC to IREF with it, and the loop bench opens that resistor and bridges it with its own probe.
