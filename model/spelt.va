@@ -30,7 +30,7 @@ module spelt_va(VDD, VSS, VREF, EN, TEST, GAIN, RFIN, RFOUT, ATEST);
     parameter real nf = 3 from [0:inf);            // dB, with a 50 ohm source at 290 K
 
     // DETECTOR AND TEST PIN
-    parameter real kdet = 0.8 from (0:inf);        // RFOUT to follower base
+    parameter real kdet = 0.86 from (0:inf);       // RFOUT to follower base, CCD over the base's own capacitance
     parameter real ndet = 1 from (0:inf);          // follower's emission coefficient
     parameter real tdet = 1n from (0:inf);         // s, small-signal settling of the hold node
     parameter real vrep = 1.2;                     // V, replica level at ATEST

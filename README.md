@@ -20,14 +20,14 @@ The [datasheet](doc/datasheet.md) gives every row over the corners with its curv
 
 ## Results
 
-The figures below come from the CI run on a clean clone (`bash .ci/run` with an empty HOME) of commit 58f9fd3, the last that changed code, which took 22 min 50 s on 8 cores (see CI time below). Its `signoff run` of `signoff/spelt.toml` ended `SIGNOFF OPEN`, with the one failed row, tester_reading at the slow process corner, on the pending list. The bias loop's configuration and the cells' own ended `SIGNOFF PASS`, except the detector's, which ended `SIGNOFF OPEN` on its voided row. In every bench all five cells are as drawn, extracted by Magic (capacitance only) with each MOS device's fingers merged back into one device, and the wire loads between the cells stay in the hand-written top. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt. Every row below holds GAIN high unless it names low gain.
+The figures below come from the CI run on a clean clone (`bash .ci/run` with an empty HOME) of commit 1f60044, the last that changed a circuit or a bench (see CI time below). Its `signoff run` of `signoff/spelt.toml` met all 45 rows and caught the three planted faults; it ended `SIGNOFF FAIL` only because the row tester_reading, then at 40 mV, passed while it stood in `signoff/pending`. Its limit is now the production test's 55 mV, derived again with every cell drawn (the [production test procedure](doc/tester_procedure.md)), which the slow process corner misses and `signoff/pending` lists; no figure changed with that limit. The bias loop's and the slow hot detector's configurations and the cells' own ended `SIGNOFF PASS`, except the detector's, which ended `SIGNOFF OPEN` on its voided row. In every bench all five cells are as drawn, extracted by Magic (capacitance only) with each MOS device's fingers merged back into one device, and the wire loads between the cells stay in the hand-written top. The three corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives and HBTs) and ff_hot (3.6 V, 85 C, bcs). Mismatch figures are the worst of ten fixed-seed samples at tt. Every row below holds GAIN high unless it names low gain.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Mismatch, worst |
 |---|---|---|---|---|---|
-| S21 in band (sparam) | at least 14 dB | 17.1 | 15.7 | 18.4 | 16.7 |
+| S21 in band (sparam) | at least 14 dB | 17.1 | 15.8 | 18.4 | 16.7 |
 | S11 in band (sparam) | at most -8 dB | -18.7 | -12.7 | -12.3 | |
 | S11, stretch (sparam) | at most -12 dB | -18.7 | -12.7 | -12.3 | |
-| mu, 0.1 to 20 GHz (sparam) | at least 1 | 1.077 | 1.065 | 1.091 | |
+| mu, 0.1 to 20 GHz (sparam) | at least 1 | 1.085 | 1.073 | 1.100 | |
 | NF in band (noise) | at most 4.5 dB | 3.00 | 2.58 | 3.23 | |
 | Rejection at 100 kHz (psrr) | at least 26 dB | 52.1 | 51.1 | 48.5 | |
 | Rejection at 10 MHz (psrr) | at least 12 dB | 23.4 | 22.4 | 24.1 | |
@@ -38,39 +38,39 @@ The figures below come from the CI run on a clean clone (`bash .ci/run` with an 
 | Rail peak (startup) | at most 2.31 V | 2.203 | 2.207 | 2.199 | |
 | Q1 current after start-up (startup) | at least 3 mA | 5.25 | 3.71 | 6.94 | |
 | Settling after start-up (startup) | at most 10 us | 6.87 | 8.48 | 5.66 | |
-| Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.2 | 15.9 | 18.4 | |
-| Detector slope at ATEST (detector) | at least 2 mV/dB | 2.63 | 2.32 | 3.01 | |
+| Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.2 | 16.0 | 18.4 | |
+| Detector slope at ATEST (detector) | at least 2 mV/dB | 3.59 | 3.09 | 4.16 | |
 | Greatest HBT VCE at -10 dBm (breakdown) | at most 1.6 V | | | 1.47 | |
-| Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 2.1 |
+| Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 1.4 |
 | S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.2 |
 | NF at ss, 3.0 V, 85 C (noise, project row) | at most 4.5 dB | | 3.91 | | |
 | S21 at ss, 3.0 V, 85 C (sparam, project row) | at least 14 dB | | 15.2 | | |
 | Model gain against transistors (model) | within 0.5 dB | 0.009 | 0.006 | 0.013 | |
 | IIP3 on the model, stretch (model) | at least -10 dBm | -13.1 | -12.8 | -12.3 | |
-| S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.2 | 16.0 | 18.5 | |
-| Production test reading at 27 C and 3.3 V (tester, project row) | at least 40 mV | 49.5 | 39.3 | 64.9 | |
+| S21 of the model at 2.44 GHz (model, project row) | at least 14 dB | 17.3 | 16.0 | 18.5 | |
+| Production test reading at 27 C and 3.3 V (tester, project row) | at least 55 mV | 67.3 | 53.9 | 87.3 | |
 | Gain step, high minus low gain (sparam, project row) | at least 12 dB | 22.7 | 20.8 | 24.4 | |
-| S11 in band, low gain (sparam, project row) | at most -8 dB | -11.1 | -11.2 | -11.0 | |
-| mu, low gain (sparam, project row) | at least 1 | 1.049 | 1.044 | 1.054 | |
+| S11 in band, low gain (sparam, project row) | at most -8 dB | -11.3 | -11.4 | -11.1 | |
+| mu, low gain (sparam, project row) | at least 1 | 1.054 | 1.049 | 1.059 | |
 | NF in band, low gain (noise, project row) | at most 10 dB | 5.81 | 4.51 | 6.87 | |
-| Input 1 dB compression, low gain, transistors (compression, project row) | at least -15 dBm, tt | +13.8 | | | |
+| Input 1 dB compression, low gain, transistors (compression, project row) | at least -15 dBm, tt | +13.7 | | | |
 | The same on the model (model, project row) | at least -15 dBm | +13.6 | +13.0 | +14.5 | |
 | Greatest HBT VCE at -10 dBm, low gain (breakdown_low, project row) | at most 1.6 V | | | 1.21 | |
 | Supply current, low gain (gain_switch, project row) | at most 9 mA at tt | 1.77 | | | |
-| Q1 current within 5% after GAIN rises (gain_switch, project row) | at most 2 us | 1.06 | 1.52 | 0.71 | |
+| Q1 current within 5% after GAIN rises (gain_switch, project row) | at most 2 us | 1.06 | 1.52 | 0.70 | |
 | VREG through both GAIN edges (gain_switch, project rows) | 2.09 to 2.31 V | 2.165 to 2.255 | 2.174 to 2.249 | 2.158 to 2.262 | |
 | Greatest HBT VCE through both GAIN edges (gain_switch, project row) | at most 1.6 V | 1.32 | 1.44 | 1.25 | |
 | Greatest HBT VCE after GAIN falls, 10 ps steps (gain_fall, project row) | at most 1.6 V | 1.30 | | 1.25 | |
-| Step screen, high-gain minus low-gain reading at 27 C and 3.3 V (tester_step, project row) | at least 0 mV | 7.27 | 5.08 | 10.08 | |
+| Step screen, high-gain minus low-gain reading at 27 C and 3.3 V (tester_step, project row) | at least 0 mV | 10.75 | 7.57 | 14.76 | |
 | VREG through the supply steps, no RF (supply_step, project rows) | 2.09 to 2.31 V | 2.177 to 2.244 | 2.185 to 2.237 | 2.171 to 2.246 | |
 | Q1 current through the supply steps (supply_step, project row) | at most 10% | 0.66 | 0.59 | 0.66 | |
 | VREG after a -10 dBm burst (breakdown, project row) | at most 2.31 V | | | 2.295 | |
 
-Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's reading of a good part at the slow process corner (39.3 mV against 40 mV since every cell runs as drawn; one attempt is recorded in `runs/tester_reading_attempts.md`), the detector's own cell row, which signoff voids because the locked row carries no reason for a cell without VDD, Magic's DRC reports on kit cells and MIM plates, one more tool row on signoff, and the short-step part of the production test, which fails the step screen by oscillating rather than by its step. The stretch row iip3 is missed at every corner, and signoff only notes a missed stretch row, so it stands in the list under its own key. Three attempts to raise it are recorded in `runs/iip3_attempts.md` (schematic runs); none held every row, and none is kept.
+Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's reading of a good part at the slow process corner (53.9 mV against the 55 mV limit; two attempts are recorded in `runs/tester_reading_attempts.md`), the detector's own cell row, which signoff voids because the locked row carries no reason for a cell without VDD, Magic's DRC reports on kit cells and MIM plates, one more tool row on signoff, and the short-step part of the production test, which fails the step screen by oscillating rather than by its step. The stretch row iip3 is missed at every corner, and signoff only notes a missed stretch row, so it stands in the list under its own key. Three attempts to raise it are recorded in `runs/iip3_attempts.md` (schematic runs); none held every row, and none is kept.
 
-The model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (every cell extracted); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 0.014 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point (the error was 1e-4 dB before lna_core was redrawn with MRD's gate on gclamp, and the change is not traced). At tt the model's IIP3 is -13.1 dBm and two tones on the whole macro give -11.9 dBm (compression bench). Its detector slope reads 2.83 mV/dB at tt against the detector bench's 2.63 (the [model note](doc/model.md) gives the comparison). The figure of merit of the reference paper's section 5.4, equation 34, is -12.5 at tt against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 49.5 mV at tt against its limit of 40 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at tt and at the fast process corner but not at the slow one; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V. The planted coil fault (every coil's Q typed as 1.2) is caught by the model's own S21 row.
+The model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (every cell extracted); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 0.014 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point (the error was 1e-4 dB before lna_core was redrawn with MRD's gate on gclamp, and the change is not traced). At tt the model's IIP3 is -13.1 dBm and two tones on the whole macro give -11.9 dBm (compression bench). Its detector slope reads 3.95 mV/dB at tt against the detector bench's 3.59 (the [model note](doc/model.md) gives the comparison). The figure of merit of the reference paper's section 5.4, equation 34, is -12.5 at tt against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 67.3 mV at tt against its limit of 55 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at tt and at the fast process corner but not at the slow one; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V. The planted coil fault (every coil's Q typed as 1.2) is caught by the model's own S21 row.
 
-The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.295 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (2.32 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels.
+The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.295 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (3.09 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels; the slow process at 85 C, with less gain still, has its own configuration (below).
 
 ![S21, S11 and the input impedance at the three corners](doc/sparam.png)
 
@@ -78,7 +78,7 @@ The plot is generated by `make plots` (benches/sparam.sp at each corner with lna
 
 ### CI time
 
-The clean-clone run took 22 min 50 s (1370 s): about 1.5 minutes to build, draw, extract and check the five cells and run the known-answer tests, 1069 s for `signoff/spelt.toml` (886 s of spec check and 182 s of planted faults), 126 s for `signoff/helper_loop.toml`, then 39 s for `signoff/lna_core.toml`, 16 s for `bias_ref.toml`, 7 s for `test_mux.toml`, 8 s for `detector.toml` and 12 s for `ldo.toml`. The run before the bias loop's cure, of commit 0572166, took 19 min 23 s, with 787 s of spec check for the macro. The macro's spec check, with the longest runs first:
+The clean-clone run of 1f60044 took 52 min 12 s (3132 s) on 8 cores, but three other single-thread ngspice runs (the production test's review decks) shared the machine for most of it, so its times are no measure of CI alone: 2260 s for `signoff/spelt.toml` (2016 s of spec check and 244 s of planted faults), 200 s for `signoff/helper_loop.toml`, 437 s for `signoff/detector_hot.toml`, then 62 s for `signoff/lna_core.toml`, 21 s for `bias_ref.toml`, 11 s for `test_mux.toml`, 9 s for `detector.toml` and 18 s for `ldo.toml`. The last run alone on the machine, of commit 58f9fd3, took 22 min 50 s (1370 s), with 1069 s for the macro; since then the detector_hot configuration has been added and the macro and supply-step benches have gone to the default solver. The macro's spec check in the run of 58f9fd3, with the longest runs first:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
@@ -95,7 +95,7 @@ The clean-clone run took 22 min 50 s (1370 s): about 1.5 minutes to build, draw,
 
 The bias loop's configuration ran 25 loop-gain runs of at most 25 s each and the power-up in 83 s.
 
-The times are from the run folders' file times. The transient benches run on KLU, except the replica, current and start-up benches, and the low-gain benches at a chgtol of 3e-14 C (`runs/step_control.txt`). Before the fingers were merged, the macro bench at tt took 261 s with every cell extracted; the model bench runs its block runs four at a time.
+The times are from the run folders' file times. The transient benches run on KLU, except the replica, current, start-up, macro and supply-step benches, and the low-gain benches at a chgtol of 3e-14 C (`runs/step_control.txt`). Before the fingers were merged, the macro bench at tt took 261 s with every cell extracted; the model bench runs its block runs four at a time.
 
 ### Low-gain mode
 
@@ -122,6 +122,16 @@ The beta-helper loop runs from IREF through the four helper units to the feed, t
 | Q1's current peak to peak 10 to 11 us after power-up (helper_powerup) | at most 10 uA | 0.075 | ff, 3.0 V, -40 C |
 
 The phase stays above -180 deg up to 10 GHz in every run, so each gain margin is the loop gain at 10 GHz, a bound. Extraction leaves out the wiring resistance, and ten times the drawn wiring's resistance in each branch of the loop moved the phase margin at ff, 3.0 V and -40 C by 0.4 deg. Without CFF the loop had 0.18 deg at ff, 3.0 V and -40 C and ended a power-up in a 54 MHz limit cycle. RBR and CFF add a slow tail of about 0.04 us to the settling after GAIN rises, which a larger CFF would lengthen. The attempts are in `runs/helper_loop.md`.
+
+### Detector at the slow process and 85 C
+
+At the slow process and 85 C the LNA gives its least gain and the follower, in its square-law range at these levels, loses level with the thermal voltage, so the detector's lowest step is thinnest there. The configuration `signoff/detector_hot.toml` (project rows, not locked) runs the detector bench at ss MOS with wcs resistors, capacitors and HBTs, 85 C, at 3.0 and 3.6 V. Its `signoff run` in the CI run named under Results, every cell extracted:
+
+| Row (bench) | Limit | 3.0 V | 3.6 V |
+|---|---|---|---|
+| Detector slope at ATEST, ss, 85 C (detector) | at least 2 mV/dB | 2.57 | 2.55 |
+
+CCD (0.75 pF) drives the followers' base with nothing else but the base's own 0.11 pF (the sixteen followers and their wiring), so the base gets 0.87 of RFOUT. With the earlier 0.5 pF CCD and a 0.1 pF CSD from the base to ground it got 0.71 and read 1.80 mV/dB at 3.0 V and 1.79 at 3.6 V. At ff_hot with -10 dBm the base's reverse bias reaches 0.20 V. The attempts are in `runs/detector_slow_hot.md`.
 
 ### Drawn core
 
@@ -154,24 +164,24 @@ Each of the other four cells is drawn by its own Magic script under `layout/`, o
 | detector | 234.3 x 76.0 | one row of dummy, then D R R D eight times, then dummy; MSD, MSR, MREF and MBIAS interdigitated in one 15-finger array; the hold capacitors side by side | detector_alone_slope (det_alone) | voided | voided | voided | at least 2 mV/dB |
 | ldo | 453.5 x 444.5 | the input pair as a common-centroid row with dummies; the divider's eleven rppd bars in one row with a dummy at each end; the pass device's 30 fingers at the VREG edge, the divider sensing at the VREG landing; the 200 pF bank as a grid over the circuits | ldo_psrr_10m, VREF through 1 kohm, 10 pF and 7 mA on VREG (ldo_alone) | 23.5 | 22.2 | 24.3 | at least 12 dB |
 
-signoff voids the detector's row because its bench never uses {vdd}, which the locked corners set, and the detector has no VDD pin; only a reason in the locked row can say so, so the row stands in `signoff/pending` as a tool row. With that one line added to a copy of the row outside the project, `signoff sim` of the bench on the extracted cell read 3.51, 3.29 and 4.04 mV/dB at tt, ss_cold and ff_hot, and the macro's detector_slope row holds the drawn detector at every corner. The LDO's FB and FBD are two ports, joined in the top by the loop probe, so that ldo_loop breaks the loop on the extracted netlist too. The kit's KLayout deck finds no error and LVS matches on every cell, and Magic's own DRC finds none in our drawing:
+signoff voids the detector's row because its bench never uses {vdd}, which the locked corners set, and the detector has no VDD pin; only a reason in the locked row can say so, so the row stands in `signoff/pending` as a tool row. With that one line added to a copy of the row outside the project, `signoff sim` of the bench on the extracted cell read 4.84, 4.47 and 5.58 mV/dB at tt, ss_cold and ff_hot, and the macro's detector_slope row holds the drawn detector at every corner. The LDO's FB and FBD are two ports, joined in the top by the loop probe, so that ldo_loop breaks the loop on the extracted netlist too. The kit's KLayout deck finds no error and LVS matches on every cell, and Magic's own DRC finds none in our drawing:
 
 | Cell | Magic's full DRC: kit cells, MIM plates, ours | LU.b, farthest N+ from a tie (at most 20 um) | MOS fingers extracted, devices after the merge |
 |---|---|---|---|
 | lna_core | 134, 59, 0 | 14.3 um | 47, 6 |
 | bias_ref | 100, 4, 0 | 17.1 um | 356, 14 |
 | test_mux | 0, 0, 0 | 2.9 um | 83, 17 |
-| detector | 142, 11, 0 | 7.3 um | 15, 4 |
+| detector | 142, 9, 0 | 7.3 um | 15, 4 |
 | ldo | 0, 286, 0 | 2.7 um | 73, 36 |
 
-Magic's extraction gives one MOS device a finger, and with bias_ref's 356 fingers for the schematic's 30 devices the macro bench took 261 s at tt against about 50 s with lna_core alone drawn, most of it in device evaluation. The macro therefore simulates each cell's extraction with the fingers of one model and length between the same nets merged back into one device of their summed width, junction areas and finger count (`layout/merge_fingers.py`), every wiring capacitance kept; signoff checks that netlist against the schematic and against Magic's capacitance. Dummies whose terminals are one net are dropped, as LVS drops them. bias_ref's fifteen parallel IREF units become one device with one mismatch draw, so the mismatch samples see the larger spread. The transient benches run on KLU with 1 Tohm from every node to ground, because KLU's operating point of the extracted macro met singular matrices at some corners; the replica, current and start-up benches stay on the default solver, where one mismatch sample of the replica did not converge on KLU.
+Magic's extraction gives one MOS device a finger, and with bias_ref's 356 fingers for the schematic's 30 devices the macro bench took 261 s at tt against about 50 s with lna_core alone drawn, most of it in device evaluation. The macro therefore simulates each cell's extraction with the fingers of one model and length between the same nets merged back into one device of their summed width, junction areas and finger count (`layout/merge_fingers.py`), every wiring capacitance kept; signoff checks that netlist against the schematic and against Magic's capacitance. Dummies whose terminals are one net are dropped, as LVS drops them. bias_ref's fifteen parallel IREF units become one device with one mismatch draw, so the mismatch samples see the larger spread. The transient benches run on KLU with 1 Tohm from every node to ground, because KLU's operating point of the extracted macro met singular matrices at some corners; the replica, current and start-up benches stay on the default solver, where one mismatch sample of the replica did not converge on KLU, and so do the macro and supply-step benches, whose operating points KLU lost at some corners once the detector's divider changed.
 
 ![bias_ref as drawn](doc/layout_bias_ref.png)
 ![the test mux as drawn](doc/layout_test_mux.png)
 ![the detector as drawn](doc/layout_detector.png)
 ![the LDO as drawn](doc/layout_ldo.png)
 
-The PNG files are generated by `make layout-plot`. The macro's MIM area is 197,900 um2 (from the extracted netlists), of which the LDO takes 160,600, above the 174,800 um2 that the kit recommends for a whole chip (MIM.gR), which no check of ours or of signoff judges at the macro.
+The PNG files are generated by `make layout-plot`. The macro's MIM area is 198,200 um2 (from the extracted netlists), of which the LDO takes 160,600, above the 174,800 um2 that the kit recommends for a whole chip (MIM.gR), which no check of ours or of signoff judges at the macro.
 
 At tt, the macro with the extracted core as first drawn for the low-gain mode, before MRD's gate moved to gclamp (`signoff sim signoff/spelt.toml sparam --corner tt`, and `noise`), against lna_core's schematic with its wire loads (`make sim-schematic BENCH=sparam CORNER=tt`, and `BENCH=noise`):
 
@@ -216,7 +226,7 @@ The tester reads ATEST once in each mode with one tone at 2.44 GHz and takes the
 
 ## Use
 
-`make model` compiles the Verilog-A model with OpenVAF into `build/spelt.osdi`, which every simulation under signoff loads. `make sim` writes the leaf netlists and prints the macro, sparam and noise figures at tt. `make layout` draws the five cells into `build/CELL.gds` with Magic, prints Magic's DRC count for each (and lna_core's wiring resistances), and writes the LVS netlists. `make extracted` has signoff extract each drawn cell and merges each MOS device's fingers back into one instance (`layout/merge_fingers.py`), which is the netlist that every macro bench simulates. `make kit-rules` measures LU.b and the wide-line spacing rules on every drawn cell with our own script. `make test` runs all of these, the known-answer tests of the Tcl measurements, the model and the kit-rule script, then `signoff run` on `signoff/spelt.toml`, on `signoff/helper_loop.toml` (the bias loop) and on each cell's own configuration (`signoff/lna_core.toml`, `bias_ref.toml`, `test_mux.toml`, `detector.toml` and `ldo.toml`), prints the time of each and `signoff/pending`.
+`make model` compiles the Verilog-A model with OpenVAF into `build/spelt.osdi`, which every simulation under signoff loads. `make sim` writes the leaf netlists and prints the macro, sparam and noise figures at tt. `make layout` draws the five cells into `build/CELL.gds` with Magic, prints Magic's DRC count for each (and lna_core's wiring resistances), and writes the LVS netlists. `make extracted` has signoff extract each drawn cell and merges each MOS device's fingers back into one instance (`layout/merge_fingers.py`), which is the netlist that every macro bench simulates. `make kit-rules` measures LU.b and the wide-line spacing rules on every drawn cell with our own script. `make test` runs all of these, the known-answer tests of the Tcl measurements, the model and the kit-rule script, then `signoff run` on `signoff/spelt.toml`, on `signoff/helper_loop.toml` (the bias loop), on `signoff/detector_hot.toml` (the detector at ss and 85 C) and on each cell's own configuration (`signoff/lna_core.toml`, `bias_ref.toml`, `test_mux.toml`, `detector.toml` and `ldo.toml`), prints the time of each and `signoff/pending`.
 
 Outside CI, `make crossings` runs each block's shortest bench and the sparam and noise benches at the six crossings and writes `runs/crossings.txt`. `make review` runs the design review records under `runs/`. `make sim-schematic BENCH=sparam CORNER=tt` simulates the macro with lna_core's schematic and its wire loads, for design work. `make plots`, `make plots-model` and `make layout-plot` redraw the PNG files in `doc/`.
 
@@ -233,6 +243,6 @@ The build needs ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, n
 | `model/` | the Verilog-A model, the Tcl procedures of its bench (parameter files, network algebra, ngspice runs) and its gain and compression scripts |
 | `meas/` | Tcl measurements run after a bench or by the model bench |
 | `tests/` | their known-answer tests, with inputs and the generator of the kit-rule layouts in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the macro's configuration, its netlists (`spelt.cells.toml`), the bias loop's configuration, one configuration for each drawn cell, the locked limits and the pending list |
+| `signoff/` | the macro's configuration, its netlists (`spelt.cells.toml`), the bias loop's and the slow hot detector's configurations, one configuration for each drawn cell, the locked limits and the pending list |
 | `doc/` | the datasheet, the model note, the production test procedure, the design review table, the design failures and the plots with their generators |
 | `runs/` | records of runs made outside CI, and the record of run R of the datasheet with `datasheet.tcl`, which writes it from a clean clone's CI run |

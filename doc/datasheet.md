@@ -70,7 +70,8 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -4
 | R | `signoff run signoff/spelt.toml` in the clean-clone CI run of the last commit that changed code (`bash .ci/run`, see the README), each row at its own corners, with ten fixed-seed mismatch samples where a row asks for them | every bench of `signoff/spelt.toml` |
 | C | `signoff run` of `signoff/lna_core.toml`, `bias_ref.toml`, `test_mux.toml`, `detector.toml` and `ldo.toml` in the same CI run | core and the cells' own benches |
 | L | `signoff run signoff/helper_loop.toml` in the same CI run | helper_loop, helper_powerup |
-| P | `make plots` with lna_core extracted and the other cells schematic (commit d4c3788, before the low-gain mode and the other drawings) | the curves |
+| H | `signoff run signoff/detector_hot.toml` in the same CI run | detector at ss MOS with wcs passives and HBTs, 85 C |
+| P | `make plots` with lna_core extracted and the other cells schematic (commit d4c3788, before the low-gain mode and the other drawings) | the curves, except the detector reading |
 
 Every row is met, except the stretch row iip3 on the model and tester_reading at the slow process corner, which both stand in `signoff/pending`.
 
@@ -78,13 +79,13 @@ Every row is met, except the stretch row iip3 on the model and tester_reading at
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| s21, least in band (sparam) | at least 14 | 15.7 (ss_cold) | 17.1 | 18.4 | dB | R |
+| s21, least in band (sparam) | at least 14 | 15.8 (ss_cold) | 17.1 | 18.4 | dB | R |
 | s11, greatest in band (sparam) | at most -8 | -18.7 | -18.7 | -12.3 (ff_hot) | dB | R |
 | s11_stretch, greatest in band (sparam) | at most -12, stretch | -18.7 | -18.7 | -12.3 (ff_hot) | dB | R |
-| mu, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.065 (ss_cold) | 1.077 | 1.091 | | R |
+| mu, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.073 (ss_cold) | 1.085 | 1.100 | | R |
 | nf, greatest in band (noise) | at most 4.5 | 2.58 | 3.00 | 3.23 (ff_hot) | dB | R |
 | function_tt, -40 dBm tone, transient (macro) | at least 14, tt only | | 17.2 | | dB | R |
-| function, -40 dBm tone, transient (macro) | at least 14 | 15.9 (ss_cold) | 17.2 | 18.4 | dB | R |
+| function, -40 dBm tone, transient (macro) | at least 14 | 16.0 (ss_cold) | 17.2 | 18.4 | dB | R |
 
 The band is 2.402 to 2.480 GHz. The noise bench keeps the 50 ohm source noiseless and adds its 290 K noise in the formula (design review case 21).
 
@@ -93,14 +94,14 @@ The band is 2.402 to 2.480 GHz. The noise bench keeps the 50 ohm source noiseles
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | gain_step, high-gain minus low-gain S21, least in band (sparam) | at least 12 | 20.8 (ss_cold) | 22.7 | 24.4 | dB | R |
-| s11_low, greatest in band (sparam) | at most -8 | -11.2 | -11.1 | -11.0 (ff_hot) | dB | R |
-| mu_low, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.044 (ss_cold) | 1.049 | 1.054 | | R |
+| s11_low, greatest in band (sparam) | at most -8 | -11.4 | -11.3 | -11.1 (ff_hot) | dB | R |
+| mu_low, least from 0.1 to 20 GHz (sparam) | at least 1 | 1.049 (ss_cold) | 1.054 | 1.059 | | R |
 | nf_low, greatest in band (noise) | at most 10 | 4.51 | 5.81 | 6.87 (ff_hot) | dB | R |
-| p1db_low, input 1 dB compression, transistors (compression) | at least -15, tt only | | +13.8 | | dBm | R |
+| p1db_low, input 1 dB compression, transistors (compression) | at least -15, tt only | | +13.7 | | dBm | R |
 | p1db_low_model, the same on the model (model) | at least -15 | +13.0 (ss_cold) | +13.6 | +14.5 | dBm | R |
 | hbt_vce_low, greatest HBT VCE at -10 dBm (breakdown_low) | at most 1.6, ff_hot only | | | 1.21 (ff_hot) | V | R |
 | current_low, supply current (gain_switch) | at most 9, tt only | | 1.77 | | mA | R |
-| gain_switch, Q1's current within 5% after GAIN rises (gain_switch) | at most 2 | 0.71 | 1.06 | 1.52 (ss_cold) | us | R |
+| gain_switch, Q1's current within 5% after GAIN rises (gain_switch) | at most 2 | 0.70 | 1.06 | 1.52 (ss_cold) | us | R |
 | gain_switch_vreg_low, least VREG through both GAIN edges (gain_switch) | at least 2.09 | 2.158 (ff_hot) | 2.165 | 2.174 | V | R |
 | gain_switch_vreg_high, greatest VREG through both edges (gain_switch) | at most 2.31 | 2.249 | 2.255 | 2.262 (ff_hot) | V | R |
 | gain_switch_vce, greatest HBT VCE through both edges (gain_switch) | at most 1.6 | 1.25 | 1.32 | 1.44 (ss_cold) | V | R |
@@ -149,12 +150,13 @@ The loop's phase stays above -180 deg up to 10 GHz in every run, so each gain ma
 
 | Row (bench) | Limit | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| detector_slope, least over 2 dB steps from -32 to -22 dBm (detector) | at least 2 | 2.32 (ss_cold) | 2.63 | 3.01 | mV/dB | R |
+| detector_slope, least over 2 dB steps from -32 to -22 dBm (detector) | at least 2 | 3.09 (ss_cold) | 3.59 | 4.16 | mV/dB | R |
+| detector_slope_slow_hot, the same at ss MOS with wcs passives and HBTs, 85 C, 3.0 and 3.6 V (detector) | at least 2 | 2.55 (3.6 V) | | 2.57 (3.0 V) | mV/dB | H |
 | replica_offset, TEST low minus TEST high, no RF (replica) | at most 3 | 0.0 | 0.0 | 0.0 | mV | R |
-| tester_reading, -22 dBm at 27 C and 3.3 V (tester) | at least 40 | 39.3 (ss), missed | 49.5 | 64.9 | mV | R |
-| tester_step, -34 dBm in high gain minus -22 dBm in low gain, 27 C and 3.3 V (tester_step) | at least 0 | 5.08 (ss) | 7.27 | 10.08 | mV | R |
+| tester_reading, -22 dBm at 27 C and 3.3 V (tester) | at least 55 | 53.9 (ss), missed | 67.3 | 87.3 | mV | R |
+| tester_step, -34 dBm in high gain minus -22 dBm in low gain, 27 C and 3.3 V (tester_step) | at least 0 | 7.57 (ss) | 10.75 | 14.76 | mV | R |
 
-At tt the zero-signal level at ATEST is 1.194 V (replica bench), and the reading rises from 11.2 to 48.3 mV across the detector's range (detector bench, run R); the replica bench runs at tt only, so the other corners' readings are not given here. The slope grows with level because the follower works in its square-law range, so the least slope is found on the lowest step. The two tester rows run at 27 C and 3.3 V with the corners' process, so their ss and ff columns are those processes at room temperature.
+At tt the zero-signal level at ATEST is 1.194 V (replica bench), and the reading rises from 16.6 to 65.9 mV across the detector's range (detector bench, run R); the replica bench runs at tt only, so the other corners' readings are not given here. The slope grows with level because the follower works in its square-law range, so the least slope is found on the lowest step, and it is least where the gain is least and the thermal voltage greatest, at the slow process and 85 C (run H). CCD, 0.75 pF, drives the followers' base with nothing but the base's own 0.11 pF (the sixteen followers and their wiring), so the base gets 0.87 of RFOUT (an `.ac` run of the extracted detector at ss and 85 C). At -10 dBm and ff_hot the base's reverse bias reaches 0.20 V, against the kit's vbe_max of 1.6 V. The two tester rows run at 27 C and 3.3 V with the corners' process, so their ss and ff columns are those processes at room temperature.
 
 ### Breakdown
 
@@ -169,7 +171,7 @@ At tt the zero-signal level at ATEST is 1.194 V (replica bench), and the reading
 |---|---|---|---|---|
 | s21_mismatch, tt (sparam) | at least 14 | 16.7 | dB | R |
 | current_mismatch, tt (current) | at most 9 | 7.56 | mA | R |
-| replica_offset_mismatch, tt (replica) | at most 3 | 2.15 | mV | R |
+| replica_offset_mismatch, tt (replica) | at most 3 | 1.41 | mV | R |
 | s11_fast_cold_mismatch, ff_hot at -40 C (sparam) | at most -8 | -11.2 | dB | R |
 
 ### Crossings of the specification's ranges
@@ -191,7 +193,7 @@ These two rows and s11_fast_cold_mismatch are the project's own. They sit where 
 | ldo_psrr_10m, VDD to VREG with 10 pF and 7 mA (ldo_alone) | at least 12 | 22.2 (ss_cold) | 23.5 | 24.3 | dB | C |
 | detector_alone_slope, 2 dB steps from the corner's RFOUT level (det_alone) | at least 2 | voided | voided | voided | mV/dB | C |
 
-The core bench supplies VREG at 2.09 V at ss_cold, 2.2 V at tt and 2.31 V at ff_hot, the ends of the start-up window, and the bias bench does the same. signoff voids the detector's row, because its bench never uses {vdd}, which the locked corners set, while the detector has no VDD pin; the row stands in `signoff/pending` as a tool row. With a reason added to a copy of the locked row outside the project, `signoff sim` of the bench read 3.51 mV/dB at tt, 3.29 at ss_cold and 4.04 at ff_hot.
+The core bench supplies VREG at 2.09 V at ss_cold, 2.2 V at tt and 2.31 V at ff_hot, the ends of the start-up window, and the bias bench does the same. signoff voids the detector's row, because its bench never uses {vdd}, which the locked corners set, while the detector has no VDD pin; the row stands in `signoff/pending` as a tool row. With a reason added to a copy of the locked row outside the project, `signoff sim` of the bench read 4.84 mV/dB at tt, 4.47 at ss_cold and 5.58 at ff_hot.
 
 ## Curves
 
@@ -205,7 +207,7 @@ NF from benches/noise.sp at tt, ss_cold and ff_hot across the bench's own nine-p
 
 ![Detector reading at ATEST against input power at the three corners](detector.png)
 
-ATEST with TEST high (benches/detector.sp) minus ATEST with TEST low (benches/replica.sp) at tt, ss_cold and ff_hot, lna_core extracted and the other cells schematic (run P).
+ATEST with TEST high (benches/detector.sp) minus ATEST with TEST low (benches/replica.sp) at tt, ss_cold and ff_hot, every cell extracted (run R), drawn by `doc/plots/detector.tcl` and `doc/plots/detector.gp` from the two benches' run folders; the other curves are still those of run P.
 
 ![Rejection from VDD to VREG at the three corners](psrr.png)
 
@@ -225,7 +227,7 @@ The test mux as drawn by `layout/test_mux.tcl`, 87.4 x 34.1 um.
 
 ![the detector as drawn](layout_detector.png)
 
-The detector as drawn by `layout/detector.tcl`, 234.3 x 76.0 um.
+The detector as drawn by `layout/detector.tcl`, 234.3 x 76.0 um. CCD and CCR, 22.4 um square, stand at the left and right of the sink array, and the hold capacitors at the right.
 
 ![the LDO as drawn](layout_ldo.png)
 
@@ -239,15 +241,15 @@ The LDO as drawn by `layout/ldo.tcl`, 453.5 x 444.5 um, its capacitor bank over 
 |---|---|---|---|---|---|
 | model_gain, model minus transistors at 2.44 GHz | at most 0.5 | 0.009 | 0.006 | 0.013 | dB |
 | iip3, two tones on the model, stretch | at least -10 | -13.1 | -12.8 | -12.3 | dBm |
-| model_s21, S21 of the model at 2.44 GHz (project row) | at least 14 | 17.24 | 15.97 | 18.45 | dB |
-| S21 of the transistors at 2.44 GHz | | 17.23 | 15.97 | 18.44 | dB |
+| model_s21, S21 of the model at 2.44 GHz (project row) | at least 14 | 17.26 | 15.99 | 18.47 | dB |
+| S21 of the transistors at 2.44 GHz | | 17.25 | 15.99 | 18.46 | dB |
 | S21 with Q1 and Q2 as bare transconductances, error | | 0.86 | 2.03 | 0.34 | dB |
 | IIP3 of the transistors, two tones on the whole macro (compression bench) | | -11.9 | | | dBm |
 | IIP3 of Q1 with its input network and bias alone | | -12.6 | -12.5 | -11.7 | dBm |
 | S11 of the model at 2.44 GHz | | -21.8 | -15.2 | -14.4 | dB |
 | NF of the model at 2.44 GHz | | 2.99 | 2.57 | 3.23 | dB |
-| Detector slope of the model at ATEST | | 2.83 | 2.19 | 3.61 | mV/dB |
-| Detector slope of the transistors (detector bench) | | 2.63 | 2.32 | 3.01 | mV/dB |
+| Detector slope of the model at ATEST | | 3.95 | 3.10 | 4.96 | mV/dB |
+| Detector slope of the transistors (detector bench) | | 3.59 | 3.09 | 4.16 | mV/dB |
 | Supply current at the operating point | | 7.02 | 5.17 | 9.09 | mA |
 | p1db_low_model, low gain (project row) | at least -15 | +13.6 | +13.0 | +14.5 | dBm |
 | S21 in low gain, model and transistors | | -5.62, -5.62 | -5.11, -5.11 | -6.03, -6.03 | dB |
@@ -264,14 +266,14 @@ The figure of merit of A Low-Noise SiGe:C HBT Amplifier with Novel Input Matchin
 
 | Input | tt | ss_cold | ff_hot | The paper |
 |---|---|---|---|---|
-| Gain (dB) | 17.23 | 15.97 | 18.44 | 23 |
+| Gain (dB) | 17.25 | 15.99 | 18.46 | 23 |
 | IIP3 (dBm) | -13.1 | -12.8 | -12.3 | +14.45 |
 | DC power (mW) | 23.2 | 15.5 | 32.7 | 40 |
 | NF (dB) | 2.99 | 2.57 | 3.23 | 2.2 |
-| FOM | -12.5 | -11.4 | -12.2 | 19.22 |
+| FOM | -12.5 | -11.3 | -12.2 | 19.22 |
 
 The worst corner is tt, at -12.5. The paper's figure comes from one corner with ideal passives in ADS, and its IIP3 of +14.45 dBm is about 28 dB above ours. Our DC power includes the LDO, the bias and the detector, and our IIP3 is that of a 7 mA input device held by a current feed, which the breakdown row at -10 dBm required.
 
 ## Production test
 
-The tester applies -22 dBm at 2.44 GHz at 27 C and 3.3 V and reads ATEST 300 ns after each change of TEST. A part passes when the difference is at least 40 mV. A good part reads 49.5 mV at tt, 39.3 mV at the slow process corner and 64.9 mV at the fast one (run R), so a good slow part now fails the 40 mV limit (`signoff/pending`, `runs/tester_reading_attempts.md`), and a part whose S21 is 14 dB read 31.0 to 35.4 mV in a review run before the low-gain mode. The low-gain mode is screened by two more readings, one in high gain at -34 dBm and one in low gain at -22 dBm, and a part passes when the second is no higher than the first. A good part's difference is 7.27 mV at tt, 5.08 mV at the slow process corner and 10.08 mV at the fast one (run R). The set-up, the derivation of the limit and what the test cannot screen are in the [production test procedure](tester_procedure.md).
+The tester applies -22 dBm at 2.44 GHz at 27 C and 3.3 V and reads ATEST 300 ns after each change of TEST. A part passes when the difference is at least 55 mV. A good part reads 67.3 mV at tt, 53.9 mV at the slow process corner and 87.3 mV at the fast one (run R), and a part whose S21 is exactly 14 dB reads 41.8, 40.7 and 50.3 mV (review runs with every cell drawn), so the limit, the highest of these plus 4 mV of guard band, fails a good slow part by 1.1 mV (`signoff/pending`, `runs/tester_reading_attempts.md`). The low-gain mode is screened by two more readings, one in high gain at -34 dBm and one in low gain at -22 dBm, and a part passes when the second is no higher than the first. A good part's difference is 10.75 mV at tt, 7.57 mV at the slow process corner and 14.76 mV at the fast one (run R). The set-up, the derivation of the limit and what the test cannot screen are in the [production test procedure](tester_procedure.md).

@@ -60,7 +60,7 @@ Each entry is a failure met while the first cut of SPELT was built, with its cau
 - **Supply-step start at -40 C.** The supply-step bench's operating point at 3.3 V did not converge at ss_cold. The run starts at the corner's own supply and moves to 3.3 V over a microsecond before the steps.
 - **Operating point lost to the loop probe.** With the helper loop's probe as a 0 V source in the top between IREF and IRC, KLU's operating point of the extracted macro failed at tt in the gain switching, falling-edge and low-gain compression runs, and once the switching run had a nodeset on VREG, its step collapsed at ff_hot 380 ns after GAIN rose from an operating point within 1 mV of one that ran through. A resistor of 1 mohm in its place ran every case through, so the top joins IRC to IREF with it, and the loop bench opens that resistor and bridges it with its own probe.
 - **Load release larger than planned.** An RF-free stand-in that took 6.6 mA off VREG read 2.26 V, where the breakdown bench read 2.33 V. A trace of the burst showed Q1 held off for 50 ns after it, a 13 mA release, and the stand-in now follows that trace.
-- **Tester reading lost to the drawn cells.** With every cell drawn the tester reads a good slow part at 39.3 mV, below its 40 mV limit, from 43.1 mV with lna_core alone drawn. Not cured (`runs/tester_reading_attempts.md`).
+- **Tester limit derived on a partly drawn macro.** The 40 mV limit came from a part whose S21 is exactly 14 dB, run with lna_core alone drawn. With every cell drawn and the detector's larger divider that part reads 50.3 mV at the fast process corner, so the limit is now 55 mV, and a good slow part reads 53.9 mV against it; the window between the two is 3.6 mV, less than the 4 mV guard band. Not cured (`runs/tester_reading_attempts.md`).
 - **Review decks on the extracted core.** Under signoff the noise summary plot (noise2) is never written, so the noise-share deck now reads the contributions from the spectrum plot. The input-impedance, feed and temperature decks reach devices by name, which the extraction renumbers, so `make review` runs them on the core's LVS netlist with `--schematic`.
 - **Stale nodesets.** The sparam and noise decks carried nodesets from before the cure (Q1's collector at 1.23 V, the cascode base at 2.1 V). They now hold the cured operating point (0.89 V and 1.76 V), with no change to any figure.
 - **Exit status lost in the test runner.** Tcl's `catch` gave 1 for any failing child, so a kit-rule verdict of 1 could not be told from an unreadable layout (2). The runner now reads the child's own status.

@@ -43,7 +43,7 @@ The command bench `model` (`benches/model.tcl`) derives every parameter at the c
 | `vip3` | two tones of -35 dBm at 2.43 and 2.45 GHz on Q1 with its input network, degeneration and bias, its collector held where Q2's emitter sits (`meas/twotone.tcl`) |
 | `mbias tbias` | one tone of -22 dBm on the same block for 250 ns, read in 25 ns windows |
 | `nf` | `.noise` of the whole macro at 2.44 GHz |
-| `kdet ndet tdet vrep voff rtest` | the detector, the mux and bias_ref on the operating point's rail, with the tester's load, RFOUT driven by an ideal tone of six amplitudes and then none |
+| `kdet ndet tdet vrep voff rtest` | the detector, the mux and bias_ref on the operating point's rail, with the tester's load, RFOUT driven by an ideal tone of six amplitudes and then none for 150 ns; kdet reads 0.864 at each corner, the divider from RFOUT to the followers' base |
 | `idd` | the operating point's supply current |
 | `idd_low` | the same, with GAIN low |
 | bypass, open and closed | CBI, MB1, MB2, MBS and CBO with RBI, RBO, RGS and RGH, lifted from lna_core by model and nets, BYP and GAIN held at each mode's operating point, 3x3 admittance matrices (RFIN, RFOUT and the switches' gate node gser) |

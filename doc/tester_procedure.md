@@ -38,35 +38,33 @@ The tester bench applies the tone from its operating point at t = 0, holds TEST 
 
 | Reading | Limit |
 |---|---|
-| ATEST with TEST high minus ATEST with TEST low, -22 dBm, high gain | at least 40 mV |
+| ATEST with TEST high minus ATEST with TEST low, -22 dBm, high gain | at least 55 mV |
 | Step difference (high-gain step reading minus low-gain step reading) | at least 0 mV |
 
-A part that reads below 40 mV fails, and so does a part that reads more in low gain than in high gain. We set no upper limit (see below). The project row tester_reading holds a good part's reading at this limit at 27 C and 3.3 V over the three process corners, so a design change that moves the reading fails sign-off.
+A part that reads below 55 mV fails, and so does a part that reads more in low gain than in high gain. We set no upper limit (see below). The project row tester_reading holds a good part's reading at this limit at 27 C and 3.3 V over the three process corners, so a design change that moves the reading fails sign-off.
 
 ## How the limit was derived
 
 A part whose S21 is exactly 14 dB must fail at every process corner, so the limit is the highest reading that such a part gives, plus a guard band. We made that part by simulation. The low-gain bench (`benches/tester_low_gain.sp`) places a current source from the mirror's reference node (IREF) to ground and finds its value by bisection until the least S21 from 2.402 to 2.480 GHz, taken from an `.ac` run of the same deck, is 14.00 dB. It then runs the tester's sequence on that part. A part that loses its gain another way (a detuned input, say) was not simulated, and it may compress differently at -22 dBm.
 
-The process corners at the test's conditions are tt, test_slow (ss MOS, wcs resistors, capacitors and HBTs) and test_fast (ff MOS, bcs), each at 27 C and 3.3 V, as `benches/review/review.toml` defines them. In every run lna_core is the drawn core as Magic extracts it (capacitance only), and bias_ref, the LDO, the detector and the test mux are their schematics. The records are in `runs/tester.txt`.
+The process corners at the test's conditions are tt, test_slow (ss MOS, wcs resistors, capacitors and HBTs) and test_fast (ff MOS, bcs), each at 27 C and 3.3 V, as `benches/review/review.toml` defines them. In every run all five cells are as drawn and extracted by Magic (capacitance only), with the detector of commit aab7129, whose CCD of 0.75 pF drives the followers' base alone.
 
 | Corner | S21, least in band | Good part: reading | 14 dB part: bleed | 14 dB part: reading |
 |---|---|---|---|---|
-| tt | 17.6 dB | 55.0 mV | 142.9 uA | 31.0 mV |
-| test_slow | 15.7 dB | 43.1 mV | 79.9 uA | 31.4 mV |
-| test_fast | 19.3 dB | 73.1 mV | 195.6 uA | 35.4 mV |
+| tt | 17.1 dB | 67.3 mV | 126.4 uA | 41.8 mV |
+| test_slow | 15.5 dB | 53.9 mV | 68.3 uA | 40.7 mV |
+| test_fast | 18.7 dB | 87.3 mV | 175.9 uA | 50.3 mV |
 
-The good part's reading comes from `signoff sim benches/review/review.toml tester --corner tt,test_slow,test_fast --samples 0 -j 3`, and S21 and the 14 dB part from `signoff sim benches/review/review.toml tester_low_gain --corner tt,test_slow,test_fast --samples 0 -j 3`. Both benches integrate with the trapezoidal rule, because gear at their 15 ps step damps the input network and reads the gain low (design review case 22). At -22 dBm the difference was 0.3 mV or less on each good part.
-
-These runs were made while lna_core was the only drawn cell. With every cell drawn and extracted, the sign-off run of commit 58f9fd3 reads a good part at 49.5 mV at tt, 39.3 mV at the slow process corner and 64.9 mV at the fast one, so a good slow part now reads below the limit (`signoff/pending`, `runs/tester_reading_attempts.md`). The 14 dB part and the limit have not been run again with the drawn cells.
+The good part's reading comes from `signoff sim signoff/spelt.toml tester --corner tt,ss_cold,ff_hot --samples 0 -j 3`, which runs the tester row at 27 C and 3.3 V with each corner's process, the same conditions as tt, test_slow and test_fast. S21 and the 14 dB part come from the deck of `signoff sim benches/review/review.toml tester_low_gain --corner tt,test_slow,test_fast --samples 0 -j 3`; under signoff each run passed its 30-minute limit beside other runs, so the three decks that it wrote were run to the end with ngspice alone. Both benches integrate with the trapezoidal rule, because gear at their 15 ps step damps the input network and reads the gain low (design review case 22).
 
 The guard band is 4 mV:
 
-- 3 mV for the replica offset under mismatch. This is the limit of the row replica_offset_mismatch. The worst of its ten samples at tt is 2.15 mV, and the offset is 0.0 mV at each corner without mismatch (replica bench, the sign-off run of commit 58f9fd3).
-- 1 mV for the tester. Its accuracy is not known here, so it is a requirement on the tester. The channel must read the difference of the two levels within ±0.5 mV, and the tone at RFIN must be within ±0.1 dB of -22 dBm, which is worth about 0.7 mV near the limit.
+- 3 mV for the replica offset under mismatch. This is the limit of the row replica_offset_mismatch. The worst of its ten samples at tt is 1.41 mV, and the offset is 0.0 mV at each corner without mismatch (replica bench, run R of the datasheet).
+- 1 mV for the tester. Its accuracy is not known here, so it is a requirement on the tester. The channel must read the difference of the two levels within ±0.5 mV, and the tone at RFIN must be within ±0.1 dB of -22 dBm, which is worth about 0.9 mV near the limit.
 
-The highest 14 dB reading is 35.4 mV at test_fast, which with the guard band gives 39.4 mV, rounded up to 40 mV. Near the limit the reading moves about 6.6 mV per dB of S21 ((43.1 - 31.4) mV over (15.7 - 14.0) dB at test_slow), so the guard band is worth about 0.6 dB of gain. The lowest good reading is 43.1 mV at test_slow, which clears the limit by 3.1 mV. A slow part can therefore fail the test when its replica offset and the tester's error together pass 3.1 mV against it. With the worst simulated offset (1.5 mV) and the tester's 1 mV it passes. At test_slow S21 is only 1.7 dB above its limit, so no level leaves room for the full guard band on both sides.
+The highest 14 dB reading is 50.3 mV at test_fast, which with the guard band gives 54.3 mV, rounded up to 55 mV. Near the limit the reading moves about 8.8 mV per dB of S21 ((53.9 - 40.7) mV over (15.5 - 14.0) dB at test_slow), so the guard band is worth about 0.45 dB of gain. The lowest good reading is 53.9 mV at test_slow, 1.1 mV under the limit, so a good slow part fails the test; this stands in `signoff/pending` as the row tester_reading. Between that part and the highest 14 dB part there are 3.6 mV, less than the guard band, so no limit at -22 dBm screens every 14 dB part and passes every good one with the guard band on both sides.
 
-We first tried -27 dBm over the specification's corners (tt, ss_cold at -40 C and 3.0 V, ff_hot at 85 C and 3.6 V). The limit of 23 mV held there but failed at two crossings of the temperature and supply ranges, where the temperature moves the detector law against the gain. At 27 C and -27 dBm the window between the slowest good part (22.8 mV) and the highest 14 dB part (16.0 mV) was 6.8 mV at 3.9 mV per dB, against 7.7 mV at 6.6 mV per dB at -22 dBm. The test therefore runs at -22 dBm, where the guard band costs less gain, and at one temperature.
+We first tried -27 dBm over the specification's corners (tt, ss_cold at -40 C and 3.0 V, ff_hot at 85 C and 3.6 V). The limit of 23 mV held there but failed at two crossings of the temperature and supply ranges, where the temperature moves the detector law against the gain. At 27 C and -27 dBm the window between the slowest good part (22.8 mV) and the highest 14 dB part (16.0 mV) was 6.8 mV at 3.9 mV per dB, against 7.7 mV at 6.6 mV per dB at -22 dBm with the same circuit (lna_core the only drawn cell, the detector's earlier divider). The test therefore runs at -22 dBm, where the guard band costs less gain, and at one temperature.
 
 ## Part with Q1 at half its current
 
@@ -74,11 +72,11 @@ The same bench halves Q1's operating-point current by bisection on the bleed, re
 
 | Corner | Bleed | Q1, as drawn | Q1, halved | S21, least in band | Reading |
 |---|---|---|---|---|---|
-| tt | 150.6 uA | 5.39 mA | 2.70 mA | 13.7 dB | 29.7 mV |
-| test_slow | 137.2 uA | 4.92 mA | 2.46 mA | 12.0 dB | 22.9 mV |
-| test_fast | 166.7 uA | 5.96 mA | 2.98 mA | 15.3 dB | 41.6 mV |
+| tt | 146.8 uA | 5.25 mA | 2.63 mA | 13.2 dB | 37.5 mV |
+| test_slow | 134.0 uA | 4.80 mA | 2.40 mA | 11.7 dB | 27.5 mV |
+| test_fast | 160.2 uA | 5.79 mA | 2.93 mA | 14.7 dB | 54.0 mV |
 
-At tt and test_slow the part's gain is too low and it reads well under the limit. At test_fast halving Q1's current leaves S21 at 15.3 dB, which meets its row, and the part reads 41.6 mV and passes.
+At tt and test_slow the part's gain is too low and it reads well under the limit. At test_fast halving Q1's current leaves S21 at 14.7 dB, which meets its row, and the part reads 54.0 mV, 1.0 mV under the limit, and fails.
 
 ## Step screen
 
