@@ -297,6 +297,13 @@ to 16 and 20 to 28 name the netlist that their figures come from.
      - high
      - CSD removed, CCD 0.75 pF: 0.87 of RFOUT.
      - detector_hot configuration, extracted.
+   * - 30
+     - The datasheet's -10 dBm limit claimed every temperature and no
+       envelope; at fast process and -40 C, or with nanosecond burst edges,
+       Q2 passes 1.6 V.
+     - high
+     - Narrowed to 85 C and the bench's envelope.
+     - breakdown bench at ff_hot.
 
 Low-gain candidates
 -------------------

@@ -40,7 +40,7 @@ The figures below come from the CI run on a clean clone (`bash .ci/run` with an 
 | Settling after start-up (startup) | at most 10 us | 6.87 | 8.48 | 5.66 | |
 | Macro gain, -40 dBm tone (macro) | at least 14 dB | 17.2 | 16.0 | 18.4 | |
 | Detector slope at ATEST (detector) | at least 2 mV/dB | 3.59 | 3.09 | 4.16 | |
-| Greatest HBT VCE at -10 dBm (breakdown) | at most 1.6 V | | | 1.47 | |
+| Greatest HBT VCE at -10 dBm, 85 C, 200 ns rise (breakdown) | at most 1.6 V | | | 1.47 | |
 | Replica offset at ATEST (replica) | at most 3 mV | 0.0 | 0.0 | 0.0 | 1.4 |
 | S11 at ff, 3.6 V, -40 C (sparam, project row) | at most -8 dB | | | | -11.2 |
 | NF at ss, 3.0 V, 85 C (noise, project row) | at most 4.5 dB | | 3.91 | | |
@@ -64,13 +64,13 @@ The figures below come from the CI run on a clean clone (`bash .ci/run` with an 
 | Step screen, high-gain minus low-gain reading at 27 C and 3.3 V (tester_step, project row) | at least 0 mV | 10.75 | 7.57 | 14.76 | |
 | VREG through the supply steps, no RF (supply_step, project rows) | 2.09 to 2.31 V | 2.177 to 2.244 | 2.185 to 2.237 | 2.171 to 2.246 | |
 | Q1 current through the supply steps (supply_step, project row) | at most 10% | 0.66 | 0.59 | 0.66 | |
-| VREG after a -10 dBm burst (breakdown, project row) | at most 2.31 V | | | 2.295 | |
+| VREG after a -10 dBm burst ending over 20 ns (breakdown, project row) | at most 2.31 V | | | 2.295 | |
 
 Every item not yet met stands in `signoff/pending` with its reason: the stretch row iip3, the production test's reading of a good part at the slow process corner (53.9 mV against the 55 mV limit; two attempts are recorded in `runs/tester_reading_attempts.md`), the detector's own cell row, which signoff voids because the locked row carries no reason for a cell without VDD, Magic's DRC reports on kit cells and MIM plates, one more tool row on signoff, and the short-step part of the production test, which fails the step screen by oscillating rather than by its step. The stretch row iip3 is missed at every corner, and signoff only notes a missed stretch row, so it stands in the list under its own key. Three attempts to raise it are recorded in `runs/iip3_attempts.md` (schematic runs); none held every row, and none is kept.
 
 The model rows are figures of the Verilog-A model (`model/spelt.va`), whose parameters the model bench derives at each corner from block runs on the same netlist (every cell extracted); model_gain compares it with the transistors' S21 on that netlist. The model's gain matches the transistors' S21 at 2.44 GHz to within 0.014 dB, because its parameters are the admittances of Q1, Q2 and the rest of the macro at one operating point (the error was 1e-4 dB before lna_core was redrawn with MRD's gate on gclamp, and the change is not traced). At tt the model's IIP3 is -13.1 dBm and two tones on the whole macro give -11.9 dBm (compression bench). Its detector slope reads 3.95 mV/dB at tt against the detector bench's 3.59 (the [model note](doc/model.md) gives the comparison). The figure of merit of the reference paper's section 5.4, equation 34, is -12.5 at tt against the paper's 19.2 from one corner with ideal passives. The production test reads a good part at 67.3 mV at tt against its limit of 55 mV (one tone of -22 dBm, 27 C and 3.3 V), and the project row tester_reading holds that at tt and at the fast process corner but not at the slow one; its ss_cold and ff_hot columns are those corners' process at 27 C and 3.3 V. The planted coil fault (every coil's Q typed as 1.2) is caught by the model's own S21 row.
 
-The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.295 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (3.09 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels; the slow process at 85 C, with less gain still, has its own configuration (below).
+The breakdown run ramps a -10 dBm burst over 200 ns, holds it to 600 ns, ends it within 20 ns and runs to 1000 ns. Its figures hold for that envelope at 85 C only: at fast process and -40 C, or with a burst that rises or ends within a few nanoseconds, Q2 passes 1.6 V or VREG 2.31 V. Q2 peaks at 1.47 V and Q1 at 1.27 V during the burst. After it, Q1's base feed holds Q1 off for about 50 ns, so the LDO sees a release of about 13 mA, and VREG peaks at 2.295 V, which the row vreg_after_burst holds at 2.31 V; Q2 stays below 1.26 V. The curing steps are in `runs/breakdown_attempts.md`, and those of the LDO's load release in `runs/ldo_load_release.md`. The supply-step bench steps VDD from 3.3 to 3.0 V and from 3.0 to 3.6 V in 5 ns through 0.5 ohm and 2 nH with no RF, at every corner. The detector slope at ss_cold (3.09 mV/dB) falls with the gain there, because the follower works in its square-law range at these levels; the slow process at 85 C, with less gain still, has its own configuration (below).
 
 ![S21, S11 and the input impedance at the three corners](doc/sparam.png)
 

@@ -49,13 +49,13 @@ The tester applies one tone at 2.44 GHz, reads ATEST with TEST low and with TEST
 |---|---|---|
 | Supply VDD, operating | 3.0 to 3.6 V | every bench at 3.0 V (ss_cold) and 3.6 V (ff_hot), and the crossings at 3.0 V and 85 C and at 3.6 V and -40 C |
 | Temperature, operating | -40 to 85 C | every bench at -40 C (ss_cold) and 85 C (ff_hot), and the crossings |
-| RF input at RFIN | -10 dBm at 2.44 GHz | breakdown bench, row hbt_vce: every HBT stays below 1.6 V VCE |
+| RF input at RFIN | -10 dBm at 2.44 GHz, at 85 C, reaching that level over at least 200 ns and leaving it over at least 20 ns | breakdown bench at ff_hot; at fast process and -40 C a -10 dBm input takes Q2 above 1.6 V and fails |
 | VREF | 1.2 V | every bench at 1.2 V through 1 kohm |
 | EN, TEST, GAIN | 0 or VDD, static | every bench drives them through 1 kohm; GAIN changes only in gain_switch |
 
-The first three are design limits that benches check. Supply and temperature are covered by every bench at each corner, and the RF input by the breakdown row at ff_hot (run R below). Only 1.2 V has been simulated on VREF. Nothing outside these limits has been simulated: a supply above 3.6 V, an RF input above -10 dBm or away from 2.44 GHz, a pin driven beyond the rails, ESD and storage temperature.
+The first three are design limits that benches check. Supply and temperature are covered by every bench at each corner, and the RF input by the breakdown row at ff_hot (run R below). Only 1.2 V has been simulated on VREF. Beyond the runs named in the RF input row and in the next paragraph, nothing outside these limits has been simulated: a supply above 3.6 V, an RF input above -10 dBm or away from 2.44 GHz, a pin driven beyond the rails, ESD and storage temperature.
 
-The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.47 V at ff_hot, the row's corner (run R). When the burst ends, Q1's base feed holds Q1 off for about 50 ns, and VREG peaks at 2.295 V (row vreg_after_burst). A run before the low-gain mode also read tt and ss_cold, 1.48 V and 1.52 V; those corners have not been run since. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
+The breakdown bench ramps a -10 dBm burst over 200 ns, holds it to 600 ns and runs on to 1000 ns while the rectified bias and the rail recover. Q2 peaks at 1.47 V at ff_hot, the row's corner (run R). When the burst ends, Q1's base feed holds Q1 off for about 50 ns, and VREG peaks at 2.295 V (row vreg_after_burst). A burst that reaches -10 dBm within a few nanoseconds takes Q2 above 1.6 V at ff_hot, and one that ends within a few nanoseconds takes VREG above 2.31 V. A run before the low-gain mode also read tt and ss_cold, 1.48 V and 1.52 V; those corners have not been run since. The limit is the npn13G2 model card's vce_max of 1.6 V. Note that the SG13G2 Process Specification, section 3.1, gives BVCEO as 1.4 V minimum and 1.6 V target, so these peaks lie between the two.
 
 At ff_hot and ss_cold every kit resistor's DC current stays below the kit's limit for its type, which is 2 mA per um of drawn width for rsil, 1.2 mA/um for rppd and 0.6 mA/um for rhigh (the kit's PCell technology parameters). The highest ratio is 0.49 at ff_hot and 0.41 at ss_cold, both on RCB1 in the cascode base divider, and R3 carries 0.18 mA/um at ff_hot. These figures come from `make review-current-density` (`runs/current_density.txt`), a DC reading 40 us after the supply ramp on the schematic of every cell, with lna_core as its LVS netlist. tt was not run, no row judges them, and the currents under a strong RF input and in the metal wiring have not been checked. The jmax and vmax warnings that the kit's resistor model prints at ff_hot come from solver iterates that did not converge, not from the operating point. The kit's cards set neither limit, so the model keeps its defaults of 100 A/um and 9.9e9 V, and the DC run prints no such warning.
 
